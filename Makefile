@@ -1,0 +1,49 @@
+# sram16x16: build the generated netlists, run benches, run the sign-off.
+#   make sim                               the pattern at typical, its figures printed
+#   make test                              what CI runs: build, signoff run on each configuration, own tests
+#   make bench BENCH=access CORNER=ss      one bench at one corner (AT=vdd=0.9,temp=85 SAMPLES=0 optional)
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+CONFIG  := signoff/sram16x16.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH   ?= pattern
+CORNER  ?= tt
+AT      ?=
+SAMPLES ?=
+GENERATED := cells/inreg.sp cells/sram16x16.sp cells/array.sp
+
+.PHONY: all netlists sim bench test signoff check clean
+all: netlists
+
+netlists: $(GENERATED)
+cells/inreg.sp cells/sram16x16.sp: tools/gen_top.py
+	$(PYTHON) tools/gen_top.py
+cells/array.sp: tools/gen_array.py
+	$(PYTHON) tools/gen_array.py
+
+sim: netlists
+	$(SIGNOFF) sim $(CONFIG) pattern --corner tt
+
+bench: netlists
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT)) $(if $(SAMPLES),--samples $(SAMPLES))
+
+# Every configuration runs whole; SIGNOFF OPEN (all that fails is pending) passes, FAIL and ERROR
+# stop the build. The pending list is printed with the verdict.
+signoff: netlists
+	@set -e; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  $(SIGNOFF) run $$c | tee build/signoff-$$(basename $$c .toml).log; \
+	  last=$$(tail -n 1 build/signoff-$$(basename $$c .toml).log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$c: $$last"; exit 1;; esac; \
+	done; echo "== signoff/pending"; cat signoff/pending
+
+check:
+	$(PYTHON) -m unittest discover -s tests -v
+
+test: netlists
+	@mkdir -p build
+	$(MAKE) signoff
+	$(MAKE) check
+
+clean:
+	rm -rf build

@@ -1,0 +1,63 @@
+* ctrl: clock gating, cycle registers, phase sequencing, precharge interlock, retention bias and
+* the replica detector of sram16x16.
+* Ports: CLK CE WE RET RBLR PRE_N ROWEN WLEN_R WLEN_W WREN SAE CKD CKA VDD VSS
+*   CLK, CE, WE, RET  from the host (CE and WE sampled at CLK rise; RET level-sensitive)
+*   RBLR              the replica read bitline (precharged to VDDA, discharged by the read row's replica cell)
+*   PRE_N             precharge, active low: on only while CLK is low, the row lines have been
+*                     released (ROWEN low, delayed) and RET is low (F6: a CLK fall never cuts a read short)
+*   ROWEN             row enable to the decoder (CS[r] low); rises before WLEN_R/WLEN_W, falls before
+*                     WLEN_W at the end of a write (F7) and after WLEN_R at the end of a read
+*   WLEN_R, WLEN_W    read and write wordline enables
+*   WREN              write drivers on; rises with the write register, falls last
+*   SAE               sense enable: the replica bitline has fallen past the detector's trip
+*   CKA, CKD          gated clocks: address registers only when CE, data registers only on writes (F5)
+* Budget: CLK rise to ROWEN about 0.5 ns at ss 0.9 V (register + predecode allowance); SAE ends RWL.
+* Kit standard cells serve as registers, clock gates, delays and glue gates; the replica detector
+* is the block's own skewed inverter.
+.subckt ctrl CLK CE WE RET RBLR PRE_N ROWEN WLEN_R WLEN_W WREN SAE CKD CKA VDD VSS
+* --- clock gating (kit latch-based clock gates, glitch-free: GATE is latched while CLK is low)
+XGA CKA CLK CE VDD VSS sg13g2_lgcp_1
+XWEN cew CE WE VDD VSS sg13g2_and2_1
+XGD CKD CLK cew VDD VSS sg13g2_lgcp_1
+* --- cycle registers on the ungated CLK, so that an idle cycle (CE = 0) clears them;
+*     both held reset while RET is high; the read register is also reset by SAE (self-timed end)
+XRDD rdd WE CE VDD VSS sg13g2_nor2b_1
+XRD rd rd_n CLK rdd rrst_n VDD VSS sg13g2_dfrbp_1
+XWR wr wr_n CLK cew ret_n VDD VSS sg13g2_dfrbp_1
+XRI ret_n RET VDD VSS sg13g2_inv_1
+XRR rrst_n SAE RET VDD VSS sg13g2_nor2_1
+* --- row enable: a read raises it from its register (the register's clock-to-Q plus two gates
+*     covers the address registers and predecode, about 1.1 ns at ss 0.9 V) and holds it a delay
+*     after the register falls, so that CS rises after RWL has fallen; a write holds it over the
+*     CLK-high phase delayed past the address registers' clock-to-Q and predecode, so a write
+*     after a write never opens the old row
+XDR rdd1 rd VDD VSS sg13g2_dlygate4sd1_1
+XRO rdx rd rdd1 VDD VSS sg13g2_or2_1
+XDC cwd CLK VDD VSS sg13g2_dlygate4sd3_1
+XEN enr cwd wr rdx VDD VSS sg13g2_a21o_1
+XBE ROWEN enr VDD VSS sg13g2_buf_4
+* --- wordline enables a buffer after the row enable: CS[r] (one NAND3 from ROWEN) is low before
+*     WWL/RWL (two stages from WLEN_*) rise
+XD2 rowd enr VDD VSS sg13g2_buf_1
+XAR wlr rd rowd VDD VSS sg13g2_and2_1
+XBR WLEN_R wlr VDD VSS sg13g2_buf_4
+XAW wlw wr rowd VDD VSS sg13g2_and2_1
+XBW WLEN_W wlw VDD VSS sg13g2_buf_4
+* --- write drivers: on from the write register, off one delay after WLEN_W falls (last)
+XD3 wlwd wlw VDD VSS sg13g2_dlygate4sd1_1
+XWO wren_n CLK wlwd wr VDD VSS sg13g2_o21ai_1
+XWB WREN wren_n VDD VSS sg13g2_inv_4
+* --- precharge interlock: off while CLK is high, while the row enable (delayed) is high, in RET
+XD4 rowdd rowd VDD VSS sg13g2_dlygate4sd1_1
+XPO pre rowdd CLK RET VDD VSS sg13g2_or3_1
+XPB PRE_N pre VDD VSS sg13g2_buf_8
+* --- replica detector: a skewed inverter whose trip (about 0.4 VDD) lies well below VREF
+*     (0.85 VDD), so a read '1' bitline is past VREF by the latch offset when SAE rises
+XMDP det RBLR VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+* weak, long pull-up: lowers the trip and adds RBLR's extra margin
+XMDN det RBLR VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* strong pull-down: sharp trip, fast rise of det once RBLR falls
+XDI det_n det VDD VSS sg13g2_inv_1
+XSN sae_i det_n RET VDD VSS sg13g2_nor2_1
+XSB SAE sae_i VDD VSS sg13g2_buf_8
+.ends ctrl

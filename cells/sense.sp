@@ -1,0 +1,32 @@
+* sense: clocked single-ended sense latch with NMOS inputs (sram16x16 column periphery).
+* Ports: SAE RBL VREF OUT OUTB VDD VSS.
+* SAE low: XMR1..XMR4 hold OUT, OUTB and the input-pair drains DP, DN at VDD; the tail XMT is
+* off, so no static current. SAE rising: the tail pulls the common source down, the input pair
+* (RBL against VREF, both near VDD) discharges DP/DN unequally and the cross-coupled pair
+* regenerates: RBL < VREF (cell holds 1) -> OUTB falls; RBL > VREF (cell holds 0) -> OUT falls.
+* Budget: 4-sigma input offset <= 40 mV; kickback on the shared VREF <= 10 mV (16 latches on
+* vrefcap); SAE to Q (through outlatch) <= 1.0 ns at ss 0.9 V 0 C, 100 mV input.
+* RBL input load while the bitline develops (SAE low, tail off): XM1 near threshold (overlap and
+* depletion only) plus XK1's overlap and junctions: a few fF.
+.subckt sense SAE RBL VREF OUT OUTB VDD VSS
+* input pair: RBL side discharges OUT's branch, VREF side OUTB's branch
+XM1  DP  RBL  CS  VSS sg13_lv_nmos w=1.5u l=0.5u  $ input: WL 0.75 um2 -> pair sigma 3.9*sqrt2/0.87 = 6.4 mV (Pelgrom), 4 sigma with latch < 40 mV
+XM2  DN  VREF CS  VSS sg13_lv_nmos w=1.5u l=0.5u  $ reference input, matched to XM1
+XMT  CS  SAE  VSS VSS sg13_lv_nmos w=2u   l=0.13u $ tail: sets the evaluation current, resolve < 0.5 ns at ss 0.9 V
+* cross-coupled latch
+XM3  OUT  OUTB DP  VSS sg13_lv_nmos w=1u l=0.2u  $ latch NMOS: L 0.2 um for matching, follows the input pair's gain
+XM4  OUTB OUT  DN  VSS sg13_lv_nmos w=1u l=0.2u  $ matched to XM3
+XM5  OUT  OUTB VDD VDD sg13_lv_pmos w=1u l=0.2u  $ latch PMOS: restores the losing side to VDD, L 0.2 um for matching
+XM6  OUTB OUT  VDD VDD sg13_lv_pmos w=1u l=0.2u  $ matched to XM5
+* reset (SAE low): both outputs and both input-pair drains to VDD
+XMR1 OUT  SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u  $ output reset: restores OUT within 0.3 ns of SAE fall at ss
+XMR2 OUTB SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u  $ matched to XMR1
+XMR3 DP   SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ drain reset: no memory of the last decision
+XMR4 DN   SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ matched to XMR3
+* kickback on RBL: when SAE rises, the input pair's channels fill from RBL and pull it down (about
+* 50 mV on a 20 fF bitline at ss, against about 10 mV on the shared, 4.7 pF VREF); an overlap
+* coupler from SAE gives RBL most of that charge back, so both inputs move alike at the decision.
+* Gate on SAE, source = drain = RBL: Vgs <= 0.2 V near the decision level, so no channel,
+* overlap capacitance only (a few fF on the bitline, no inversion capacitance while it develops).
+XK1  RBL  SAE  RBL  VSS sg13_lv_nmos w=2u l=0.13u  $ overlap ~1.2 fF x VDD ~ the input's channel charge (~1.1 fC at ss); VREF needs none (4.7 pF)
+.ends sense

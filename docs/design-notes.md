@@ -1,0 +1,94 @@
+# sram16x16 design notes
+
+The plan is `architecture.md` of the specification set; these notes hold what the first cut fixed
+on top of it: the block contract (ports, levels, who drives what, in which order), the timing of a
+cycle, and the studies behind the cell's sizes. Every figure names the run that made it and says
+whether it is schematic, extracted or model.
+
+## Block contract (SPICE port order, every block a file in cells/)
+
+| block | ports | contract |
+|---|---|---|
+| `bitcell` | WBL WBLB RBL WWL RWL CS VDDA VSSA VSS | the positive-feedback-controlled 8T cell; NMOS sources on VSSA (array source, VSS in operation), NMOS bodies on VSS |
+| `replica_cell` | WBL WBLB RBL WWL RWL CS VDDA VSSA VSS | same devices, Q strapped to VDDA and QB to VSSA: discharges RBL whenever RWL is high |
+| `array` | WBL0..15 WBLB0..15 RBL0..15 RBLR WWL0..15 RWL0..15 CS0..15 VDDA VSSA VSS | 16 x 16 `bitcell` + one `replica_cell` a row (column 16), estimated wire load on every line |
+| `precharge` | PRE_N RBL VDDA | one per read bitline (17): PMOS, on while PRE_N is low |
+| `wdrv` | D WREN WBL WBLB VDD VSS | one per column: WBL = D, WBLB = not D while WREN is high; both lines float while WREN is low |
+| `rowdec` | A0..A3 ROWEN WLEN_R WLEN_W WWL0..15 RWL0..15 CS0..15 VDD VSS | static 2-to-4 predecoders on A1A0 and A3A2, a row gate a row: CS[r] = not(sel[r] and ROWEN), RWL[r] = sel[r] and WLEN_R, WWL[r] = sel[r] and WLEN_W |
+| `sense` | SAE RBL VREF OUT OUTB VDD VSS | clocked NMOS-input latch; SAE low: OUT = OUTB = VDD; SAE rising: RBL below VREF (cell holds 1) pulls OUTB low, RBL above VREF (cell holds 0) pulls OUT low |
+| `outlatch` | OUT OUTB Q VDD VSS | NAND set-reset latch, no clock: OUTB low sets Q = 1, OUT low sets Q = 0, both high hold; Q through a buffer that drives the output load |
+| `vrefcap` | VREF VSS | MOS capacitor on VREF, >= 2 pF |
+| `ctrl` | CLK CE WE RET RBLR PRE_N ROWEN WLEN_R WLEN_W WREN SAE CKD CKA VDD VSS | see the cycle below |
+| `inreg` | CKA CKD A0..A3 D0..D15 AR0..AR3 DR0..DR15 VDD VSS | 4 address registers on CKA, 16 data registers on CKD (kit sg13g2_dfrbp_1) |
+| `sram16x16` | CLK CE WE RET A0..A3 D0..D15 Q0..Q15 VREF VDD VDDA VSS | the top |
+
+Data polarity: D = 1 writes Q = 1; a cell holding Q = 1 discharges its RBL in a read; RBL below
+VREF reads as Q = 1.
+
+The registered enable and write bits live in `ctrl` as its two cycle registers, clocked by the
+ungated CLK so that an idle cycle (CE = 0) clears them (review case R2 in `docs/review.md`):
+RD = CE and not WE, WR = CE and WE, sampled at CLK rise. The raw CE and WE only gate the clocks
+CKA (CE) and CKD (CE and WE) through the kit's clock gate.
+
+## One cycle (20 ns, CLK 50 % duty in every bench unless a bench says otherwise)
+
+Read (RD = 1 after CLK rise):
+1. CLK rise: PRE_N goes high (precharge off); CKA clocks the address registers; RD rises.
+2. ROWEN rises, delayed in `ctrl` past the register and predecode delay: CS[r] falls.
+3. WLEN_R rises a gate chain after ROWEN: RWL[r] rises; the cell and the replica cell of row r
+   discharge RBL[c] (where Q = 1) and RBLR.
+4. RBLR falls past the detector's trip (a skewed inverter, trip well below VREF): SAE rises; the
+   16 latches resolve into OUT/OUTB, which set the output latches.
+5. SAE resets RD (asynchronous reset of its register): WLEN_R falls, RWL[r] falls; ROWEN falls
+   a delay later, CS[r] rises.
+6. Precharge returns once CLK is low and ROWEN has been low for the delay (PRE_N =
+   not(CLK low and ROWEN low delayed and RET low)); RBLR rises, SAE falls, the latches reset
+   high, the output latches hold.
+A CLK fall before step 5 changes nothing (F6): the read is timed from RD, not from CLK.
+
+Write (WR = 1 after CLK rise): WREN rises; ROWEN rises (CS[r] falls); WLEN_W rises a delay after
+ROWEN (WWL[r] rises). At CLK fall ROWEN falls first (CS[r] high while WWL and the drivers still
+hold the cell, F7), then WLEN_W, then WREN.
+
+Retention (RET = 1): PRE_N high, ROWEN, WLEN_R, WLEN_W, WREN and SAE low, RD and WR held reset,
+array source on VSS. Entry and exit as the plan's interface says.
+
+## Read path at the slow corner (first cut)
+
+`access`, ss, 0.9 V, 0 C, schematic, read of address 14 after address 15 (every Q rises), CLK
+50 % at 0.27 ns; the first column is before the control change below, from a run with the extra
+nodes saved (a copy of the deck with more `.save`, not a committed bench):
+
+| event (50 % unless said) | ns after CLK rise |
+|---|---|
+| ROWEN rises | 1.87 |
+| WLEN_R rises | 2.59 |
+| RBL0 (cell holding 1) falls past VREF (0.85 VDD) | 3.50 |
+| RBL0 / RBLR fall past VDD/2 | 4.22 / 4.28 |
+| SAE rises (detector trip about 0.15 V at ss 0 C) | 6.79 |
+| OUTB0 falls | 7.12 |
+| Q0 rises | 7.70 (t_access_ns = 7.42 from the CLK 50 % point) |
+
+The control then lost a delay cell on the read's rising edge (the register's own clock-to-Q plus
+two gates still cover the predecode, about 1.0 ns at ss) and the wordline enables follow the row
+enable by a buffer instead of a delay cell: t_access_ns = 7.04 ns at 0 C and 6.56 ns at 85 C
+(`access`, ss, 0.9 V, schematic). The row (8 ns) is met on the schematic; the plan's 6 ns target
+is not. What remains is mostly the replica detector: its trip lies low (about 0.15 V at ss, 0 C)
+and the replica bitline's tail is slow there. The trip is low on purpose: it is the only margin
+that pays for cell-current mismatch between the read cell and the single replica cell (0.2 um
+devices: about 24 mV of threshold sigma each), which the read-margin row with mismatch (next step)
+must show; the faster alternatives (a higher trip with a replica averaged over several cells and
+more load) come with that row.
+
+## Retention study (F3)
+
+The per-device Ioff table, the three levers in the plan's order with each attempt's figure, and
+the choice are in `notes-cell.md` (cell, array, precharge and write driver sizes) next to this
+file; the decoder and read periphery are in `notes-periphery.md`. In short (schematic, `retention`
+and `leakage` benches, ff, 0.7 V, 85 C): lever 1 (pull-ups 0.15 / 1 um) with every off NMOS at
+the least-leaking width 0.2 um is the chosen cell; lever 2 gave nothing (MC is a source follower);
+lever 3 (raised array source) was not built because a footer that carries the read current leaks
+more, off, than the whole lifted array, so it cannot hold the lift. The array then meets the row
+by 3 pA (596.8 pA a bit on the checkerboard, the worst pattern): below the 600 pA limit, above the
+450 pA target, and not yet extracted. The top ties the array source to VSS;
+VSSA stays a port of the cell and array for the later retention regulator.
