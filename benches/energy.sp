@@ -45,6 +45,13 @@ let p_macro = -(v(vdd)*i(VDD) + v(vdda)*i(VDDA))
 * reads 3..8 are cycles 6..11: t0 + 6 tcyc = 420 ns to t0 + 12 tcyc = 540 ns
 meas tran e_six integ p_macro from=420n to=540n
 let e_read_pj = e_six/6*1e12
+* the split by pin: VDDA feeds the array, the replica column and the bitline precharge
+let p_vdda = -v(vdda)*i(VDDA)
+meas tran e_six_a integ p_vdda from=420n to=540n
+let e_vdda_pj = e_six_a/6*1e12
+let e_vdd_pj = e_read_pj - e_vdda_pj
+echo "e_vdda_pj = $&e_vdda_pj"
+echo "e_vdd_pj = $&e_vdd_pj"
 * the energy of a read that read wrong is no read energy: check Q0 and Q1 after the last two
 * reads (address 0 holds 0xAAAA: Q0 = 0, Q1 = 1; address 1 holds 0x5555: Q0 = 1, Q1 = 0)
 meas tran q0a find v(Q0) at=519.8n

@@ -1,6 +1,6 @@
 * macro_harness: the bench side of every whole-macro bench of sram16x16 (included by the decks).
 * Each input pin is driven through a kit buffer (real edges) from a bench source node s_<pin>;
-* each Q is loaded by a kit buffer input and 5 fF; VREF comes through 1 kOhm from 0.85 x VDD.
+* each Q is loaded by a kit buffer input and 5 fF; VREF comes through 1 kOhm from 0.75 x VDD.
 * The bench buffers and loads run from their own supply vdrv, so the macro's pins (VDD, VDDA)
 * carry only the macro's current. The deck defines vdd, vdda, vdrv and the s_* sources.
 XBCLK CLK s_clk vdrv 0 sg13g2_buf_4
@@ -27,8 +27,8 @@ XBD12 D12 s_d12 vdrv 0 sg13g2_buf_1
 XBD13 D13 s_d13 vdrv 0 sg13g2_buf_1
 XBD14 D14 s_d14 vdrv 0 sg13g2_buf_1
 XBD15 D15 s_d15 vdrv 0 sg13g2_buf_1
-* sense reference: 0.85 x VDD (it follows the supply ramps) through the host's 1 kOhm
-BREF vref_s 0 V = 0.85*V(vdd)
+* sense reference: 0.75 x VDD (it follows the supply ramps) through the host's 1 kOhm
+BREF vref_s 0 V = 0.75*V(vdd)
 RREF vref_s VREF 1k
 XDUT CLK CE WE RET A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VREF vdd vdda 0 sram16x16
 * output loads

@@ -52,7 +52,7 @@ XD4 rowdd rowd VDD VSS sg13g2_dlygate4sd1_1
 XPO pre rowdd CLK RET VDD VSS sg13g2_or3_1
 XPB PRE_N pre VDD VSS sg13g2_buf_8
 * --- replica detector: a skewed inverter whose trip (about 0.4 VDD) lies well below VREF
-*     (0.85 VDD), so a read '1' bitline is past VREF by the latch offset when SAE rises
+*     (0.75 VDD), so a read '1' bitline is past VREF by the latch offset when SAE rises
 XMDP det RBLR VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 * weak, long pull-up: lowers the trip and adds RBLR's extra margin
 XMDN det RBLR VSS VSS sg13_lv_nmos w=0.6u l=0.13u

@@ -10,8 +10,8 @@
 * depletion only) plus XK1's overlap and junctions: a few fF.
 .subckt sense SAE RBL VREF OUT OUTB VDD VSS
 * input pair: RBL side discharges OUT's branch, VREF side OUTB's branch
-XM1  DP  RBL  CS  VSS sg13_lv_nmos w=1.5u l=0.5u  $ input: WL 0.75 um2 -> pair sigma 3.9*sqrt2/0.87 = 6.4 mV (Pelgrom), 4 sigma with latch < 40 mV
-XM2  DN  VREF CS  VSS sg13_lv_nmos w=1.5u l=0.5u  $ reference input, matched to XM1
+XM1  DP  RBL  CS  VSS sg13_lv_nmos w=1u l=0.3u  $ input: WL 0.3 um2 -> pair sigma 3.9*sqrt2/0.55 = 10 mV (Pelgrom); gate about 4.5 fF, so its channel charge kicks the floating 20 fF RBL about 100 mV at SAE, not 190 mV (1.5/0.5 um did)
+XM2  DN  VREF CS  VSS sg13_lv_nmos w=1u l=0.3u  $ reference input, matched to XM1
 XMT  CS  SAE  VSS VSS sg13_lv_nmos w=2u   l=0.13u $ tail: sets the evaluation current, resolve < 0.5 ns at ss 0.9 V
 * cross-coupled latch
 XM3  OUT  OUTB DP  VSS sg13_lv_nmos w=1u l=0.2u  $ latch NMOS: L 0.2 um for matching, follows the input pair's gain

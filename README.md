@@ -49,7 +49,7 @@ RESULTS-TABLE
 | A0..A3 | in | word address, sampled at CLK rise (A0 least significant) |
 | D0..D15 | in | write data, sampled at CLK rise |
 | Q0..Q15 | out | read data, valid t_access after CLK rise, held until the next read |
-| VREF | in | sense reference, 0.85 x VDD through the host's source (benches: 1 kOhm) |
+| VREF | in | sense reference, 0.75 x VDD through the host's source (benches: 1 kOhm); k = 0.75 is frozen for this cut |
 | VDD | supply | periphery |
 | VDDA | supply | array, replica column, read-bitline precharge (equal to VDD in every row) |
 | VSS | ground | one ground and substrate |

@@ -15,7 +15,7 @@ whether it is schematic, extracted or model.
 | `precharge` | PRE_N RBL VDDA | one per read bitline (17): PMOS, on while PRE_N is low |
 | `wdrv` | D WREN WBL WBLB VDD VSS | one per column: WBL = D, WBLB = not D while WREN is high; both lines float while WREN is low |
 | `rowdec` | A0..A3 ROWEN WLEN_R WLEN_W WWL0..15 RWL0..15 CS0..15 VDD VSS | static 2-to-4 predecoders on A1A0 and A3A2, a row gate a row: CS[r] = not(sel[r] and ROWEN), RWL[r] = sel[r] and WLEN_R, WWL[r] = sel[r] and WLEN_W |
-| `sense` | SAE RBL VREF OUT OUTB VDD VSS | clocked NMOS-input latch; SAE low: OUT = OUTB = VDD; SAE rising: RBL below VREF (cell holds 1) pulls OUTB low, RBL above VREF (cell holds 0) pulls OUT low |
+| `sense` | SAE RBL VREF OUT OUTB VDD VSS | clocked NMOS-input latch (VREF = 0.75 VDD from the host); SAE low: OUT = OUTB = VDD; SAE rising: RBL below VREF (cell holds 1) pulls OUTB low, RBL above VREF (cell holds 0) pulls OUT low |
 | `outlatch` | OUT OUTB Q VDD VSS | NAND set-reset latch, no clock: OUTB low sets Q = 1, OUT low sets Q = 0, both high hold; Q through a buffer that drives the output load |
 | `vrefcap` | VREF VSS | MOS capacitor on VREF, >= 2 pF |
 | `ctrl` | CLK CE WE RET RBLR PRE_N ROWEN WLEN_R WLEN_W WREN SAE CKD CKA VDD VSS | see the cycle below |

@@ -65,3 +65,38 @@ cause, and the fix. All runs are on the schematic.
 - Cause: the bench required every cycle to be resolved 1.3 ns after SAE; with a 2 mV step one or two
   cycles land within a fraction of a mV of the threshold and stay metastable that long.
 - Fix: up to two unresolved cycles are allowed (printed as sense_unresolved); more fail the figure.
+
+## Whole macro, control and benches
+
+- **Pattern bench did not finish in 30 minutes (pattern, tt 1.2 V, schematic).** Cause: `reltol=1e-4`
+  on the whole macro (about 4,400 devices) takes about five times the points of the default; a
+  64-cycle run needed more than half an hour. Fix: the configuration's options are
+  `method=gear klu` (default reltol): the same run gave 512 of 512 bits in about 25 minutes.
+- **ngspice stops with 'timestep too small' in whole-macro runs at 0.9 V and 0.8 V (pattern, tt
+  and ss, schematic).** Seen at 665 to 1584 ns, always 4 to 6.5 ns into a read cycle (when the
+  replica bitline nears the detector's trip and the sense latches fire) or at the end of the
+  supply ramp; the named node changed from run to run (the bench's CLK buffer, the RET buffer,
+  the read register). Tried on one failing run (ss, 0.9 V, 0 to 760 ns): itl4=100, gmin=1e-10
+  (no change, same time), rshunt=1e12, abstol=1e-10 or 1e-9, reltol=1e-4 (sparse or KLU),
+  backward Euler, ideal capacitors in place of the MOS capacitors (each stopped elsewhere);
+  trap with reltol=1e-4 and gear with trtol=1 got through. Cause not found; the sense latches
+  deciding near their threshold on '0' reads (next entry) is the likeliest trigger. Fix in
+  progress: the '0' margin was widened (next entry); the runs that still stop are listed in
+  `signoff/pending` with their reason.
+- **A '0' read as '1' (pattern, tt 1.2 V, trap integration, schematic: 489 of 512 bits).** Cause:
+  with the read bitline floating, the sense latch's input pair (1.5 / 0.5 um, about 11 fF of gate)
+  takes its channel charge from the 20 fF bitline when SAE rises: the unread '0' bitline fell
+  190 mV (1.25 to 1.06 V) against VREF at 1.02 V (0.85 VDD); with gear integration the same read
+  passed by about 40 mV. The block bench had fed RBL through 5 kOhm, which refilled it within
+  100 ps and hid the kick. Fix: input pair 1.0 / 0.3 um (4.5 fF of gate, 4-sigma offset about
+  40 mV by Pelgrom), and VREF = 0.75 VDD (k frozen for this cut): the '0' margin is 0.25 VDD
+  less the kick.
+- **Read energy over the row (energy, tt 1.2 V, schematic: 2.58 pJ against 2 pJ).** Cause: the
+  periphery takes 2.24 pJ of it (VDD), the array and precharge 0.33 pJ (VDDA); every read fires
+  16 sense latches whose input pairs, latch devices and kickback couplers switch on SAE, and the
+  replica detector's low trip lets every '1' bitline and the replica bitline swing fully. Not
+  fixed in this cut: listed in `signoff/pending` with the figure.
+- **Measures that found nothing.** The energy bench's `.meas ... par()` made nodes that `.save`
+  did not keep (no value); `w1r0`'s `.meas param='max(...)'` gave no value; `retention` kept the
+  last pattern's measures if a transient stopped short. Fix: the measures moved into `.control`
+  on saved vectors, and `retention` fails its figure when a transient ends early.
