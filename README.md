@@ -36,7 +36,35 @@ WREN low. The cycle and block contract is in `docs/design-notes.md`.
 
 ## Results
 
-RESULTS-TABLE
+All figures are from the **schematic** (estimated wire loads; no layout yet), made by
+`signoff sim signoff/sram16x16.toml BENCH --corner C` runs on 2026-12-24 with the netlists of this
+commit (the runs that `signoff run` repeats in CI; its table is build/signoff/sram16x16/spec/table.md).
+No figure here is extracted or from the model (neither exists yet).
+
+| row | limit | figure (schematic) | where | status |
+|---|---|---|---|---|
+| function_tt | 512 bits | 512 | pattern, tt, 1.2 V, 27 C | met |
+| function_corners | 512 bits, every corner | 512 at tt; ss 0.9 V: ngspice stops (timestep too small) | pattern | pending |
+| pattern_0v9 | 512 bits at 0.9 V, every corner, extracted | 512 at tt; ss, sf, fs: ngspice stops | pattern | pending |
+| pattern_0v8_ss (stretch) | 512 bits at 0.8 V, ss | 512 | pattern, ss, 0.8 V, 0 C | met (stretch) |
+| t_access | <= 8 ns, ss 0.9 V, 0 and 85 C | 6.99 ns (0 C), 6.53 ns (85 C) | access | met on the schematic |
+| hsnm_mean, hsnm_sigma, goal | mean - 4 sigma >= 50 mV at 0.7 V | worst mean 0.260 V (ff 85 C), worst sigma 9.9 mV (fs 85 C): 0.220 V | hsnm, 5 corners x 0/85 C x 50 samples | met |
+| wm_mean, wm_sigma, goal | mean - 4 sigma >= 100 mV at 0.9 V | worst mean 0.285 V (ss 0 C), worst sigma 22.7 mV (ff 85 C): 0.194 V | wm, 5 corners x 0/85 C x 50 samples | met |
+| i_retention | <= 600 pA a bit, ff 0.7 V 85 C | 596.8 pA (checkerboard; all-0 417.9, all-1 480.2) | retention, full array | met on the schematic (3 pA to spare) |
+| e_read | <= 2 pJ a word, tt 1.2 V | 2.37 pJ (VDD 2.04, VDDA 0.32) | energy | pending |
+| model_access | <= 10 % | no model yet | - | pending |
+| words_tt (own, R1) | 512 bits | 494 (every "0" of the word read "1" in 3 of 32 reads; trap integration) | words, tt | pending |
+| toggle_hold_tt (own, F1) | 192 bits | 192 | access, tt | met |
+| short_clk_high_tt (own, F6) | 96 bits | 96 (access 2.27 ns against 1 ns of CLK high) | shortclk, tt | met |
+| write_1to0_read_tt (own, F7) | 48 bits | 48 | w1r0, tt | met |
+| idle_wordlines_tt (own, R2) | <= 0.1 V | 1.2 mV | w1r0, tt | met |
+| retention_round_trip_tt (own) | 256 bits | no figure: ngspice stops at 59 ns (gear); with trap the run did not finish in 40 min | rettrip, tt | pending |
+
+Block figures (schematic, design benches, no row): RWL at the far end 1.83 ns after CLK at ss
+0.9 V 0 C (`rowdec`); sense latch SAE to Q 0.90 ns, systematic offset -6.6 mV, VREF kickback
+2.7 mV, vrefcap 4.64 pF at ss 0.9 V 0 C (`sense`); per-device leakage table at ff 0.7 V 85 C
+(`leakage`). Design notes: `docs/design-notes.md`, `docs/notes-cell.md`,
+`docs/notes-periphery.md`; review table: `docs/review.md`; failures: `docs/failures.md`.
 
 ## Ports and timing
 

@@ -100,3 +100,14 @@ cause, and the fix. All runs are on the schematic.
   did not keep (no value); `w1r0`'s `.meas param='max(...)'` gave no value; `retention` kept the
   last pattern's measures if a transient stopped short. Fix: the measures moved into `.control`
   on saved vectors, and `retention` fails its figure when a transient ends early.
+- **Zeros read as ones in the distinct-word bench (words, tt 1.2 V, trapezoidal integration,
+  schematic: 494 of 512 bits).** Seen after the input-pair and VREF change above: in the reads of
+  cycles 18, 21 and 57 every bit holding '0' read '1', every '1' read right. Cause: not yet
+  traced; all zeros of one read failing together points at the read bitlines' common droop
+  (kick, precharge state) rather than at a column. Open, listed in `signoff/pending` (words_tt)
+  and in docs/review.md (N1).
+- **Retention round trip has no figure yet (rettrip, tt, schematic).** With gear integration
+  ngspice stops with 'timestep too small' at 59 ns (the end of the supply ramp); with
+  trapezoidal integration the 13.5 us run (12 us of it the retention excursion with the clock
+  stopped) did not finish in 40 minutes with other runs sharing the machine. Open, listed in
+  `signoff/pending`.

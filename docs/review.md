@@ -17,6 +17,6 @@ which netlist (all schematic so far: the array is not drawn).
 | R1 | the checkerboard depends on A0 alone: dead or aliased A1..A3 still pass 512 bits | a bench that writes sixteen different words | `words`: each address bit in four data bits, true and complement, then the complements (row `words_tt`) | typical corner run |
 | R2 | a CE register clocked only when CE is high never captures a 0: an idle cycle after a write repeats the write | the cycle registers (read = CE and not WE, write = CE and WE) are in `ctrl` on the ungated CLK, reset by RET; raw CE/WE only gate CKA/CKD | `rettrip` and `pattern` run idle cycles after writes; `w1r0` ends with a write and an idle cycle with WE high and prints the highest WWL5/RWL5 there (row `idle_wordlines_tt`) | fixed in the circuit; typical corner run |
 | R3 | the write drivers leak from VDD into floating WBLs in retention, outside I(VDDA) | the retention bench meters the write drivers' VDD apart and adds it | `retention`: i_bit_pa = (I(VDDA) + I(VDD of the write drivers)) / 256 at the worst pattern | see README.md |
-| N1 | (first cut) the sense latch's input pair takes its channel charge from the floating read bitline when SAE rises: an unread '0' bitline fell 190 mV against VREF at 0.85 VDD; the block bench, which fed RBL through 5 kOhm, hid it | input pair 1.0 / 0.3 um (a third of the gate charge), VREF = 0.75 VDD (k frozen for this cut) | `pattern` at tt and ss (the whole macro, bitlines floating during the read); `sense` at ss for the offset with the new pair | see README.md; the read margin with mismatch (the plan's own row) is still to be written (pending) |
+| N1 | (first cut) the sense latch's input pair takes its channel charge from the floating read bitline when SAE rises: an unread '0' bitline fell 190 mV against VREF at 0.85 VDD; the block bench, which fed RBL through 5 kOhm, hid it | input pair 1.0 / 0.3 um (a third of the gate charge), VREF = 0.75 VDD (k frozen for this cut) | `pattern` at tt and ss (the whole macro, bitlines floating during the read); `sense` at ss for the offset with the new pair; `words` at tt with trapezoidal integration | still open: `words` at tt read every '0' of a word as '1' in 3 of its 32 reads (494 of 512 bits, trap), while `pattern` with gear read 512; the '0' margin is thin and the read margin row with mismatch is still to be written (pending) |
 | N2 | (first cut) ngspice stops with 'timestep too small' in some whole-macro runs at 0.9 V and 0.8 V | options `method=gear klu`; the stops are recorded in docs/failures.md with every option tried | the runs of `pattern` at each corner | runs that still stop are listed in `signoff/pending` with the reason |
 | N3 | (first cut) read energy 2.58 pJ at tt 1.2 V against 2 pJ: the sense latches and the full swing of every '1' bitline | not fixed in this cut | `energy` (row `e_read`) | unmet, pending |
