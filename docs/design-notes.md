@@ -63,7 +63,7 @@ nodes saved (a copy of the deck with more `.save`, not a committed bench):
 |---|---|
 | ROWEN rises | 1.87 |
 | WLEN_R rises | 2.59 |
-| RBL0 (cell holding 1) falls past VREF (0.85 VDD) | 3.50 |
+| RBL0 (cell holding 1) falls past VREF (0.85 VDD in that run; now 0.75 VDD) | 3.50 |
 | RBL0 / RBLR fall past VDD/2 | 4.22 / 4.28 |
 | SAE rises (detector trip about 0.15 V at ss 0 C) | 6.79 |
 | OUTB0 falls | 7.12 |
