@@ -38,14 +38,15 @@ WREN low. The cycle and block contract is in `docs/design-notes.md`.
 
 All figures are from the **schematic** (estimated wire loads; no layout yet), made by
 `signoff sim signoff/sram16x16.toml BENCH --corner C` runs on 2026-12-24 with the netlists of this
-commit (the runs that `signoff run` repeats in CI; its table is build/signoff/sram16x16/spec/table.md).
+commit, and by the CI run of the same day on a clean clone (`make test`, 30 minutes on 8 cores:
+SIGNOFF OPEN, every figure equal to the single runs; its table is build/signoff/sram16x16/spec/table.md).
 No figure here is extracted or from the model (neither exists yet).
 
 | row | limit | figure (schematic) | where | status |
 |---|---|---|---|---|
 | function_tt | 512 bits | 512 | pattern, tt, 1.2 V, 27 C | met |
-| function_corners | 512 bits, every corner | 512 at tt; ss 0.9 V: ngspice stops (timestep too small) | pattern | pending |
-| pattern_0v9 | 512 bits at 0.9 V, every corner, extracted | 512 at tt; ss, sf, fs: ngspice stops | pattern | pending |
+| function_corners | 512 bits, every corner | 512 at tt; ngspice stops (timestep too small) at ss (665 ns), ff (861 ns), sf (683 ns), fs (721 ns) | pattern | pending |
+| pattern_0v9 | 512 bits at 0.9 V, every corner, extracted | 512 at tt and ff; ngspice stops at ss, sf, fs | pattern | pending |
 | pattern_0v8_ss (stretch) | 512 bits at 0.8 V, ss | 512 | pattern, ss, 0.8 V, 0 C | met (stretch) |
 | t_access | <= 8 ns, ss 0.9 V, 0 and 85 C | 6.99 ns (0 C), 6.53 ns (85 C) | access | met on the schematic |
 | hsnm_mean, hsnm_sigma, goal | mean - 4 sigma >= 50 mV at 0.7 V | worst mean 0.260 V (ff 85 C), worst sigma 9.9 mV (fs 85 C): 0.220 V | hsnm, 5 corners x 0/85 C x 50 samples | met |
