@@ -11,6 +11,7 @@ CORNER  ?= tt
 AT      ?=
 SAMPLES ?=
 GENERATED := cells/inreg.sp cells/sram16x16.sp cells/array.sp
+comma := ,
 
 .PHONY: all netlists sim bench test signoff check clean
 all: netlists
@@ -25,7 +26,7 @@ sim: netlists
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt
 
 bench: netlists
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT)) $(if $(SAMPLES),--samples $(SAMPLES))
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) $(foreach a,$(subst $(comma), ,$(AT)),--at $(a)) $(if $(SAMPLES),--samples $(SAMPLES))
 
 # Every configuration runs whole; SIGNOFF OPEN (all that fails is pending) passes, FAIL and ERROR
 # stop the build. The pending list is printed with the verdict.
