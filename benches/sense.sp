@@ -5,8 +5,9 @@ sense bench: 16 sense latches with output latches on one VREF net (offset, kickb
 
 * supplies: ramp, then hold (state from the ramp, no .op)
 Vdd vdd 0 PWL(0 0 20n {vdd})
-* VREF: 0.75 x VDD through 1 kOhm onto the decoupling capacitor
-Vrefs vrefs 0 PWL(0 0 20n {0.75*vdd})
+* VREF: kref x VDD (the macro's 0.75) through 1 kOhm onto the decoupling capacitor
+.param kref=0.75
+Vrefs vrefs 0 PWL(0 0 20n {kref*vdd})
 Rref vrefs vref 1k
 Xcap vref 0 vrefcap
 
@@ -16,13 +17,13 @@ Xsaeb sae saein vdd 0 sg13g2_buf_8
 
 * RBL inputs, each through 5 kOhm onto a 20 fF bitline estimate (17 cell drains + wire)
 * X0: slow ramp across VREF (2.0 mV a cycle)
-Vin0 in0 0 PWL(0 0 20n {0.75*vdd-0.062} 38n {0.75*vdd-0.062} 284n {0.75*vdd+0.062})
+Vin0 in0 0 PWL(0 0 20n {kref*vdd-0.062} 38n {kref*vdd-0.062} 284n {kref*vdd+0.062})
 Rin0 in0 rbl0 5k
 * X1: VREF - 100 mV (reads 1) in even cycles, VREF + 100 mV (reads 0) in odd cycles
-Vin1 in1 0 PULSE({0.75*vdd-0.1} {0.75*vdd+0.1} 42n 100p 100p 3.9n 8n)
+Vin1 in1 0 PULSE({kref*vdd-0.1} {kref*vdd+0.1} 42n 100p 100p 3.9n 8n)
 Rin1 in1 rbl1 5k
 * X2..X15: VREF - 150 mV, a word of ones: every VREF-side device wins, the worst kickback on VREF
-Vinr inr 0 PWL(0 0 20n {0.75*vdd-0.15})
+Vinr inr 0 PWL(0 0 20n {kref*vdd-0.15})
 Rin2 inr rbl2 5k
 Rin3 inr rbl3 5k
 Rin4 inr rbl4 5k
@@ -120,13 +121,13 @@ Xld15 qb15 q15 vdd 0 sg13g2_buf_1
 Cq15 q15 0 5f
 Crb15 rbl15 0 20f
 
-* capacitance of one vrefcap at 0.75 x VDD: 40 mV ramp in 2 ns, C = I / (dV/dt)
-Vcm cms 0 PWL(0 0 20n {0.75*vdd-0.02} 30n {0.75*vdd-0.02} 32n {0.75*vdd+0.02})
+* capacitance of one vrefcap at kref x VDD: 40 mV ramp in 2 ns, C = I / (dV/dt)
+Vcm cms 0 PWL(0 0 20n {kref*vdd-0.02} 30n {kref*vdd-0.02} 32n {kref*vdd+0.02})
 Rcm cms cm 10
 Xcm cm 0 vrefcap
 
 .save v(vdd) v(vref) v(sae) v(rbl0) v(out0) v(outb0) v(q0) v(rbl1) v(out1) v(outb1) v(q1) i(Vcm) i(Vdd)
-.save v(out2) v(outb2) v(out15) v(outb15) v(rbl2)
+.save v(out2) v(outb2) v(out15) v(outb15) v(rbl2) v(vrefs)
 
 .control
 set num_threads=1
@@ -135,7 +136,7 @@ let ok = 1
 * supply and threshold
 meas tran vd find v(vdd) at=39n
 let vh = vd/2
-let vr0 = 0.75*vd
+meas tran vr0 find v(vrefs) at=39n
 * --- vrefcap: C = |I| * 2 ns / 40 mV
 let iavg = 0
 meas tran iavg avg i(Vcm) from=30.8n to=31.8n

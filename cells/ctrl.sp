@@ -51,8 +51,9 @@ XWB WREN wren_n VDD VSS sg13g2_inv_4
 XD4 rowdd rowd VDD VSS sg13g2_dlygate4sd1_1
 XPO pre rowdd CLK RET VDD VSS sg13g2_or3_1
 XPB PRE_N pre VDD VSS sg13g2_buf_8
-* --- replica detector: a skewed inverter whose trip (about 0.4 VDD) lies well below VREF
-*     (0.75 VDD), so a read '1' bitline is past VREF by the latch offset when SAE rises
+* --- replica detector: a skewed inverter whose trip lies well below VREF (0.75 VDD); about
+*     0.15 V at ss 0.9 V 0 C (access bench, docs/design-notes.md), so a read '1' bitline is past
+*     VREF by the latch offset when SAE rises
 XMDP det RBLR VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 * weak, long pull-up: lowers the trip and adds RBLR's extra margin
 XMDN det RBLR VSS VSS sg13_lv_nmos w=0.6u l=0.13u

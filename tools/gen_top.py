@@ -41,7 +41,7 @@ def top():
 *   RET        retention bias (level): precharge off, write drivers floating, every wordline low,
 *              every CS high
 *   Q0..Q15    read data, valid t_access after CLK rise, held until the next read
-*   VREF       sense reference, k x VDD from the host (k = 0.75, frozen on the datasheet), decoupled here by vrefcap
+*   VREF       sense reference, k x VDD from the host (k = 0.75, frozen for this cut; the datasheet comes later), decoupled here by vrefcap
 *   VDD        periphery supply; VDDA array, replica column and read-bitline precharge; VSS ground
 * The array source (VSSA of the array) is tied to VSS: the raised array source was studied and not
 * chosen (docs/design-notes.md); the port stays for the later retention regulator.
