@@ -10,17 +10,17 @@ BENCH   ?= pattern
 CORNER  ?= tt
 AT      ?=
 SAMPLES ?=
-GENERATED := cells/inreg.sp cells/sram16x16.sp cells/array.sp
+GENERATED := cells/inreg.sp cells/sram16x16.sp cells/array.sp benches/sram16x16_split.sp
 comma := ,
 
 .PHONY: all netlists sim bench test signoff check clean
 all: netlists
 
 netlists: $(GENERATED)
-cells/inreg.sp cells/sram16x16.sp: tools/gen_top.py
-	$(PYTHON) tools/gen_top.py
-cells/array.sp: tools/gen_array.py
-	$(PYTHON) tools/gen_array.py
+cells/inreg.sp cells/sram16x16.sp benches/sram16x16_split.sp: tools/gen_top.tcl
+	tclsh tools/gen_top.tcl
+cells/array.sp: tools/gen_array.tcl
+	tclsh tools/gen_array.tcl
 
 sim: netlists
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt

@@ -21,7 +21,7 @@ XC wbl wblb vdda wwl rwl cs vdda vssa 0 bitcell
 .save v(wwl) v(xc.q) v(xc.qb) v(vdda)
 * trapezoidal integration for this bench: with the configuration's gear method (reltol 1e-3 or
 * 1e-4) one or two of 100 samples at ff or tt, 0 C, stopped with 'timestep too small' while the
-* cell flipped on the slowly ramped wordline (docs/failures.md)
+* cell flipped on the slowly ramped wordline (doc/failures.md)
 .options method=trap
 .control
 set num_threads=1

@@ -42,7 +42,7 @@ XDG15 s_d15 s_a3 s_ph vdrv 0 sg13g2_xnor2_1
 .save v(vdd) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
 + v(Q12) v(Q13) v(Q14) v(Q15)
 * trapezoidal integration for this bench: with the configuration's gear method ngspice stopped
-* with 'timestep too small' in this deck (docs/failures.md); KLU comes from the configuration
+* with 'timestep too small' in this deck (doc/failures.md); KLU comes from the configuration
 .options method=trap
 .control
 set num_threads=1

@@ -5,7 +5,7 @@
 * read current off QB; CS high in hold keeps the latch static and stacks MC on MN2 for Q = 0.
 * Ports: WBL WBLB RBL WWL RWL CS VDDA VSSA VSS. NMOS sources on VSSA (array source), NMOS bodies
 * on VSS, PMOS bodies on VDDA. Internal nodes: q, qb, x.
-* Budgets met (schematic, docs/notes-cell.md): retention <= 600 pA a bit at ff 0.7 V 85 C;
+* Budgets met (schematic, doc/notes-cell.md): retention <= 600 pA a bit at ff 0.7 V 85 C;
 * hold SNM mean - 4 sigma >= 50 mV at 0.7 V; write margin mean - 4 sigma >= 100 mV at 0.9 V with a
 * mean trip <= 0.65 V at sf 0 C (F2); RBL half swing well under 1.5 ns at ss 0.9 V 0 C.
 * Sizes from the leakage table (benches/leakage.sp, ff 0.7 V 85 C): NMOS Ioff is least at

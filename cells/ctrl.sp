@@ -1,6 +1,6 @@
 * ctrl: clock gating, cycle registers, phase sequencing, precharge interlock, retention bias and
 * the replica detector of sram16x16.
-* Ports: CLK CE WE RET RBLR PRE_N ROWEN WLEN_R WLEN_W WREN SAE CKD CKA VDD VSS
+* Ports: CLK CE WE RET RBLR PRE_N ROWEN WLEN_R WLEN_W WREN SAE CKD CKA RET_N VDD VSS
 *   CLK, CE, WE, RET  from the host (CE and WE sampled at CLK rise; RET level-sensitive)
 *   RBLR              the replica read bitline (precharged to VDDA, discharged by the read row's replica cell)
 *   PRE_N             precharge, active low: on only while CLK is low, the row lines have been
@@ -11,10 +11,11 @@
 *   WREN              write drivers on; rises with the write register, falls last
 *   SAE               sense enable: the replica bitline has fallen past the detector's trip
 *   CKA, CKD          gated clocks: address registers only when CE, data registers only on writes (F5)
+*   RET_N             the array source switch's gate (footer): high in operation, low in retention
 * Budget: CLK rise to ROWEN about 0.5 ns at ss 0.9 V (register + predecode allowance); SAE ends RWL.
 * Kit standard cells serve as registers, clock gates, delays and glue gates; the replica detector
 * is the block's own skewed inverter.
-.subckt ctrl CLK CE WE RET RBLR PRE_N ROWEN WLEN_R WLEN_W WREN SAE CKD CKA VDD VSS
+.subckt ctrl CLK CE WE RET RBLR PRE_N ROWEN WLEN_R WLEN_W WREN SAE CKD CKA RET_N VDD VSS
 * --- clock gating (kit latch-based clock gates, glitch-free: GATE is latched while CLK is low)
 XGA CKA CLK CE VDD VSS sg13g2_lgcp_1
 XWEN cew CE WE VDD VSS sg13g2_and2_1
@@ -52,7 +53,7 @@ XD4 rowdd rowd VDD VSS sg13g2_dlygate4sd1_1
 XPO pre rowdd CLK RET VDD VSS sg13g2_or3_1
 XPB PRE_N pre VDD VSS sg13g2_buf_8
 * --- replica detector: a skewed inverter whose trip lies well below VREF (0.75 VDD); about
-*     0.15 V at ss 0.9 V 0 C (access bench, docs/design-notes.md), so a read '1' bitline is past
+*     0.15 V at ss 0.9 V 0 C (access bench, doc/design-notes.md), so a read '1' bitline is past
 *     VREF by the latch offset when SAE rises
 XMDP det RBLR VDD VDD sg13_lv_pmos w=0.15u l=0.5u
 * weak, long pull-up: lowers the trip and adds RBLR's extra margin
@@ -61,4 +62,7 @@ XMDN det RBLR VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XDI det_n det VDD VSS sg13g2_inv_1
 XSN sae_i det_n RET VDD VSS sg13g2_nor2_1
 XSB SAE sae_i VDD VSS sg13g2_buf_8
+* --- array source switch: RET_N drives the footer's 40 um gate (about 60 fF); it only moves at
+*     retention entry and exit, so a small inverter suffices
+XRNB RET_N RET VDD VSS sg13g2_inv_2
 .ends ctrl

@@ -4,7 +4,7 @@
     plot_waves.py FILE OUT.png [--cols v(clk),v(q0)] [--from NS] [--to NS] [--title TEXT]
 
 Used to look at a bench's main nodes and to draw the datasheet's curves; the PNGs it writes
-say in docs/ which run made them."""
+say in doc/ which run made them."""
 import argparse
 import sys
 

@@ -32,7 +32,7 @@ Read: CLK rise -> registers -> CS[r] low -> RWL[r] high -> the replica bitline f
 detector's trip -> SAE -> 16 clocked latches compare RBL with VREF -> NAND set-reset output
 latches -> Q. SAE ends the wordline; precharge returns only when CLK is low and the row is
 released. Write: CLK rise -> WREN, CS[r] low, WWL[r] high until CLK falls; then CS high, WWL low,
-WREN low. The cycle and block contract is in `docs/design-notes.md`.
+WREN low. The cycle and block contract is in `doc/design-notes.md`.
 
 ## Results
 
@@ -64,8 +64,8 @@ No figure here is extracted or from the model (neither exists yet).
 Block figures (schematic, design benches, no row): RWL at the far end 1.83 ns after CLK at ss
 0.9 V 0 C (`rowdec`); sense latch SAE to Q 0.90 ns, systematic offset -6.6 mV, VREF kickback
 2.7 mV, vrefcap 4.64 pF at ss 0.9 V 0 C (`sense`); per-device leakage table at ff 0.7 V 85 C
-(`leakage`). Design notes: `docs/design-notes.md`, `docs/notes-cell.md`,
-`docs/notes-periphery.md`; review table: `docs/review.md`; failures: `docs/failures.md`.
+(`leakage`). Design notes: `doc/design-notes.md`, `doc/notes-cell.md`,
+`doc/notes-periphery.md`; review table: `doc/design_review.rst`; failures: `doc/failures.md`.
 
 ## Ports and timing
 
@@ -115,4 +115,4 @@ stability or start-up row exists.
 - `benches/`: ngspice decks, one a bench; `tools/readback.py` measures the whole-macro benches'
   read-back and access from their waveforms (tests in `tests/`).
 - `signoff/`: the configuration, the locked limits (an equal copy) and the pending list.
-- `docs/`: design notes, review table, failures.
+- `doc/`: design notes, review table, failures.

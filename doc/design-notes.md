@@ -26,7 +26,7 @@ Data polarity: D = 1 writes Q = 1; a cell holding Q = 1 discharges its RBL in a 
 VREF reads as Q = 1.
 
 The registered enable and write bits live in `ctrl` as its two cycle registers, clocked by the
-ungated CLK so that an idle cycle (CE = 0) clears them (review case R2 in `docs/review.md`):
+ungated CLK so that an idle cycle (CE = 0) clears them (review case R2 in `doc/design_review.rst`):
 RD = CE and not WE, WR = CE and WE, sampled at CLK rise. The raw CE and WE only gate the clocks
 CKA (CE) and CKD (CE and WE) through the kit's clock gate.
 

@@ -105,7 +105,7 @@ cause, and the fix. All runs are on the schematic.
   cycles 18, 21 and 57 every bit holding '0' read '1', every '1' read right. Cause: not yet
   traced; all zeros of one read failing together points at the read bitlines' common droop
   (kick, precharge state) rather than at a column. Open, listed in `signoff/pending` (words_tt)
-  and in docs/review.md (N1).
+  and in doc/design_review.rst (N1).
 - **Retention round trip has no figure yet (rettrip, tt, schematic).** With gear integration
   ngspice stops with 'timestep too small' at 59 ns (the end of the supply ramp); with
   trapezoidal integration the 13.5 us run (12 us of it the retention excursion with the clock
