@@ -5,7 +5,6 @@ access: read access of sram16x16 from CLK rise, critical address, every bit risi
 .include cells/array.sp
 .include cells/sram16x16.sp
 .include benches/macro_harness.sp
-.param tcyc=20n t0=300n tr=100p
 VDD vdd 0 pwl(0 0 100n {vdd})
 VDDA vdda 0 pwl(0 0 100n {vdd})
 VDRV vdrv 0 pwl(0 0 100n {vdd})
@@ -38,14 +37,15 @@ XDB12 s_d12 s_dd vdrv 0 sg13g2_buf_1
 XDB13 s_d13 s_dd vdrv 0 sg13g2_buf_1
 XDB14 s_d14 s_dd vdrv 0 sg13g2_buf_1
 XDB15 s_d15 s_dd vdrv 0 sg13g2_buf_1
-.save v(vdd) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
+.save v(vdd) v(t0_ns) v(tcyc_ns) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
 + v(Q12) v(Q13) v(Q14) v(Q15)
+.tran 10p {t0+11*tcyc} 0 200p
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 520n 0 200p
-wrdata q.txt v(vdd) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
+run
+wrdata q.txt v(vdd) v(t0_ns) v(tcyc_ns) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
 * t_access_ns and hold_bits_ok come from q.txt by tools/readback.py access (the bench's post script)
 .endc
 .end

@@ -3,6 +3,17 @@
 * each Q is loaded by a kit buffer input and 5 fF; VREF comes through 1 kOhm from 0.75 x VDD.
 * The bench buffers and loads run from their own supply vdrv, so the macro's pins (VDD, VDDA)
 * carry only the macro's current. The deck defines vdd, vdda, vdrv and the s_* sources.
+*
+* Time base of every whole-macro bench: cycle n starts at the CLK rise t0 + n tcyc; edges tr.
+* The read is self-timed from the CLK rise, so the cycle follows the supply: at each supply it
+* leaves the slowest corner there its access, the precharge in the CLK-low phase and the 0.2 ns
+* sampling margin (ss, 0.9 V, 0 C: access 7.0 ns, schematic, first cut; 0.8 V is the stretch
+* row's supply). t0 leaves the supply ramp (100 ns) and the power-up settling 50 ns. The decks
+* write t0 and tcyc as the columns v(t0_ns) and v(tcyc_ns) of their q.txt, which
+* tools/readback.py reads, so the deck and the read-back share one time base.
+.param t0=150n tr=100p tcyc={vdd > 1.05 ? 10n : (vdd > 0.85 ? 16n : 24n)}
+VT0 t0_ns 0 {t0/1n}
+VTC tcyc_ns 0 {tcyc/1n}
 XBCLK CLK s_clk vdrv 0 sg13g2_buf_4
 XBCE CE s_ce vdrv 0 sg13g2_buf_1
 XBWE WE s_we vdrv 0 sg13g2_buf_1

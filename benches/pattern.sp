@@ -1,12 +1,12 @@
 pattern: checkerboard and inverse through the whole sram16x16 macro, full array
 * From a supply ramp, two idle cycles, then 16 writes of 0xAAAA (even address) / 0x5555 (odd),
-* 16 reads, 16 writes of the inverse and 16 reads; one 20 ns cycle, CLK 50 % duty.
+* 16 reads, 16 writes of the inverse and 16 reads; CLK 50 % duty, the cycle set by the supply
+* (time base in benches/macro_harness.sp).
 * Q is sampled 0.2 ns before each next CLK rise; bits_ok (tools/readback.py checker) counts the
 * 512 bits read back right; a run that stops short or loses a column reads -1.
 .include cells/array.sp
 .include cells/sram16x16.sp
 .include benches/macro_harness.sp
-.param tcyc=20n t0=300n tr=100p
 VDD vdd 0 pwl(0 0 100n {vdd})
 VDDA vdda 0 pwl(0 0 100n {vdd})
 VDRV vdrv 0 pwl(0 0 100n {vdd})
@@ -39,14 +39,15 @@ XDG12 s_d12 s_a0 s_ph vdrv 0 sg13g2_xor2_1
 XDG13 s_d13 s_a0 s_ph vdrv 0 sg13g2_xnor2_1
 XDG14 s_d14 s_a0 s_ph vdrv 0 sg13g2_xor2_1
 XDG15 s_d15 s_a0 s_ph vdrv 0 sg13g2_xnor2_1
-.save v(vdd) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
+.save v(vdd) v(t0_ns) v(tcyc_ns) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
 + v(Q12) v(Q13) v(Q14) v(Q15)
+.tran 50p {t0+66*tcyc} 0 1n
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 50p 1630n 0 1n
-wrdata q.txt v(vdd) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
+run
+wrdata q.txt v(vdd) v(t0_ns) v(tcyc_ns) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
 * bits_ok is counted from q.txt by tools/readback.py checker (the bench's post script)
 .endc
 .end

@@ -1,26 +1,35 @@
-rettrip: retention round trip of sram16x16: write, RET and 0.7 V for 10 us, read back
+rettrip: retention round trip of sram16x16: write, RET and 0.7 V, read back
 * From a supply ramp: 16 writes of the checkerboard at the corner's supply, an idle cycle, CLK
-* stopped, RET high, VDD = VDDA ramped to 0.7 V in 1 us, held 10 us, ramped back, RET low, two idle
-* cycles, 16 reads. bits_ok (of 256): Q before each next rise (tools/readback.py rettrip).
+* stopped, RET high, VDD = VDDA ramped to 0.7 V at 1 V/us (the interface's limit), held thold,
+* ramped back, RET low, two idle cycles, 16 reads. bits_ok (of 256): Q before each next rise
+* (tools/readback.py rettrip, first read cycle from the column v(rd0_cyc)). thold is 4 us: at
+* ff 85 C the array source settles with a time constant near 1 us (review A3), so its lift is
+* reached within the hold; a longer hold adds CPU time and no new state.
 .include cells/array.sp
 .include cells/sram16x16.sp
 .include benches/macro_harness.sp
-.param tcyc=20n t0=300n tr=100p tdown={t0+20*tcyc} tret=0.7
-* supplies: ramp up, then the retention excursion (at most 1 V/us); the bench drivers follow VDD
-VDD vdd 0 pwl(0 0 100n {vdd} {tdown} {vdd} {tdown+1u} {tret} {tdown+11u} {tret} {tdown+12u} {vdd})
-VDDA vdda 0 pwl(0 0 100n {vdd} {tdown} {vdd} {tdown+1u} {tret} {tdown+11u} {tret} {tdown+12u} {vdd})
-VDRV vdrv 0 pwl(0 0 100n {vdd} {tdown} {vdd} {tdown+1u} {tret} {tdown+11u} {tret} {tdown+12u} {vdd})
-* cycle n starts at CLK rise t0 + n tcyc; the clock is stopped (low) from cycle 19 to cycle 639
+.param tret=0.7 thold=4u tramp={(vdd-tret)*1u} tdown={t0+20*tcyc}
+* the clock is stopped for nstop whole cycles (19 .. 18 + nstop) that hold the excursion and RET's
+* fall, with nstop chosen so that the reads start at address 0: rd0 = 21 + nstop = 2 mod 16
+.param nmin={ceil((2*tramp+thold+100n)/tcyc)+2}
+.param nstop={16*ceil((nmin-13)/16)+13}
+.param rd0={21+nstop}
+VRD0 rd0_cyc 0 {rd0}
+* supplies: ramp up, then the retention excursion; the bench drivers follow VDD
+VDD vdd 0 pwl(0 0 100n {vdd} {tdown} {vdd} {tdown+tramp} {tret} {tdown+tramp+thold} {tret} {tdown+2*tramp+thold} {vdd})
+VDDA vdda 0 pwl(0 0 100n {vdd} {tdown} {vdd} {tdown+tramp} {tret} {tdown+tramp+thold} {tret} {tdown+2*tramp+thold} {vdd})
+VDRV vdrv 0 pwl(0 0 100n {vdd} {tdown} {vdd} {tdown+tramp} {tret} {tdown+tramp+thold} {tret} {tdown+2*tramp+thold} {vdd})
+* cycle n starts at CLK rise t0 + n tcyc; the clock is stopped (low) over cycles 19 .. 18 + nstop
 VCK s_ck 0 pulse(0 {vdd} {t0} {tr} {tr} {tcyc/2-tr} {tcyc})
-VCKEN s_cken 0 pwl(0 {vdd} {t0+18.75*tcyc} {vdd} {t0+18.75*tcyc+tr} 0 {t0+639.75*tcyc} 0 {t0+639.75*tcyc+tr} {vdd})
+VCKEN s_cken 0 pwl(0 {vdd} {t0+18.75*tcyc} {vdd} {t0+18.75*tcyc+tr} 0 {t0+(18.75+nstop)*tcyc} 0 {t0+(18.75+nstop)*tcyc+tr} {vdd})
 XCKG s_clk s_ck s_cken vdrv 0 sg13g2_and2_1
-* CE: writes in cycles 2..17, reads in 642..657; WE: writes
+* CE: writes in cycles 2..17, reads in rd0 .. rd0 + 15; WE: writes
 VCE s_ce 0 pwl(0 0 {t0+1.5*tcyc} 0 {t0+1.5*tcyc+tr} {vdd} {t0+17.5*tcyc} {vdd} {t0+17.5*tcyc+tr} 0
-+ {t0+641.5*tcyc} 0 {t0+641.5*tcyc+tr} {vdd} {t0+657.5*tcyc} {vdd} {t0+657.5*tcyc+tr} 0)
++ {t0+(rd0-0.5)*tcyc} 0 {t0+(rd0-0.5)*tcyc+tr} {vdd} {t0+(rd0+15.5)*tcyc} {vdd} {t0+(rd0+15.5)*tcyc+tr} 0)
 VWE s_we 0 pwl(0 0 {t0+1.5*tcyc} 0 {t0+1.5*tcyc+tr} {vdd} {t0+17.5*tcyc} {vdd} {t0+17.5*tcyc+tr} 0)
 * RET: high one cycle after the idle CLK rise of cycle 18, low 100 ns after the supply is back
-VRET s_ret 0 pwl(0 0 {t0+19*tcyc} 0 {t0+19*tcyc+tr} {vdd} {tdown+12.1u} {vdd} {tdown+12.1u+tr} 0)
-* address = (n - 2) mod 16 (cycles 2..17 and 642..657 both start at address 0)
+VRET s_ret 0 pwl(0 0 {t0+19*tcyc} 0 {t0+19*tcyc+tr} {vdd} {tdown+2*tramp+thold+100n} {vdd} {tdown+2*tramp+thold+100n+tr} 0)
+* address = (n - 2) mod 16 (cycles 2..17 and rd0 .. rd0 + 15 both start at address 0)
 VA0 s_a0 0 pulse(0 {vdd} {t0+2.5*tcyc} {tr} {tr} {tcyc-tr} {2*tcyc})
 VA1 s_a1 0 pulse(0 {vdd} {t0+3.5*tcyc} {tr} {tr} {2*tcyc-tr} {4*tcyc})
 VA2 s_a2 0 pulse(0 {vdd} {t0+5.5*tcyc} {tr} {tr} {4*tcyc-tr} {8*tcyc})
@@ -42,14 +51,17 @@ XDG12 s_d12 s_a0 vdrv 0 sg13g2_buf_1
 XDG13 s_d13 s_a0 vdrv 0 sg13g2_inv_1
 XDG14 s_d14 s_a0 vdrv 0 sg13g2_buf_1
 XDG15 s_d15 s_a0 vdrv 0 sg13g2_inv_1
-.save v(vdd) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
+.save v(vdd) v(t0_ns) v(tcyc_ns) v(rd0_cyc) v(xdut.vssa) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
 + v(Q12) v(Q13) v(Q14) v(Q15)
+.tran 50p {t0+(rd0+16)*tcyc} 0 2n
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 50p 13480n 0 2n
-wrdata q.txt v(vdd) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
+run
+* the array source's highest level, reached in the hold (its lift; 0 V in operation)
+meas tran vssa_max_v max v(xdut.vssa)
+wrdata q.txt v(vdd) v(t0_ns) v(tcyc_ns) v(rd0_cyc) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
 * bits_ok is counted from q.txt by tools/readback.py rettrip (the bench's post script)
 .endc
 .end

@@ -1,23 +1,28 @@
 shortclk: reads whose CLK-high phase (1 ns) is shorter than the access (F6)
 * As the access bench: write 0x0000 to address 15 and 0xFFFF to address 14 with a 50 % clock, then
-* six reads alternating 15, 14 with CLK high for 1 ns of each 20 ns cycle. bits_ok (of 96): Q before
-* each next rise (tools/readback.py shortclk); t_access_ns shows the read outlasting CLK high.
+* six reads alternating 15, 14 with CLK high for 1 ns of each cycle (time base in macro_harness).
+* bits_ok (of 96): Q before each next rise (tools/readback.py shortclk); t_access_ns shows the read
+* outlasting CLK high.
 .include cells/array.sp
 .include cells/sram16x16.sp
 .include benches/macro_harness.sp
-.param tcyc=20n t0=300n tr=100p
 VDD vdd 0 pwl(0 0 100n {vdd})
 VDDA vdda 0 pwl(0 0 100n {vdd})
 VDRV vdrv 0 pwl(0 0 100n {vdd})
 * cycle n starts at CLK rise t0 + n tcyc; inputs change at the CLK fall before it
 * 50 % duty while writing (cycles 0..3), then CLK high for 1 ns of each cycle
 VCLK s_clk 0 pwl(0 0
-+ 300n 0 300.1n {vdd} 310.0n {vdd} 310.1n 0 320n 0 320.1n {vdd} 330.0n {vdd} 330.1n 0 340n 0
-+ 340.1n {vdd} 350.0n {vdd} 350.1n 0 360n 0 360.1n {vdd} 370.0n {vdd} 370.1n 0 380n 0
-+ 380.1n {vdd} 381.0n {vdd} 381.1n 0 400n 0 400.1n {vdd} 401.0n {vdd} 401.1n 0 420n 0
-+ 420.1n {vdd} 421.0n {vdd} 421.1n 0 440n 0 440.1n {vdd} 441.0n {vdd} 441.1n 0 460n 0
-+ 460.1n {vdd} 461.0n {vdd} 461.1n 0 480n 0 480.1n {vdd} 481.0n {vdd} 481.1n 0 500n 0
-+ 500.1n {vdd} 501.0n {vdd} 501.1n 0)
++ {t0+0*tcyc} 0 {t0+0*tcyc+tr} {vdd} {t0+0.5*tcyc} {vdd} {t0+0.5*tcyc+tr} 0
++ {t0+1*tcyc} 0 {t0+1*tcyc+tr} {vdd} {t0+1.5*tcyc} {vdd} {t0+1.5*tcyc+tr} 0
++ {t0+2*tcyc} 0 {t0+2*tcyc+tr} {vdd} {t0+2.5*tcyc} {vdd} {t0+2.5*tcyc+tr} 0
++ {t0+3*tcyc} 0 {t0+3*tcyc+tr} {vdd} {t0+3.5*tcyc} {vdd} {t0+3.5*tcyc+tr} 0
++ {t0+4*tcyc} 0 {t0+4*tcyc+tr} {vdd} {t0+4*tcyc+1n} {vdd} {t0+4*tcyc+1n+tr} 0
++ {t0+5*tcyc} 0 {t0+5*tcyc+tr} {vdd} {t0+5*tcyc+1n} {vdd} {t0+5*tcyc+1n+tr} 0
++ {t0+6*tcyc} 0 {t0+6*tcyc+tr} {vdd} {t0+6*tcyc+1n} {vdd} {t0+6*tcyc+1n+tr} 0
++ {t0+7*tcyc} 0 {t0+7*tcyc+tr} {vdd} {t0+7*tcyc+1n} {vdd} {t0+7*tcyc+1n+tr} 0
++ {t0+8*tcyc} 0 {t0+8*tcyc+tr} {vdd} {t0+8*tcyc+1n} {vdd} {t0+8*tcyc+1n+tr} 0
++ {t0+9*tcyc} 0 {t0+9*tcyc+tr} {vdd} {t0+9*tcyc+1n} {vdd} {t0+9*tcyc+1n+tr} 0
++ {t0+10*tcyc} 0 {t0+10*tcyc+tr} {vdd} {t0+10*tcyc+1n} {vdd} {t0+10*tcyc+1n+tr} 0)
 * cycles 2, 3 write; 4..9 read; 0, 1 and 10 idle
 VCE s_ce 0 pwl(0 0 {t0+1.5*tcyc} 0 {t0+1.5*tcyc+tr} {vdd} {t0+9.5*tcyc} {vdd} {t0+9.5*tcyc+tr} 0)
 VWE s_we 0 pwl(0 0 {t0+1.5*tcyc} 0 {t0+1.5*tcyc+tr} {vdd} {t0+3.5*tcyc} {vdd} {t0+3.5*tcyc+tr} 0)
@@ -45,14 +50,15 @@ XDB12 s_d12 s_dd vdrv 0 sg13g2_buf_1
 XDB13 s_d13 s_dd vdrv 0 sg13g2_buf_1
 XDB14 s_d14 s_dd vdrv 0 sg13g2_buf_1
 XDB15 s_d15 s_dd vdrv 0 sg13g2_buf_1
-.save v(vdd) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
+.save v(vdd) v(t0_ns) v(tcyc_ns) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
 + v(Q12) v(Q13) v(Q14) v(Q15)
+.tran 10p {t0+11*tcyc} 0 200p
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 520n 0 200p
-wrdata q.txt v(vdd) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
+run
+wrdata q.txt v(vdd) v(t0_ns) v(tcyc_ns) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
 * bits_ok and t_access_ns come from q.txt by tools/readback.py shortclk (the bench's post script)
 .endc
 .end

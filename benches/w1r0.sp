@@ -7,7 +7,6 @@ w1r0: write 1 -> 0, then read the same row in the next cycle (F7)
 .include cells/array.sp
 .include cells/sram16x16.sp
 .include benches/macro_harness.sp
-.param tcyc=20n t0=300n tr=100p
 VDD vdd 0 pwl(0 0 100n {vdd})
 VDDA vdda 0 pwl(0 0 100n {vdd})
 VDRV vdrv 0 pwl(0 0 100n {vdd})
@@ -40,22 +39,26 @@ XDB12 s_d12 s_dd vdrv 0 sg13g2_buf_1
 XDB13 s_d13 s_dd vdrv 0 sg13g2_buf_1
 XDB14 s_d14 s_dd vdrv 0 sg13g2_buf_1
 XDB15 s_d15 s_dd vdrv 0 sg13g2_buf_1
-.save v(xdut.wwl5) v(xdut.rwl5) v(vdd) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
+.save v(xdut.wwl5) v(xdut.rwl5) v(vdd) v(t0_ns) v(tcyc_ns) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
 + v(Q12) v(Q13) v(Q14) v(Q15)
+.tran 10p {t0+12*tcyc} 0 200p
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 540n 0 200p
+run
 * the idle cycle 10 runs from t0 + 10 tcyc = 500 ns to 520 ns
-meas tran idle_wwl_max max v(xdut.wwl5) from=500n to=520n
-meas tran idle_rwl_max max v(xdut.rwl5) from=500n to=520n
+* cycle 10, the idle cycle: from t0 + 10 tcyc to t0 + 11 tcyc (the deck's time base)
+let t_idle0 = (v(t0_ns)[0] + 10*v(tcyc_ns)[0])*1e-9
+let t_idle1 = (v(t0_ns)[0] + 11*v(tcyc_ns)[0])*1e-9
+meas tran idle_wwl_max max v(xdut.wwl5) from=$&t_idle0 to=$&t_idle1
+meas tran idle_rwl_max max v(xdut.rwl5) from=$&t_idle0 to=$&t_idle1
 let idle_wl_max_v = idle_wwl_max
 if idle_rwl_max gt idle_wwl_max
   let idle_wl_max_v = idle_rwl_max
 end
 echo "idle_wl_max_v = $&idle_wl_max_v"
-wrdata q.txt v(vdd) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
+wrdata q.txt v(vdd) v(t0_ns) v(tcyc_ns) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
 * bits_ok comes from q.txt by tools/readback.py w1r0 (the bench's post script)
 .endc
 .end

@@ -88,10 +88,20 @@ def crossing(t, y, level, rising, after, before=None):
 
 
 # --- schedules: (sample time, expected word, label) for every checked read ------------------
+# Each deck sets its first cycle's CLK rise t0 and its cycle tcyc (the cycle follows the
+# corner's supply) and writes them as the columns v(t0_ns) and v(tcyc_ns) of its q.txt; the
+# schedules below count in cycles, so the deck and this script share one definition of time.
 
-T0 = 300 * NS
-TCYC = 20 * NS
 EARLY = 0.2 * NS        # Q is sampled this long before the next CLK rise
+
+
+def timebase(cols):
+    """(t0, tcyc) in seconds from the deck's v(t0_ns) and v(tcyc_ns) columns."""
+    t0 = column(cols, "v(t0_ns)")[0] * NS
+    tcyc = column(cols, "v(tcyc_ns)")[0] * NS
+    if not (t0 > 0 and tcyc > 0):
+        raise MeasureError(f"bad time base t0 {t0:.4g} s, tcyc {tcyc:.4g} s")
+    return t0, tcyc
 
 
 def checker_word(a, inverse):
@@ -106,7 +116,7 @@ def distinct_word(a, inverse):
     return w ^ 0xFFFF if inverse else w
 
 
-def four_phase(word):
+def four_phase(word, t0, tcyc):
     """Cycles 2..17 write, 18..33 read, 34..49 write the inverse, 50..65 read it."""
     checks = []
     for n in range(18, 66):
@@ -114,11 +124,11 @@ def four_phase(word):
             continue
         inverse = n >= 50
         a = n - 18 - (32 if inverse else 0)
-        checks.append((T0 + (n + 1) * TCYC - EARLY, word(a, inverse), f"cycle {n} addr {a}"))
+        checks.append((t0 + (n + 1) * tcyc - EARLY, word(a, inverse), f"cycle {n} addr {a}"))
     return checks
 
 
-def access_reads():
+def access_reads(t0, tcyc):
     """The access bench: cycles 4..9 read addresses 15, 14, 15, ... holding 0x0000 / 0xFFFF.
 
     Returns the timed reads (clk rise, word, previous word), reads 2..6, and the hold checks:
@@ -126,32 +136,44 @@ def access_reads():
     words = [0x0000 if (n % 2 == 0) else 0xFFFF for n in range(4, 10)]
     timed, holds = [], []
     for k, n in enumerate(range(4, 10)):
-        rise = T0 + n * TCYC
+        rise = t0 + n * tcyc
         if k > 0:
             timed.append((rise, words[k], words[k - 1]))
-        holds.append((rise + TCYC / 2 - EARLY, words[k], f"cycle {n} before CLK fall"))
-        holds.append((rise + TCYC - EARLY, words[k], f"cycle {n} before next rise"))
+        holds.append((rise + tcyc / 2 - EARLY, words[k], f"cycle {n} before CLK fall"))
+        holds.append((rise + tcyc - EARLY, words[k], f"cycle {n} before next rise"))
     return timed, holds
 
 
-def reads_at(pairs):
+def reads_at(pairs, t0, tcyc):
     """Checks for reads in cycles n with expected words: [(n, word), ...]."""
-    return [(T0 + (n + 1) * TCYC - EARLY, w, f"cycle {n}") for n, w in pairs]
+    return [(t0 + (n + 1) * tcyc - EARLY, w, f"cycle {n}") for n, w in pairs]
 
 
-# Retention round trip: writes in cycles 2..17, idle cycle 18, the clock stops; RET, 0.7 V for
-# 10 us; the clock resumes for idle cycles 640 and 641, then reads addresses 0..15 in 642..657.
-RET_FIRST_READ = 642
+# Retention round trip: writes in cycles 2..17, idle cycle 18, the clock stops; RET and 0.7 V;
+# the clock resumes for two idle cycles, then reads addresses 0..15 from cycle rd0 on, which the
+# deck chooses (the stopped clock spans whole cycles) and writes as the column v(rd0_cyc).
+
+
+def first_read_cycle(cols):
+    rd0 = column(cols, "v(rd0_cyc)")[0]
+    if rd0 != round(rd0) or rd0 < 21 or (rd0 - 2) % 16:
+        raise MeasureError(f"first read cycle {rd0} is not a cycle at address 0 after the excursion")
+    return int(rd0)
+
 
 SCHEDULES = {
-    "checker": lambda: four_phase(checker_word),
-    "words": lambda: four_phase(distinct_word),
-    # F6: cycles 4..9 read 15, 14, ... (0x0000 / 0xFFFF) with a 1 ns CLK-high phase
-    "shortclk": lambda: reads_at([(n, 0x0000 if n % 2 == 0 else 0xFFFF) for n in range(4, 10)]),
+    "checker": lambda t0, tc: four_phase(checker_word, t0, tc),
+    "words": lambda t0, tc: four_phase(distinct_word, t0, tc),
+    # F6: cycles 4..9 read 15, 14, ... (0x0000 / 0xFFFF) with a short CLK-high phase
+    "shortclk": lambda t0, tc: reads_at([(n, 0x0000 if n % 2 == 0 else 0xFFFF) for n in range(4, 10)], t0, tc),
     # F7: row 5 written 1 -> 0 (cycle 3), read in cycle 4; 0 -> 1 (5), read (6); 1 -> 0 (7), read (8)
-    "w1r0": lambda: reads_at([(4, 0x0000), (6, 0xFFFF), (8, 0x0000)]),
-    "rettrip": lambda: reads_at([(RET_FIRST_READ + a, checker_word(a, False)) for a in range(16)]),
+    "w1r0": lambda t0, tc: reads_at([(4, 0x0000), (6, 0xFFFF), (8, 0x0000)], t0, tc),
 }
+
+
+def rettrip_checks(cols, t0, tcyc):
+    rd0 = first_read_cycle(cols)
+    return reads_at([(rd0 + a, checker_word(a, False)) for a in range(16)], t0, tcyc)
 
 
 def count_bits(cols, checks, vth=None):
@@ -172,7 +194,7 @@ def count_bits(cols, checks, vth=None):
     return ok, misses
 
 
-def access(cols, reads):
+def access(cols, reads, tcyc):
     """Worst CLK-rise-to-Q time over `reads` = [(clk rise time, expected word, previous word)].
 
     Only bits that change are timed (a bit that holds has no edge); each must cross VDD/2 in
@@ -190,7 +212,7 @@ def access(cols, reads):
             want, was = (word >> i) & 1, (prev >> i) & 1
             if want == was:
                 continue
-            tq = crossing(t, q[i], vdd / 2, want == 1, tclk, tclk + TCYC)
+            tq = crossing(t, q[i], vdd / 2, want == 1, tclk, tclk + tcyc)
             if tq is None:
                 raise MeasureError(f"Q{i} never {'rose' if want else 'fell'} after CLK at {tclk:.4g} s")
             if tq - tclk > worst[0]:
@@ -208,21 +230,23 @@ def main(argv):
     path = argv[2] if len(argv) > 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "q.txt")
     try:
         cols = read_wrdata(path)
+        t0, tcyc = timebase(cols)
         if what == "access":
-            timed, holds = access_reads()
-            tacc, (bit, edge, tclk) = access(cols, timed)
+            timed, holds = access_reads(t0, tcyc)
+            tacc, (bit, edge, tclk) = access(cols, timed, tcyc)
             ok, misses = count_bits(cols, holds)
             print(f"t_access_ns = {tacc / NS:.4f}")
             print(f"# worst: Q{bit} {edge} after the CLK rise at {tclk / NS:.2f} ns")
             print(f"hold_bits_ok = {ok}")
             for label, b, want, got in misses[:8]:
                 print(f"# miss: {label} bit {b} wanted {want} read {got}")
-        elif what in SCHEDULES:
-            ok, misses = count_bits(cols, SCHEDULES[what]())
+        elif what in SCHEDULES or what == "rettrip":
+            checks = rettrip_checks(cols, t0, tcyc) if what == "rettrip" else SCHEDULES[what](t0, tcyc)
+            ok, misses = count_bits(cols, checks)
             print(f"bits_ok = {ok}")
             if what == "shortclk":
-                timed, _ = access_reads()
-                tacc, _ = access(cols, timed)
+                timed, _ = access_reads(t0, tcyc)
+                tacc, _ = access(cols, timed, tcyc)
                 print(f"t_access_ns = {tacc / NS:.4f}")
             print(f"bits_missed = {len(misses)}")
             for label, bit, want, got in misses[:8]:

@@ -1,0 +1,148 @@
+Design review table of sram16x16
+================================
+
+Every finding of the plan's design review (F1 to F7), of the second review of the plan (R1 to
+R3), of the first cut (N1 to N3) and of the review of the change after the first landing (A1 to
+A5), with its failing case, its severity, the fix in the design (or the reason for none) and the
+test or run that covers it. "Status" says what has been run, at which corners and on which netlist;
+until the array is extracted every figure here is from the schematic (estimated wire loads).
+Figures name their run in ``README.md`` and the notes in ``doc/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 25 22 12
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run
+     - status
+   * - F1
+     - the output latch captures the sense latch's reset level, or races its reset, in any read
+     - critical
+     - ``sense`` gives OUT and OUTB, both reset high; ``outlatch`` is a NAND set-reset latch with
+       no clock, holding through the reset
+     - ``access``: alternating reads, every Q toggles, checked before CLK falls and before the
+       next rise (rows ``toggle_hold_tt``, ``toggle_hold_corners`` at ff 1.32 V and ss 0.9 V)
+     - STATUS_F1
+   * - F2
+     - write ratio sized on drawn width: write margin below zero at sf, 0 C, 0.9 V
+     - critical
+     - write ratio sized on effective width at sf, 0 C, 0.9 V (mean trip <= 0.65 V)
+     - ``wm``: every corner, 0 and 85 C, 50 mismatch samples (rows ``wm_mean``, ``wm_sigma``,
+       goal); ``pattern`` at sf 0.9 V
+     - STATUS_F2
+   * - F3
+     - retention at ff, 0.7 V, 85 C: 0.6 to 5 nA a bit against 600 pA
+     - critical
+     - RET: precharge off, write drivers floating (bitlines float); pull-up PMOS 1 um long,
+       least-leaking NMOS widths; raised array source in retention (``footer``: switch off, diode
+       clamp sets the lift)
+     - ``retention``: full array, three patterns, settled in a transient (row ``i_retention``);
+       ``vssa_lift``; per-device Ioff table (``leakage``)
+     - STATUS_F3
+   * - F4
+     - the reduced array used for pattern and retention: 32 live cells cannot hold 512 bits, and
+       the leakage would be undercounted 8 times
+     - high
+     - pattern and retention instantiate the full 16 x 17 array
+     - the decks ``pattern.sp``, ``retention.sp``, ``vssa_lift.sp``
+     - done in the decks
+   * - F5
+     - every register clocked every cycle: read energy 1.9 to 2.3 pJ against 2 pJ
+     - high
+     - address registers on CKA (only when CE), data registers on CKD (only on writes)
+     - ``energy`` at tt 1.2 V, reads only, split by block supply (row ``e_read``)
+     - STATUS_F5
+   * - F6
+     - a read longer than the CLK-high phase is cut short by precharge, or SAE never comes
+     - critical
+     - read self-timed from its register; precharge only while CLK is low and the row enable
+       (delayed) is low; read state cleared at every rise
+     - ``shortclk``: reads with CLK high 1 ns (rows ``short_clk_high_tt``, ``short_clk_high_ss``);
+       ``pattern_0v8_ss``
+     - STATUS_F6
+   * - F7
+     - CS rising after WWL falls at the end of a 1 -> 0 write dumps QB's charge on X, which
+       droops an unread '0' bitline later
+     - high
+     - ``ctrl`` ends a write with ROWEN (CS high) first, then WLEN_W, then WREN; X charge counted
+       in the '0' read margin
+     - ``w1r0``: write 1 -> 0, then read the same row next cycle (rows ``write_1to0_read_tt`` and
+       at ff, fs 1.32 V and ss 0.9 V); ``read_margin`` with mismatch
+     - STATUS_F7
+   * - R1
+     - the checkerboard depends on A0 alone: dead or aliased A1..A3 still pass 512 bits
+     - high
+     - a bench that writes sixteen different words and their complements
+     - ``words`` (row ``words_tt``)
+     - STATUS_R1
+   * - R2
+     - a CE register clocked only when CE is high never captures a 0: an idle cycle after a write
+       repeats the write
+     - critical
+     - the cycle registers (read, write) sit in ``ctrl`` on the ungated CLK, reset by RET
+     - ``w1r0``: an idle cycle with WE high after a write (row ``idle_wordlines_tt``)
+     - STATUS_R2
+   * - R3
+     - the write drivers leak from VDD into floating WBLs in retention, outside I(VDDA)
+     - moderate
+     - the retention bench meters the write drivers' VDD apart and adds it
+     - ``retention``: i_bit_pa = (I(VDDA) + I(write-driver VDD)) / 256
+     - fixed in the bench
+   * - N1
+     - (first cut) the sense latch's input pair takes its channel charge from the floating read
+       bitline when SAE rises; an unread '0' read as '1' under trapezoidal integration
+     - critical
+     - STATUS_N1_FIX
+     - ``words`` at tt; ``words_trace`` (short case, both integration methods); ``read_margin``
+     - STATUS_N1
+   * - N2
+     - (first cut) ngspice stops with 'timestep too small' in whole-macro runs at ss, ff, sf, fs
+     - critical (no figure at those corners)
+     - STATUS_N2_FIX
+     - ``pattern`` at every corner, its own supply and 0.9 V; the short case in
+       ``doc/failures.md``
+     - STATUS_N2
+   * - N3
+     - (first cut) read energy 2.37 pJ at tt 1.2 V against 2 pJ
+     - high
+     - STATUS_N3_FIX
+     - ``energy`` (row ``e_read``), split by block supply
+     - STATUS_N3
+   * - A1
+     - the replica cell's QB strapped to VSS shorts the raised array source through MC and MN2
+     - critical
+     - the replica's QB and WBLB on VSSA (so in the first cut already); a lower bound on the lift
+       so that a footer that does nothing fails
+     - ``vssa_lift`` (rows ``vssa_lift_min``, ``vssa_lift_max``); array LVS once drawn
+     - STATUS_A1
+   * - A2
+     - the lift has no bounded equilibrium with a footer alone: at sf, 85 C VSSA climbs until the
+       data is lost
+     - critical
+     - a mandatory diode clamp sets the lift, sized at sf, 85 C, checkerboard
+     - ``vssa_lift``: five corners, 0 and 85 C, three patterns
+     - STATUS_A2
+   * - A3
+     - VSSA settles slowly (1 us at ff 85 C, over 100 us at 27 C) and hides A2 in a short bench
+     - high
+     - the lift found as the DC crossing of the two currents; the retention bench prints VSSA's
+       slope at its end and fails unsettled; the round trip also at ff, 85 C
+     - ``vssa_lift``, ``retention`` (vssa_slope), ``rettrip`` at tt and ff 85 C
+     - STATUS_A3
+   * - A4
+     - a wider read stack draws more current through the footer (31 mV in an all-ones read at
+       ff 1.32 V for a doubled MR + MN2) and leaks more
+     - moderate
+     - read stack first (kept at 0.2 / 0.13 um), then the footer for it, then the clamp
+     - ``footer_bounce`` at ff 1.32 V 0 C (row ``vssa_bounce``)
+     - STATUS_A4
+   * - A5
+     - a replica averaged over N cells and an outside footer do not fit the drawn array
+     - moderate
+     - N identical replica columns tiled with the data columns; footer and clamp inside the
+       array's netlist and layout
+     - ``tools/gen_array.tcl`` (NREP), ``layout/array.tcl``; array LVS
+     - STATUS_A5
