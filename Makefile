@@ -28,9 +28,16 @@ sim: netlists
 bench: netlists
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) $(foreach a,$(subst $(comma), ,$(AT)),--at $(a)) $(if $(SAMPLES),--samples $(SAMPLES))
 
+# The drawn array (build/layout/array.gds) and the netlist it is compared with (no wire loads).
+.PHONY: layout
+layout:
+	@mkdir -p build/layout
+	tclsh tools/gen_array.tcl -wires 0 -o build/layout/array.sp
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/array.tcl </dev/null
+
 # Every configuration runs whole; SIGNOFF OPEN (all that fails is pending) passes, FAIL and ERROR
 # stop the build. The pending list is printed with the verdict.
-signoff: netlists
+signoff: netlists layout
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c | tee build/signoff-$$(basename $$c .toml).log; \
@@ -40,6 +47,7 @@ signoff: netlists
 
 check:
 	$(PYTHON) -m unittest discover -s tests -v
+	tclsh tests/test_rules.tcl
 
 test: netlists
 	@mkdir -p build
@@ -48,3 +56,9 @@ test: netlists
 
 clean:
 	rm -rf build
+
+# Crossings (outside CI): each block's shortest bench at the crossings of crossings/crossings.toml;
+# the table goes to build/crossings/summary.md and is recorded in doc/crossings.md.
+.PHONY: crossings
+crossings: netlists
+	tclsh tools/crossings.tcl -j 4

@@ -11,6 +11,9 @@
 * row's supply). t0 leaves the supply ramp (100 ns) and the power-up settling 50 ns. The decks
 * write t0 and tcyc as the columns v(t0_ns) and v(tcyc_ns) of their q.txt, which
 * tools/readback.py reads, so the deck and the read-back share one time base.
+* Every whole-macro transient steps at most tcyc/50 (0.2 ns at 10 ns): with 1 ns the step control
+* took 0.26 ns steps across the replica detector's trip and then stopped ('timestep too small')
+* at the next step (pattern, fs 1.32 V, 351.4 ns; tt 1.2 V, 421.8 ns; doc/failures.md N2).
 .param t0=150n tr=100p tcyc={vdd > 1.05 ? 10n : (vdd > 0.85 ? 16n : 24n)}
 VT0 t0_ns 0 {t0/1n}
 VTC tcyc_ns 0 {tcyc/1n}

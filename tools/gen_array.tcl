@@ -6,8 +6,9 @@
 #
 #   tclsh tools/gen_array.tcl [-wires 0|1] [-o FILE]
 #
-# -wires 1 (the default while the array is not drawn) adds one estimated wire capacitor a line;
-# -wires 0 writes the netlist that the layout is compared with (LVS) and that extraction replaces.
+# -wires 0 (the default: the array is drawn, layout/array.tcl) writes the netlist that the layout
+# is compared with (LVS) and that extraction replaces; -wires 1 adds one estimated wire capacitor
+# a line, the schematic estimate that served until the array was drawn (kept for comparison runs).
 # Wire loads (schematic only): cell pitch 4.0 um along a row x 3.0 um along a column (12 um2,
 # the plan's cell budget). Capacitance a um from the kit's Magic extraction rules
 # (libs.tech/magic/ihp-sg13g2-extract.tech, nominal):
@@ -15,7 +16,9 @@
 # (sidewall coupling to the neighbouring lines counted to ground: they are quiet or supplies)
 #   bit lines on Metal2, W 0.2 um, spacing 0.5 um: 18.180, 34.798, 40.981 / (0.5 - 0.033)
 #   word lines on Metal3, W 0.2 um, spacing 0.5 um: 11.994, 31.352, 37.679 / (0.5 - 0.045)
-# plus 0.05 fF a cell for the via stack down to the device. Series resistance is left out:
+# plus 0.05 fF a cell for the via stack down to the device. Each capacitor is scaled by the kit's
+# parasitic-capacitance corner factor cap_cpara (cornerCAP.lib: 0.9 at bcs, 1.0 typical, 1.1 at
+# wcs), so the estimated wires follow the run's capacitance corner. Series resistance is left out:
 # Metal2 at 88 mOhm/sq over 16 cells is 21 Ohm against about 18 fF (0.4 ps), Metal3 over 17
 # cells 29 Ohm against about 30 fF (0.9 ps), both far below the 100 ps edges of the cycle.
 
@@ -26,7 +29,7 @@ set PITCH_X 4.0
 set PITCH_Y 3.0
 set VIA 0.05
 
-set wires 1
+set wires 0
 set out [file join [file dirname [file dirname [file normalize [info script]]]] cells array.sp]
 foreach {k v} $argv {
     switch -- $k {
@@ -63,6 +66,7 @@ if {$wires} {
     lappend o "* Estimated wire load (schematic only, until the array is extracted), one capacitor a line:"
     lappend o [format "*   WBL, WBLB, RBL, RBLR (Metal2, %.1f um a cell): %.3f fF a cell, x %d cells" $PITCH_Y $c_bl_seg $ROWS]
     lappend o [format "*   WWL, RWL, CS (Metal3, %.1f um a cell): %.3f fF a cell, x %d cells" $PITCH_X $c_wl_seg [expr {$COLS + $NREP}]]
+    lappend o "*   each times the kit's parasitic-capacitance corner factor cap_cpara (0.9 / 1.0 / 1.1)"
     lappend o "* No series resistance (under 1 ps of RC a line; see the generator)."
 } else {
     lappend o "* No wire loads: the netlist that the drawn array is compared with; extraction gives the wires."
@@ -87,11 +91,11 @@ if {$wires} {
     set cb [expr {$c_bl_seg * $ROWS}]
     set cw [expr {$c_wl_seg * ($COLS + $NREP)}]
     for {set c 0} {$c < $COLS} {incr c} {
-        foreach n [list WBL$c WBLB$c RBL$c] { lappend o [format "C%s %s VSS %.3ff" $n $n $cb] }
+        foreach n [list WBL$c WBLB$c RBL$c] { lappend o [format "C%s %s VSS {%.3ff*cap_cpara}" $n $n $cb] }
     }
-    lappend o [format "CRBLR RBLR VSS %.3ff" [expr {$cb * $NREP}]]
+    lappend o [format "CRBLR RBLR VSS {%.3ff*cap_cpara}" [expr {$cb * $NREP}]]
     for {set r 0} {$r < $ROWS} {incr r} {
-        foreach n [list WWL$r RWL$r CS$r] { lappend o [format "C%s %s VSS %.3ff" $n $n $cw] }
+        foreach n [list WWL$r RWL$r CS$r] { lappend o [format "C%s %s VSS {%.3ff*cap_cpara}" $n $n $cw] }
     }
 }
 lappend o ".ends array"

@@ -1,7 +1,7 @@
 # Design failures of sram16x16
 
-Each failure met while building the first cut: what was seen (bench, corner, netlist), its
-cause, and the fix. All runs are on the schematic.
+Each failure met while building the macro: what was seen (bench, corner, netlist), its cause,
+and the fix. All runs are on the schematic unless an entry says extracted.
 
 ## Cell, array, precharge, write driver
 
@@ -111,3 +111,27 @@ cause, and the fix. All runs are on the schematic.
   trapezoidal integration the 13.5 us run (12 us of it the retention excursion with the clock
   stopped) did not finish in 40 minutes with other runs sharing the machine. Open, listed in
   `signoff/pending`.
+
+## Corners and mismatch (second step)
+
+- **ngspice stops with 'timestep too small' in every whole-macro run but the typical one (N2).**
+  Seen on the short case (the pattern deck at ss, 0.9 V, 0 C cut to 700 ns, about 1 CPU-minute
+  to the stop): with gear (the first cut's configuration) and the footer in the array the run
+  stopped at 98 ns, at the end of the supply ramp, where all 256 cells were still at their
+  metastable point (Q 0.41 V, QB 0.48 V at VDD 0.88 V, identical in every cell) and began to
+  resolve together; a 500 ns ramp got past the ramp and stopped at the first read's sense
+  decision (1065 ns); ramping VDDA before VDD (cells resolved by the absent CS) moved the stop to
+  the periphery's latches at 167 ns; gear with reltol 1e-4 stopped at 105 ns, gear with maxord 1
+  at 87 ns. The node that the message names (the bench's CLK buffer) is the first node of the
+  netlist, not the cause. Cause: gear (BDF2) damps a growing mode at large steps, so a
+  regenerative node (a latch at its metastable point, a sense latch leaving its balanced reset)
+  is held still while the step grows, then escapes and the step collapses. Fix: trapezoidal
+  integration for the whole configuration (one choice, `[spice] options` in
+  signoff/sram16x16.toml, with its reason), which integrates a growing mode without damping:
+  the same short case ran to 700 ns (364 s, about gear's cost per ns before it stopped).
+  Trapezoidal integration alone did not end the stops: pattern at ss 0.9 V (16 ns cycle)
+  stopped at 443.4 ns and at tt 1.2 V at 401.8 ns, both at the replica detector's trip and SAE
+  of a read; each short case cut before the stop ran through with the array source tied to VSS
+  (no footer), with 1 pF on VSSA, and with the resized footer (26 um switch and clamps): the stop
+  is a knife-edge of the step control at the read's regenerative events, moved by any small
+  change. Status and the full runs at every corner: see signoff/pending and the README.
