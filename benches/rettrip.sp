@@ -2,13 +2,14 @@ rettrip: retention round trip of sram16x16: write, RET and 0.7 V, read back
 * From a supply ramp: 16 writes of the checkerboard at the corner's supply, an idle cycle, CLK
 * stopped, RET high, VDD = VDDA ramped to 0.7 V at 1 V/us (the interface's limit), held thold,
 * ramped back, RET low, two idle cycles, 16 reads. bits_ok (of 256): Q before each next rise
-* (tools/readback.py rettrip, first read cycle from the column v(rd0_cyc)). thold is 4 us: at
-* ff 85 C the array source settles with a time constant near 1 us (review A3), so its lift is
-* reached within the hold; a longer hold adds CPU time and no new state.
+* (tools/readback.py rettrip, first read cycle from the column v(rd0_cyc)). thold is 3 us: at
+* ff 85 C the array source settles with a time constant of 0.85 us (retention bench, review A3),
+* so its lift is within 3 % of its end within the hold; a longer hold adds CPU time (the step is
+* at most tcyc/50 throughout, as in every whole-macro bench) and no new state.
 .include cells/array.sp
 .include cells/sram16x16.sp
 .include benches/macro_harness.sp
-.param tret=0.7 thold=4u tramp={(vdd-tret)*1u} tdown={t0+20*tcyc}
+.param tret=0.7 thold=3u tramp={(vdd-tret)*1u} tdown={t0+20*tcyc}
 * the clock is stopped for nstop whole cycles (19 .. 18 + nstop) that hold the excursion and RET's
 * fall, with nstop chosen so that the reads start at address 0: rd0 = 21 + nstop = 2 mod 16
 .param nmin={ceil((2*tramp+thold+100n)/tcyc)+2}
@@ -53,7 +54,7 @@ XDG14 s_d14 s_a0 vdrv 0 sg13g2_buf_1
 XDG15 s_d15 s_a0 vdrv 0 sg13g2_inv_1
 .save v(vdd) v(t0_ns) v(tcyc_ns) v(rd0_cyc) v(xdut.vssa) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
 + v(Q12) v(Q13) v(Q14) v(Q15)
-.tran 50p {t0+(rd0+16)*tcyc} 0 2n
+.tran 50p {t0+(rd0+16)*tcyc} 0 {tcyc/50}
 .control
 set num_threads=1
 set wr_singlescale

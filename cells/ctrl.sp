@@ -52,16 +52,23 @@ XWB WREN wren_n VDD VSS sg13g2_inv_4
 XD4 rowdd rowd VDD VSS sg13g2_dlygate4sd1_1
 XPO pre rowdd CLK RET VDD VSS sg13g2_or3_1
 XPB PRE_N pre VDD VSS sg13g2_buf_8
-* --- replica detector: a skewed inverter whose trip lies well below VREF (0.75 VDD); about
-*     0.15 V at ss 0.9 V 0 C (access bench, doc/design-notes.md), so a read '1' bitline is past
-*     VREF by the latch offset when SAE rises
-XMDP det RBLR VDD VDD sg13_lv_pmos w=0.15u l=0.5u
-* weak, long pull-up: lowers the trip and adds RBLR's extra margin
-XMDN det RBLR VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-* strong pull-down: sharp trip, fast rise of det once RBLR falls
-XDI det_n det VDD VSS sg13g2_inv_1
-XSN sae_i det_n RET VDD VSS sg13g2_nor2_1
-XSB SAE sae_i VDD VSS sg13g2_buf_8
+* --- replica detector: a static inverter with a strong pull-up, so its trip is a DC threshold on a
+*     steep part of the replica bitline, not the delay of a weak pull-up on RBLR's flat tail (the
+*     first cut's 0.15/0.5 um PMOS tripped at 0.01 to 0.05 V, 0.5 to 2.5 ns into the tail).
+*     DC trip (det at VDD/2, .dc of the pair alone): 0.50 V at ss 0.9 V 0 C, 0.51 V at ss 85 C,
+*     0.68 V at tt 1.2 V, 0.80 V at ff 1.32 V 85 C, 0.72 V at fs 1.32 V 0 C, 0.53 V at sf 0.9 V 0 C:
+*     the highest a static inverter gives (VDD - |Vtp| at ss 0.9 V); the '1' read margin with
+*     mismatch allows more (benches/read_margin.sp, doc/notes-read.md)
+XMDP det RBLR VDD VDD sg13_lv_pmos w=2u l=0.13u  $ pull-up: strong, so det rises fast once RBLR is past the trip and the trip sits near VDD - |Vtp|
+XMDN det RBLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ pull-down: narrow (highest Vt), only holds det low while RBLR is precharged; P/N 2/0.15 lifts the DC trip
+* SAE = det and pre (precharge off) and not RET, in two stages (the first cut's inv_1, nor2_1,
+* buf_8 took 0.87 ns at ss 0.9 V 0 C). pre gates out the supply ramp: RBLR lags VDD while it is
+* precharged, and with a trip near VDD - |Vtp| the detector alone fired SAE during power-up.
+* (pre and not RET is settled before RBLR falls, so the critical path stays det -> nand2_2 -> inv_8;
+* a nand3_1 there cost 0.45 ns at ss 0.9 V 0 C)
+XSG saeen pre ret_n VDD VSS sg13g2_and2_1
+XSN sae_n det saeen VDD VSS sg13g2_nand2_2
+XSB SAE sae_n VDD VSS sg13g2_inv_8
 * --- array source switch: RET_N drives the footer's 40 um gate (about 60 fF); it only moves at
 *     retention entry and exit, so a small inverter suffices
 XRNB RET_N RET VDD VSS sg13g2_inv_2
