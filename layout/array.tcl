@@ -2,7 +2,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/array.tcl
 # Writes build/layout/array.gds and the .mag files of every cell into build/layout/.
 # Devices come from the kit's generators (sg13g2::sg13_lv_nmos_draw / sg13_lv_pmos_draw); the wiring
-# is boxes and paint. Rules cited are the kit's (libs.tech/klayout/tech/drc/docs/main_rules.md).
+# is boxes and paint. Rules cited are the kit's, by their names in "SG13G2 Layout Rules".
 #
 # Bitcell (x centred on 0, y from the VSSA rail at 0 to the VDDA rail at H):
 #   NMOS chain of five fingers WBLB|MW2|QB|MC|X|MN2|VSSA|MN1|Q|MW1|WBL at y = YC (diffusion shared)

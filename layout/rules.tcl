@@ -4,9 +4,8 @@
 # With a netlist (or $SIGNOFF_NETLIST, as signoff runs it) the layout's MOS gates are counted against
 # the netlist's transistors of the same cell: the figures are then those of the circuit simulated.
 # Prints `name = value` figures and exits 1 if one misses the kit's bound, 2 if the layout cannot
-# be read. The bounds are typed in from the kit's KLayout rule deck
-# ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json and
-# docs/main_rules.md):
+# be read. The bounds are typed in from the kit's layout rules ("SG13G2 Layout Rules", the
+# rule table that the kit's KLayout deck implements; rule names as there):
 #   LU.b   20 um: largest distance from an N+ MOS diffusion to a substrate (pSD) tie; held here
 #          also for P+ MOS diffusion to an N-well (nSD) tie
 #   M1.e   0.22 um beside a Metal1 line wider than 0.3 um, parallel run over 1.0 um

@@ -80,15 +80,23 @@ devices: about 24 mV of threshold sigma each), which the read-margin row with mi
 must show; the faster alternatives (a higher trip with a replica averaged over several cells and
 more load) come with that row.
 
+The second step replaced that detector (doc/notes-read.md): a static inverter with a strong
+pull-up trips near VDD - |Vtp| (0.50 V at ss 0.9 V 0 C), on the steep part of RBLR, and SAE
+follows in two stages gated by the precharge state: t_access 6.08 ns at ss 0.9 V 0 C (`access`,
+schematic array with estimated wires, before the array was extracted). The read-margin row with
+mismatch (`read_margin`) holds the '1' margin at 489 mV or more in every sample run so far.
+
 ## Retention study (F3)
 
-The per-device Ioff table, the three levers in the plan's order with each attempt's figure, and
-the choice are in `notes-cell.md` (cell, array, precharge and write driver sizes) next to this
-file; the decoder and read periphery are in `notes-periphery.md`. In short (schematic, `retention`
-and `leakage` benches, ff, 0.7 V, 85 C): lever 1 (pull-ups 0.15 / 1 um) with every off NMOS at
-the least-leaking width 0.2 um is the chosen cell; lever 2 gave nothing (MC is a source follower);
-lever 3 (raised array source) was not built because a footer that carries the read current leaks
-more, off, than the whole lifted array, so it cannot hold the lift. The array then meets the row
-by 3 pA (596.8 pA a bit on the checkerboard, the worst pattern): below the 600 pA limit, above the
-450 pA target, and not yet extracted. The top ties the array source to VSS;
-VSSA stays a port of the cell and array for the later retention regulator.
+The per-device Ioff table and the first cut's levers are in `notes-cell.md`; the raised array
+source that the second step built is in `notes-footer.md`. In short: lever 1 (pull-ups 0.15 /
+1 um) with every off NMOS at the least-leaking width 0.2 um is the cell; lever 2 gave nothing (MC
+is a source follower); lever 3, the raised array source, is built as the `footer` block inside
+the array: a 26 um switch off in retention (RET_N low) and diode clamps (NMOS 6 um, PMOS 0.5 um)
+that set the lift between 0.055 and 0.129 V at every corner, 0 and 85 C and pattern (bound 0.15 V,
+`vssa_lift`, schematic). The first cut's objection to lever 3 (a footer that carries the read
+current leaks more, off, than the lifted array) came from sizing the footer for 1.7 mA at a few
+mV; a row's read peaks near 1.3 mA and 26 um hold the bounce to 17.7 mV at ff 1.32 V 0 C
+(`footer_bounce`, extracted array), and the clamp, not the switch, sets the lift. Retention:
+299.1 pA a bit at ff 0.7 V 85 C on the extracted array (checkerboard, the worst pattern; 596.8 pA
+in the first cut).

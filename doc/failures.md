@@ -135,3 +135,69 @@ and the fix. All runs are on the schematic unless an entry says extracted.
   (no footer), with 1 pF on VSSA, and with the resized footer (26 um switch and clamps): the stop
   is a knife-edge of the step control at the read's regenerative events, moved by any small
   change. Status and the full runs at every corner: see signoff/pending and the README.
+
+- **Lift above the bound with the first-cut footer (vssa_lift, sf 0.7 V 85 C, schematic).** Seen:
+  a 40 um switch and a 2 um clamp lifted VSSA to 0.164 to 0.172 V (bound 0.15 V). Cause (review
+  A2): with the footer removed the array's current falls only from 7.3 to 5.5 nA over a lift of
+  0.02 to 0.30 V, and the NMOS clamp is weak at sf, where the cells' PMOS share is large. Fix: a
+  26 um switch, a 6 um NMOS clamp and a 0.5 um PMOS clamp for the PMOS share; every corner,
+  temperature and pattern now lies between 0.055 and 0.129 V (doc/notes-footer.md).
+- **'Timestep too small' during the power-up of the array benches (vssa_lift, retention).** Seen
+  at tt, sf and fs 0 C in the ramp and at ff 85 C at the first WREN edge; which corner stopped
+  changed with TMAX, stop time and reltol. Cause: the 256 identical cells power up metastable
+  (Q and QB near 0.38 V) and resolve together later. A first fix (CS held low in the ramp) still
+  stopped: with MC and MN2 both off, X floats. Fix in these benches: every WWL high with D = 0 and
+  the drivers on during the ramp, so each cell comes up holding 0; all ten lift runs and both
+  retention runs then ran through.
+- **The 0 C lift read low (vssa_lift, fs 0 C).** Seen: 0.0395 V, the first step's current moving
+  50 % within the step. Cause: lines written at 0.9 V and left floating take milliseconds to settle
+  at 0 C. Fix: the drivers and precharge hold the lines through the ramp to 0.7 V and release them
+  at 1.9 us: 0.0551 V, 2.1 mV of drift.
+- **Every '0' of a word read as '1' (words, tt 1.2 V, trapezoidal integration, first cut: 494 of
+  512 bits; N1).** Traced on `benches/words_trace.sp` (the words schedule cut after cycle 21, full
+  array): at reltol 1e-4 and TMAX 20 ps trap and gear agree within 1 mV and 6 ps and both read
+  right; at the words bench's settings the same deck stops in cycle 18's read with RBLR at 0.096 V.
+  Cause: SAE was timed by the detector's weak 0.15 / 0.5 um pull-up crawling down the flat tail
+  of RBLR (RBLR 0.011 V at SAE, 1.0 ns after the '1' lines passed VREF), a slow high-gain node,
+  meeting a latch whose '0' decision is a 30 ps race (both inputs far above threshold): a
+  misplaced SAE edge flips every '0' of a word at once and never a '1'. The 494-bit result itself
+  was not reproduced on the later netlist. Fix: a static detector with a strong pull-up (2 / 0.13
+  over 0.15 / 0.13 um, trip near VDD - |Vtp|: 0.50 V at ss 0.9 V), SAE in two stages (nand2_2,
+  inv_8) (doc/notes-read.md).
+- **SAE fired during power-up once the trip was raised.** Seen: RBLR lags VDD in the ramp (0.38 V
+  at VDD 0.655 V), so SAE rose to 0.66 V, the latches reset together, SAE rang, and the run
+  stopped at 61.1 ns. Fix: SAE gated by the precharge state (`pre`), settled early in an and2_1 so
+  that the critical path stays nand2_2 then inv_8 (a nand3_1 there cost 0.45 ns at ss).
+- **The F7 charge dump does not show in the '0' margin (w1r0_col, ff, fs, ss, schematic cells with
+  extracted line loads).** Seen: with the end of a write reversed (WWL low before CS high) the '0'
+  margin moves under 0.1 mV at every corner, with and without mismatch; QB dips 80 to 120 mV at
+  1.32 V either way. Cause: QB carries MP1's 0.15 x 1 um gate, so X's charge hardly moves it; X
+  recovers through MC within about 0.2 ns, and in the read CS's fall and RWL's coupling outweigh
+  the charge X takes. The review's 30 to 45 mV is under 5 mV here. Fix: none needed; no fault
+  entry rests on this bench.
+- **A '0' margin read at SAE's 50 % point flatters.** Cause: PRE_N's rise lifts the floating RBL
+  about 45 mV above VDDA through the precharge device and the sense latch's SAE coupler adds about
+  40 mV by SAE's 50 % point. Fix: the row reads the least RBL - VREF up to the decision
+  (margin0_min_mv).
+
+## Layout of the array
+
+- **Duplicate devices on a rerun of the layout script.** Magic reloaded the .mag files left by the
+  previous run and drew over them. Fix: the script deletes build/layout/*.mag before drawing.
+- **Devices offset by their own origin.** `getcell` without reference points placed each device by
+  its lower-left corner. Fix: `getcell ... child 0 0 parent x y`.
+- **Footer vias off their strips.** Tcl integer division gave 40/20/4 = 0 and -2/4 = -1; LVS found
+  10 unconnected strips. Fix: `double()`.
+- **Wrong footer finger pitch.** The dogbone pitch of 0.2 um fingers (0.57 um) was assumed; 2 um
+  fingers sit at 0.51 um. Fix: the pitch comes from the generated device's bounding box.
+- **Magic's extraction hung.** ext2spice had not finished after 10 minutes once the PMOS clamp's
+  gate was strapped on Metal1 onto its source strip. Fix: the gate goes to VSS through its own
+  via. The root cause was not found.
+- **The first rule script measured stored tiles.** A wire under vias is split into several tile
+  types, so no Metal1 line counted as wide and pieces of one spine measured 0.03 um apart. Fix:
+  the union as horizontal strips, measured only between different connected pieces.
+- **The far-cell bench used the precharge cell.** signoff judged its row "met on the schematic"
+  because `precharge` has no layout. Fix: the bench carries the same PMOS (0.6 / 0.3 um) itself.
+- **The first planted layout fault would not be caught.** Dropping one VSSA rail's strap leaves the
+  rail connected, because the replica column's WBLB (tied to VSSA in every replica cell) joins all
+  VSSA rails. Fix: the planted fault ties a substrate tie to VSSA, which LVS catches.

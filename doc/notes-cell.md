@@ -18,7 +18,7 @@ each (bench, corner, vdd, temp, samples). Nothing here is extracted: the array i
 | wdrv | input inverters | P 0.15 / 1, N 0.2 / 0.13 | retention leakage into VDD (least Ioff of each type) |
 | wdrv | pull-down stacks | 0.6 / 0.13 each | the low line does the write: cell written in 0.14 ns after WWL at ss 0.9 V 0 C (column section of leakage bench) |
 | wdrv | pull-up stacks | 0.5 / 0.5 each | only restore the high line; weak and long for retention leakage (two off PMOS in series) |
-| footer | R0 0.5 Ohm | - | plain always-on tie (lever 3 not chosen, see below); metal strap estimate |
+| footer | switch 26 / 0.13, clamps NMOS 6 / 0.13 and PMOS 0.5 / 0.13 | - | lever 3 built in the second step: notes-footer.md |
 
 Runs: `leakage --corner ff --at vdd=0.7 --at temp=85` (table and cell states),
 `leakage --corner ss --at vdd=0.9 --at temp=0` (column: t_write1_ns = 0.136, t_read_half_ns =
@@ -69,7 +69,8 @@ lines floating; i_bit_pa = (I(VDDA) + I(wdrv VDD)) / 256, worst pattern).
 | A1 | array, first cut (MW, MR 0.3 um; wdrv pull-ups 1 / 0.3, inverters P 0.3 / 0.5) | - | all-0 430.9, all-1 501.9, checkerboard 623.8 (VDDA 137.6 nA, wdrv 22.1 nA) | misses 600: the checkerboard's VDDA is about 40 nA above 256 cells' own state leakage, and the wdrv leaked 22 nA into VDD |
 | A2 | array, final (MW, MR 0.2 um; wdrv pull-ups 0.5 / 0.5, inverter PMOS 0.15 / 1) | - | all-0 417.9, all-1 480.2, checkerboard 596.8 (VDDA 138.1 nA, wdrv 14.7 nA); i_macro_na 152.8; ret_hold_ok 1 | meets 600 by 3 pA only; misses the 450 target. The wdrv change gave the saving (22.1 -> 14.7 nA); narrowing MW and MR did not lower the checkerboard's VDDA (137.6 -> 138.1 nA), so the floating-line pairs are not its main excess: not yet decomposed |
 
-Why not lever 3 (the raised array source): the footer must carry the read current of 17 columns at
+Why not lever 3 in the first cut (superseded: the second step built it as the `footer` block,
+with a clamp that sets the lift and a switch sized for the real read peak; see notes-footer.md): the footer must carry the read current of 17 columns at
 ff 1.32 V (about 1.7 mA) with a few mV drop, i.e. a few hundred um of NMOS; off, at VDS 0.1 V an
 NMOS leaks 219 pA per 0.15 um (table), about 1.5 nA a um, so a 300 um footer leaks about 440 nA,
 while the whole array lifted leaks 256 x 0.23 nA = 60 nA. The footer's own off current then holds
@@ -116,7 +117,7 @@ rerun at the write corner only: `wm --corner sf --at vdd=0.9 --at temp=0 --sampl
 sigma 0.0225 V, mean - 4 sigma 0.205 V (row 0.1 V; mean trip 0.605 V <= 0.65 V, F2). The other
 corners at MW 0.2 um are not rerun yet.
 
-## Wire loads (cells/array.sp, from tools/gen_array.py; schematic estimates, to go once drawn)
+## Wire loads (first cut: cells/array.sp from tools/gen_array.tcl -wires 1; the drawn array is extracted now)
 
 Cell pitch 4.0 um along a row x 3.0 um along a column (12 um2). Capacitance per um from the kit's
 Magic extraction rules (libs.tech/magic/ihp-sg13g2-extract.tech, nominal): area x W + 2 x perimeter
