@@ -25,14 +25,14 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
        no clock, holding through the reset
      - ``access``: alternating reads, every Q toggles, checked before CLK falls and before the
        next rise (rows ``toggle_hold_tt``, ``toggle_hold_corners`` at ff 1.32 V and ss 0.9 V)
-     - STATUS_F1
+     - met at tt, ff 1.32 V, ss 0.9 V (192 of 192, extracted array; CI run of 2026-12-24)
    * - F2
      - write ratio sized on drawn width: write margin below zero at sf, 0 C, 0.9 V
      - critical
      - write ratio sized on effective width at sf, 0 C, 0.9 V (mean trip <= 0.65 V)
      - ``wm``: every corner, 0 and 85 C, 50 mismatch samples (rows ``wm_mean``, ``wm_sigma``,
        goal); ``pattern`` at sf 0.9 V
-     - STATUS_F2
+     - wm rows met at every corner, 0 and 85 C, 50 samples (schematic bitcell; figures in README)
    * - F3
      - retention at ff, 0.7 V, 85 C: 0.6 to 5 nA a bit against 600 pA
      - critical
@@ -41,7 +41,7 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
        clamp sets the lift)
      - ``retention``: full array, three patterns, settled in a transient (row ``i_retention``);
        ``vssa_lift``; per-device Ioff table (``leakage``)
-     - STATUS_F3
+     - i_retention 299.1 pA a bit at ff 0.7 V 85 C, extracted array (row 600 pA, target 450 pA); lift 0.055 to 0.129 V (schematic)
    * - F4
      - the reduced array used for pattern and retention: 32 live cells cannot hold 512 bits, and
        the leakage would be undercounted 8 times
@@ -54,7 +54,7 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
      - high
      - address registers on CKA (only when CE), data registers on CKD (only on writes)
      - ``energy`` at tt 1.2 V, reads only, split by block supply (row ``e_read``)
-     - STATUS_F5
+     - e_read above the row: pending with its split (README)
    * - F6
      - a read longer than the CLK-high phase is cut short by precharge, or SAE never comes
      - critical
@@ -62,7 +62,7 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
        (delayed) is low; read state cleared at every rise
      - ``shortclk``: reads with CLK high 1 ns (rows ``short_clk_high_tt``, ``short_clk_high_ss``);
        ``pattern_0v8_ss``
-     - STATUS_F6
+     - 96 of 96 at tt 1.2 V and ss 0.9 V (access 5.95 ns against 1 ns of CLK high), extracted array
    * - F7
      - CS rising after WWL falls at the end of a 1 -> 0 write dumps QB's charge on X, which
        droops an unread '0' bitline later
@@ -71,20 +71,20 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
        in the '0' read margin
      - ``w1r0``: write 1 -> 0, then read the same row next cycle (rows ``write_1to0_read_tt`` and
        at ff, fs 1.32 V and ss 0.9 V); ``read_margin`` with mismatch
-     - STATUS_F7
+     - column bench with 20 samples at ff, fs 1.32 V and ss 0.9 V: every read right, least 0 margin 260.5 mV; the reversed order moves it under 0.1 mV (doc/notes-f7.md): the dump is under 5 mV in this cell
    * - R1
      - the checkerboard depends on A0 alone: dead or aliased A1..A3 still pass 512 bits
      - high
      - a bench that writes sixteen different words and their complements
      - ``words`` (row ``words_tt``)
-     - STATUS_R1
+     - see README (words_tt)
    * - R2
      - a CE register clocked only when CE is high never captures a 0: an idle cycle after a write
        repeats the write
      - critical
      - the cycle registers (read, write) sit in ``ctrl`` on the ungated CLK, reset by RET
      - ``w1r0``: an idle cycle with WE high after a write (row ``idle_wordlines_tt``)
-     - STATUS_R2
+     - see README (idle_wordlines rows at tt, ss, ff)
    * - R3
      - the write drivers leak from VDD into floating WBLs in retention, outside I(VDDA)
      - moderate
@@ -95,54 +95,54 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
      - (first cut) the sense latch's input pair takes its channel charge from the floating read
        bitline when SAE rises; an unread '0' read as '1' under trapezoidal integration
      - critical
-     - STATUS_N1_FIX
+     - traced on a short bench (trap and gear agree at tight tolerance): SAE was timed on the flat tail of the replica bitline by a weak detector; the detector is now a static inverter with a strong pull-up (trip near VDD - abs(Vtp)) and SAE two stages from it, gated by the precharge state
      - ``words`` at tt; ``words_trace`` (short case, both integration methods); ``read_margin``
-     - STATUS_N1
+     - read margin with mismatch: every sample of the runs so far holds (doc/notes-read.md); words_tt: see README
    * - N2
      - (first cut) ngspice stops with 'timestep too small' in whole-macro runs at ss, ff, sf, fs
      - critical (no figure at those corners)
-     - STATUS_N2_FIX
+     - trapezoidal integration for the whole configuration (gear damps a latch leaving its metastable point, so it stops there), and a step of at most tcyc/50 in every whole-macro bench (a 0.26 ns step across the replica detector's trip preceded every read-time stop); doc/failures.md
      - ``pattern`` at every corner, its own supply and 0.9 V; the short case in
        ``doc/failures.md``
-     - STATUS_N2
+     - see README: the pattern runs reach their end at every corner but those listed in signoff/pending
    * - N3
      - (first cut) read energy 2.37 pJ at tt 1.2 V against 2 pJ
      - high
-     - STATUS_N3_FIX
+     - energy bench split by block supply: control and registers 1.20 pJ, sense and output 0.72 pJ, array 0.32 pJ, decoder 0.14 pJ (first-cut circuit, schematic); not reduced yet
      - ``energy`` (row ``e_read``), split by block supply
-     - STATUS_N3
+     - unmet, pending
    * - A1
      - the replica cell's QB strapped to VSS shorts the raised array source through MC and MN2
      - critical
      - the replica's QB and WBLB on VSSA (so in the first cut already); a lower bound on the lift
        so that a footer that does nothing fails
      - ``vssa_lift`` (rows ``vssa_lift_min``, ``vssa_lift_max``); array LVS once drawn
-     - STATUS_A1
+     - the replica QB on VSSA in netlist and layout (array LVS match); vssa_lift_min met at every corner (0.055 V lowest)
    * - A2
      - the lift has no bounded equilibrium with a footer alone: at sf, 85 C VSSA climbs until the
        data is lost
      - critical
      - a mandatory diode clamp sets the lift, sized at sf, 85 C, checkerboard
      - ``vssa_lift``: five corners, 0 and 85 C, three patterns
-     - STATUS_A2
+     - clamps (NMOS 6 um, PMOS 0.5 um) set the lift: 0.055 to 0.129 V over five corners, 0 and 85 C, three patterns (schematic, doc/notes-footer.md)
    * - A3
      - VSSA settles slowly (1 us at ff 85 C, over 100 us at 27 C) and hides A2 in a short bench
      - high
      - the lift found as the DC crossing of the two currents; the retention bench prints VSSA's
        slope at its end and fails unsettled; the round trip also at ff, 85 C
      - ``vssa_lift``, ``retention`` (vssa_slope), ``rettrip`` at tt and ff 85 C
-     - STATUS_A3
+     - retention fails unsettled (1 mV/us); VSSA time constant 0.85 us at ff 85 C; retention round trip at tt and ff: see README
    * - A4
      - a wider read stack draws more current through the footer (31 mV in an all-ones read at
        ff 1.32 V for a doubled MR + MN2) and leaks more
      - moderate
      - read stack first (kept at 0.2 / 0.13 um), then the footer for it, then the clamp
      - ``footer_bounce`` at ff 1.32 V 0 C (row ``vssa_bounce``)
-     - STATUS_A4
+     - read stack kept at 0.2 / 0.13 um; switch 26 um: 17.7 mV bounce at ff 1.32 V 0 C (extracted array; budget 30 mV)
    * - A5
      - a replica averaged over N cells and an outside footer do not fit the drawn array
      - moderate
      - N identical replica columns tiled with the data columns; footer and clamp inside the
        array's netlist and layout
      - ``tools/gen_array.tcl`` (NREP), ``layout/array.tcl``; array LVS
-     - STATUS_A5
+     - NREP replica columns in the generator and the layout (NREP = 1; 3 checked in DRC and LVS); footer drawn inside the array
