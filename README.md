@@ -5,80 +5,89 @@ buffer of a motion-detecting image sensor. It reads in 8 ns at 0.9 V, runs from 
 0 to 85 C, and keeps its data at 0.7 V between frames under a retention input (RET). Its bitcell is
 the positive-feedback-controlled 8T cell: a 6T-style latch whose second inverter's pull-down is
 split by a row-decoded feedback select device (MC, gate CS), with a decoupled two-transistor read
-port on the node between them. Every block is a hand-written SPICE subcircuit in `cells/`; the
-benches are plain ngspice decks in `benches/`.
-
-This is the first cut: every block on transistors, working at the typical corner, every locked
-row with a bench. The array is not drawn yet, so every figure below is from the schematic (with
-estimated wire loads); rows that the specification wants extracted run on the schematic and stay
-pending until the layout exists.
+port on the node between them. In retention the array's NMOS sources (VSSA) are lifted by a
+switch and clamp inside the array (`footer`), so every off device sees a negative gate-source
+voltage. Every block is a hand-written SPICE subcircuit in `cells/`; the array is drawn in Magic
+Tcl (`layout/array.tcl`); the benches are plain ngspice decks in `benches/`.
 
 ## Block diagram
 
 ```
                  precharge x17 (VDDA, PRE_N)
    rowdec     +--------------------------------+  replica column
-   A -> pre-  |  16 x 16 bitcell               |  (replica_cell x16,
-   decode,    |  WBL/WBLB/RBL per column        |   RBLR)
-   WWL, RWL,  |  WWL/RWL/CS per row             |
-   CS x16     +--------------------------------+  array source VSSA tied to VSS
+   A -> pre-  |  16 x 16 bitcell (drawn,       |  (replica_cell x16, RBLR)
+   decode,    |  extracted)                    |
+   WWL, RWL,  |  WBL/WBLB/RBL per column        |  footer: switch (RET_N) and
+   CS x16     |  WWL/RWL/CS per row             |  clamps, VSSA -> VSS
+              +--------------------------------+
    ctrl       wdrv x16 | sense x16 (VREF) | outlatch x16 -> Q0..Q15
    inreg      vrefcap (>= 2 pF MOS on VREF)
    CLK CE WE RET -> ctrl: clock gates CKA/CKD, cycle registers, ROWEN/WLEN_R/WLEN_W/WREN,
-                         precharge interlock PRE_N, replica detector -> SAE
+                         precharge interlock PRE_N, RET_N, replica detector -> SAE
 ```
 
 Read: CLK rise -> registers -> CS[r] low -> RWL[r] high -> the replica bitline falls past the
-detector's trip -> SAE -> 16 clocked latches compare RBL with VREF -> NAND set-reset output
-latches -> Q. SAE ends the wordline; precharge returns only when CLK is low and the row is
-released. Write: CLK rise -> WREN, CS[r] low, WWL[r] high until CLK falls; then CS high, WWL low,
-WREN low. The cycle and block contract is in `doc/design-notes.md`.
+detector's trip (a static inverter, near VDD - |Vtp|) -> SAE (gated by the precharge state) -> 16
+clocked latches compare RBL with VREF -> NAND set-reset output latches -> Q. SAE ends the
+wordline; precharge returns only when CLK is low and the row is released. Write: CLK rise ->
+WREN, CS[r] low, WWL[r] high until CLK falls; then CS high, WWL low, WREN low. Retention: RET
+high turns the footer's switch off; the clamps hold VSSA between 0.05 and 0.15 V. The cycle and
+block contract is in `doc/design-notes.md`.
 
 ## Results
 
-All figures are from the **schematic** (estimated wire loads; no layout yet), made by
-`signoff sim signoff/sram16x16.toml BENCH --corner C` runs on 2026-12-24 with the netlists of this
-commit, and by the CI run of the same day on a clean clone (`make test`, 30 minutes on 8 cores:
-SIGNOFF OPEN, every figure equal to the single runs; its table is build/signoff/sram16x16/spec/table.md).
-No figure here is extracted or from the model (neither exists yet).
+Figures from the CI run of 2026-12-24 on a clean clone of this tree's sign-off configuration
+(`bash .ci/run`: `signoff run` on signoff/array.toml and signoff/sram16x16.toml; each run's
+deck, log and figures under build/signoff/), except where a line names another run. **Netlist**:
+every whole-macro and array bench simulates the **extracted array** (Magic, capacitance only,
+from `layout/array.tcl`) with the periphery on its **schematic** (the periphery is not drawn);
+hsnm and wm run on the bitcell's schematic; column benches use the cells' schematics with the
+extracted line loads. No figure comes from a model (none exists yet).
 
-| row | limit | figure (schematic) | where | status |
+| row | limit | figure | netlist | status |
 |---|---|---|---|---|
-| function_tt | 512 bits | 512 | pattern, tt, 1.2 V, 27 C | met |
-| function_corners | 512 bits, every corner | 512 at tt; ngspice stops (timestep too small) at ss (665 ns), ff (861 ns), sf (683 ns), fs (721 ns) | pattern | pending |
-| pattern_0v9 | 512 bits at 0.9 V, every corner, extracted | 512 at tt and ff; ngspice stops at ss, sf, fs | pattern | pending |
-| pattern_0v8_ss (stretch) | 512 bits at 0.8 V, ss | 512 | pattern, ss, 0.8 V, 0 C | met (stretch) |
-| t_access | <= 8 ns, ss 0.9 V, 0 and 85 C | 6.99 ns (0 C), 6.53 ns (85 C) | access | met on the schematic |
-| hsnm_mean, hsnm_sigma, goal | mean - 4 sigma >= 50 mV at 0.7 V | worst mean 0.260 V (ff 85 C), worst sigma 9.9 mV (fs 85 C): 0.220 V | hsnm, 5 corners x 0/85 C x 50 samples | met |
-| wm_mean, wm_sigma, goal | mean - 4 sigma >= 100 mV at 0.9 V | worst mean 0.285 V (ss 0 C), worst sigma 22.7 mV (ff 85 C): 0.194 V | wm, 5 corners x 0/85 C x 50 samples | met |
-| i_retention | <= 600 pA a bit, ff 0.7 V 85 C | 596.8 pA (checkerboard; all-0 417.9, all-1 480.2) | retention, full array | met on the schematic (3 pA to spare) |
-| e_read | <= 2 pJ a word, tt 1.2 V | 2.37 pJ (VDD 2.04, VDDA 0.32) | energy | pending |
+| function_tt | 512 bits, tt 1.2 V | 512 (`ngspice -b` on a copy of the CI deck with CE falling a quarter cycle after the last CLK fall, as now committed; the CI deck before that stopped at 805.7 ns) | extracted array | met |
+| function_corners | 512 bits, every corner, own supply | ff 512, fs 512, ss 512, sf 512, tt 512 (with the committed deck: `signoff sim ... pattern --corner C --at vdd=V` runs of each, and the tt copy above) | extracted array | met |
+| pattern_0v9 | 512 bits at 0.9 V, every corner | tt, ss, ff, sf, fs 512 | extracted array | met |
+| pattern_0v8_ss (stretch) | 512 bits, ss 0.8 V | ngspice stops at 285.3 ns ('timestep too small', a write cycle) | extracted array | unmet (stretch, gates nothing) |
+| t_access | <= 8 ns, ss 0.9 V, 0 and 85 C | 6.08 ns (0 C), 5.33 ns (85 C) | extracted array | met (plan target 6 ns: 0.08 ns over at 0 C) |
+| hsnm_mean, hsnm_sigma, goal | mean - 4 sigma >= 50 mV at 0.7 V, VSSA at its bound 0.15 V | worst mean 0.2100 V (fs 85 C), worst sigma 10.0 mV (sf 0 C): 0.170 V | bitcell schematic, 5 corners x 0/85 C x 50 samples | met |
+| wm_mean, wm_sigma, goal | mean - 4 sigma >= 100 mV at 0.9 V | worst mean 0.2847 V (ss 0 C), worst sigma 22.7 mV: 0.194 V | bitcell schematic, same | met |
+| i_retention | <= 600 pA a bit, ff 0.7 V 85 C | 299.1 pA (checkerboard; VSSA 0.110 V, settled: slope -0.07 mV/us) | extracted array | met (target 450 pA) |
+| e_read | <= 2 pJ, tt 1.2 V | 2.387 pJ (split on the first-cut control: control and registers 1.20, sense and output 0.72, array 0.32, decoder 0.14 pJ) | extracted array | pending |
 | model_access | <= 10 % | no model yet | - | pending |
-| words_tt (own, R1) | 512 bits | 494 (every "0" of the word read "1" in 3 of 32 reads; trap integration) | words, tt | pending |
-| toggle_hold_tt (own, F1) | 192 bits | 192 | access, tt | met |
-| short_clk_high_tt (own, F6) | 96 bits | 96 (access 2.27 ns against 1 ns of CLK high) | shortclk, tt | met |
-| write_1to0_read_tt (own, F7) | 48 bits | 48 | w1r0, tt | met |
-| idle_wordlines_tt (own, R2) | <= 0.1 V | 1.2 mV | w1r0, tt | met |
-| retention_round_trip_tt (own) | 256 bits | no figure: ngspice stops at 59 ns (gear); with trap the run did not finish in 40 min | rettrip, tt | pending |
+| words_tt (own, R1) | 512 bits | 512 | extracted array | met |
+| toggle_hold_tt, _corners (own, F1) | 192 bits | tt, ff 1.32 V, ss 0.9 V: 192 each | extracted array | met |
+| short_clk_high_tt, _ss (own, F6) | 96 bits | 96 at tt (access 1.82 ns) and ss 0.9 V (5.95 ns against 1 ns of CLK high) | extracted array | met |
+| write_1to0_read_tt (own, F7) | 48 bits | 48 | extracted array | met |
+| write_1to0_read_mc, write_1to0_margin0_mc (own, F7) | every sample right; '0' margin >= 40 mV | 20 samples each at ff, fs 1.32 V and ss 0.9 V: all right, least margin 260.5 mV (ss) | column: cell schematics, extracted loads | met |
+| idle_wordlines_tt, _corners (own, R2) | <= 0.1 V | 2.6 mV (tt), 1.4 mV (ss), 3.0 mV (ff) | extracted array | met |
+| read_margin_ss, read_margin_ff (own) | >= 0 after the 40 mV offset budget, every sample | least 213.2 mV (ss 85 C), 216.8 (ss 0 C), 309.2 (ff), 10 samples each | column: schematic | met |
+| vssa_lift_min, vssa_lift_max (own, A1, A2) | 0.05 V <= lift <= 0.15 V | tt 85 C 0.083 / 0.092, ff 0.082 to 0.109, fs 0.063 to 0.095 V; ngspice stops in the power-up at tt 0 C, ss and sf | extracted array | pending (all ten points met on the schematic: doc/notes-footer.md) |
+| vssa_bounce (own, A4) | <= 30 mV, ff 1.32 V 0 C | 17.7 mV | extracted array | met |
+| retention_round_trip_tt, _ff (own, A3) | 256 bits | no figure: not finished in 60 minutes (step at most tcyc/50 over the 4 us excursion; now a 20 minute time-out) | extracted array | pending |
+| rbl_half (array configuration) | <= 1.5 ns | tt 0.280, ss 0.932, ff 0.212, sf 0.748, fs 0.209 ns | extracted array | met; DRC 0, LVS match, planted layout fault caught: SIGNOFF PASS |
+| LU.b, wide-metal spacing (array configuration) | kit bounds | LU 13.74 um (bound 20), Metal1 0.36 um (0.22), Metal2 0.50 um (0.24) | drawn array | met |
 
-Block figures (schematic, design benches, no row): RWL at the far end 1.83 ns after CLK at ss
-0.9 V 0 C (`rowdec`); sense latch SAE to Q 0.90 ns, systematic offset -6.6 mV, VREF kickback
-2.7 mV, vrefcap 4.64 pF at ss 0.9 V 0 C (`sense`); per-device leakage table at ff 0.7 V 85 C
-(`leakage`). Design notes: `doc/design-notes.md`, `doc/notes-cell.md`,
-`doc/notes-periphery.md`; review table: `doc/design_review.rst`; failures: `doc/failures.md`.
+Block figures: bitcell 3.39 x 3.60 um (12.20 um2, 1.7 % over the plan's 12 um2), array with ties
+and footer 70.2 x 59.4 um (doc/layout.md); detector trip 0.50 V at ss 0.9 V 0 C, k = 0.75 +/- 0.05
+(doc/notes-read.md); lift 0.055 to 0.129 V over every corner, temperature and pattern on the
+schematic (doc/notes-footer.md). The crossings (`make crossings`) were not run in this step.
+
+CI time: the run above took 99 minutes on 8 cores (sign-off 96 minutes, 60 of them waiting for the round trips' time-out, now 20 minutes); its CPU time was not printed (it ended at SIGNOFF FAIL on function_tt, since mended, and on the rows now pending). The budget is 200 CPU-minutes: not met (signoff/pending, ci_cpu_budget).
 
 ## Ports and timing
 
 | port | dir | meaning |
 |---|---|---|
-| CLK | in | rising-edge clock, 50 % duty, 20 ns cycle in every bench |
+| CLK | in | rising-edge clock, 50 % duty; the benches run a cycle set by the supply (10 ns at 1.2 and 1.32 V, 16 ns at 0.9 V, 24 ns at 0.8 V) |
 | CE | in | enable, sampled at CLK rise; 0: no operation, every wordline stays low |
 | WE | in | sampled at CLK rise; 1 write, 0 read |
 | RET | in | retention bias, level: raise after a CLK rise with CE low; lower one idle cycle before the next access |
 | A0..A3 | in | word address, sampled at CLK rise (A0 least significant) |
 | D0..D15 | in | write data, sampled at CLK rise |
 | Q0..Q15 | out | read data, valid t_access after CLK rise, held until the next read |
-| VREF | in | sense reference, 0.75 x VDD through the host's source (benches: 1 kOhm); k = 0.75 is frozen for this cut |
+| VREF | in | sense reference, k x VDD through the host's source (benches: 1 kOhm), k = 0.75 (tolerance +/- 0.05, from the read-margin runs in doc/notes-read.md) |
 | VDD | supply | periphery |
 | VDDA | supply | array, replica column, read-bitline precharge (equal to VDD in every row) |
 | VSS | ground | one ground and substrate |
@@ -88,31 +97,41 @@ Retention: CE low for one CLK rise, RET high, CLK stopped, VDD = VDDA ramped to 
 
 ## Use
 
-    make sim     # the checkerboard pattern at typical, its figures printed
-    make test    # what CI runs: builds the generated netlists, `signoff run` whole on each
-                 # configuration in signoff/, then the project's own tests
+    make sim        # the checkerboard pattern at typical, its figures printed
+    make test       # what CI runs: netlists and layout from source, `signoff run` whole on each
+                    # configuration in signoff/, then the project's own tests
     make bench BENCH=access CORNER=ss AT=vdd=0.9,temp=85    # one bench at one corner
+    make layout     # the array in Magic (build/layout/array.gds) and its LVS netlist
+    make crossings  # each block's shortest bench at the crossings (outside CI; doc/crossings.md)
 
 `signoff` is a tool the project needs (installed on the build machine, not part of this
-repository): it runs the benches at the locked corners and judges every row. Only a last line
-reading `SIGNOFF PASS` is a sign-off; `SIGNOFF OPEN` means that everything that fails is on the
-pending list `signoff/pending`, which CI prints. ngspice and the IHP SG13G2 kit (under PDK_ROOT)
-are needed too.
+repository): it runs the benches at the locked corners, checks the drawn array (DRC, LVS,
+extraction) and judges every row. Only a last line reading `SIGNOFF PASS` is a sign-off;
+`SIGNOFF OPEN` means that everything that fails is on the pending list `signoff/pending`, which
+CI prints. ngspice, Magic, tclsh and the IHP SG13G2 kit (under PDK_ROOT) are needed too.
 
 ## What does not apply
 
 The macro has no synthesised logic (the specification asks for hand-written circuits; the kit's
 flip-flops, clock gates and glue gates are instantiated in the netlists), so it has no OpenROAD
 flow, Icarus reset test or logic fault. It has no feedback amplifier and no self-biased block
-(the sense latch is clocked and regenerative, the reference comes from the host), so no
-stability or start-up row exists.
+(the sense latch is clocked and regenerative, the reference comes from the host, the footer's
+clamps are diodes), so no stability or start-up row exists.
 
 ## Files
 
-- `cells/`: one block a file (bitcell, replica_cell, array, precharge, wdrv, rowdec,
+- `cells/`: one block a file (bitcell, replica_cell, footer, array, precharge, wdrv, rowdec,
   sense, outlatch, vrefcap, ctrl, inreg, sram16x16); `array.sp`, `inreg.sp` and `sram16x16.sp`
-  are generated by `tools/gen_array.py` and `tools/gen_top.py` and say so.
+  are generated by `tools/gen_array.tcl` and `tools/gen_top.tcl` and say so (the latter also
+  writes `benches/sram16x16_split.sp`, the top with one supply a block group for the energy
+  split).
+- `layout/`: `array.tcl` (the array in Magic from the kit's device generators), `rules.tcl` (LU.b
+  and the wide-metal spacing measured on the drawn array), `png.tcl` (the pictures in doc/img).
 - `benches/`: ngspice decks, one a bench; `tools/readback.py` measures the whole-macro benches'
   read-back and access from their waveforms (tests in `tests/`).
-- `signoff/`: the configuration, the locked limits (an equal copy) and the pending list.
-- `doc/`: design notes, review table, failures.
+- `signoff/`: the two configurations (`sram16x16.toml`, kind models; `array.toml`, kind analog),
+  equal copies of the locked limits, and the pending list.
+- `crossings/`: the crossings configuration, run by `make crossings` (not a sign-off).
+- `doc/`: design notes (`design-notes.md`, `notes-cell.md`, `notes-periphery.md`,
+  `notes-footer.md`, `notes-read.md`, `notes-f7.md`, `layout.md`), the review table
+  `design_review.rst`, failures `failures.md`.
