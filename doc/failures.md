@@ -180,6 +180,14 @@ and the fix. All runs are on the schematic unless an entry says extracted.
   40 mV by SAE's 50 % point. Fix: the row reads the least RBL - VREF up to the decision
   (margin0_min_mv).
 
+- **The step limit alone is no cure (N2, follow-up).** With every whole-macro bench stepping at
+  most tcyc/50 the short cases that had stopped (fs 1.32 V at 351.4 ns, tt 1.2 V at 421.8 ns) ran
+  through, but a copy of the tt deck at tcyc/80 stopped again at 421.7 ns, and the CI run of this
+  step stopped at tt 1.2 V in the last cycle (805.7 ns, CE falling with CLK; the deck now drops CE
+  a quarter cycle later, after which tt and every other corner read 512) and in the power-up of
+  vssa_lift on the extracted array at five of ten points. The stops remain a knife-edge of the
+  step control at regenerative events; the cause inside the device evaluation was not found.
+
 ## Layout of the array
 
 - **Duplicate devices on a rerun of the layout script.** Magic reloaded the .mag files left by the
