@@ -46,7 +46,7 @@ signoff: netlists layout
 	done; echo "== signoff/pending"; cat signoff/pending
 
 check:
-	$(PYTHON) -m unittest discover -s tests -v
+	tclsh tests/test_readback.tcl
 	tclsh tests/test_rules.tcl
 
 test: netlists

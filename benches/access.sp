@@ -46,6 +46,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata q.txt v(vdd) v(t0_ns) v(tcyc_ns) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
-* t_access_ns and hold_bits_ok come from q.txt by tools/readback.py access (the bench's post script)
+* t_access_ns and hold_bits_ok come from q.txt by tools/readback.tcl access (the bench's post script)
 .endc
 .end

@@ -10,7 +10,7 @@
 * sampling margin (ss, 0.9 V, 0 C: access 7.0 ns, schematic, first cut; 0.8 V is the stretch
 * row's supply). t0 leaves the supply ramp (100 ns) and the power-up settling 50 ns. The decks
 * write t0 and tcyc as the columns v(t0_ns) and v(tcyc_ns) of their q.txt, which
-* tools/readback.py reads, so the deck and the read-back share one time base.
+* tools/readback.tcl reads, so the deck and the read-back share one time base.
 * Every whole-macro transient steps at most tcyc/50 (0.2 ns at 10 ns): with 1 ns the step control
 * took 0.26 ns steps across the replica detector's trip and then stopped ('timestep too small')
 * at the next step (pattern, fs 1.32 V, 351.4 ns; tt 1.2 V, 421.8 ns; doc/failures.md N2).

@@ -2,7 +2,7 @@ pattern: checkerboard and inverse through the whole sram16x16 macro, full array
 * From a supply ramp, two idle cycles, then 16 writes of 0xAAAA (even address) / 0x5555 (odd),
 * 16 reads, 16 writes of the inverse and 16 reads; CLK 50 % duty, the cycle set by the supply
 * (time base in benches/macro_harness.sp).
-* Q is sampled 0.2 ns before each next CLK rise; bits_ok (tools/readback.py checker) counts the
+* Q is sampled 0.2 ns before each next CLK rise; bits_ok (tools/readback.tcl checker) counts the
 * 512 bits read back right; a run that stops short or loses a column reads -1.
 .include cells/array.sp
 .include cells/sram16x16.sp
@@ -50,6 +50,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata q.txt v(vdd) v(t0_ns) v(tcyc_ns) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
-* bits_ok is counted from q.txt by tools/readback.py checker (the bench's post script)
+* bits_ok is counted from q.txt by tools/readback.tcl checker (the bench's post script)
 .endc
 .end

@@ -2,7 +2,7 @@ rettrip: retention round trip of sram16x16: write, RET and 0.7 V, read back
 * From a supply ramp: 16 writes of the checkerboard at the corner's supply, an idle cycle, CLK
 * stopped, RET high, VDD = VDDA ramped to 0.7 V at 1 V/us (the interface's limit), held thold,
 * ramped back, RET low, two idle cycles, 16 reads. bits_ok (of 256): Q before each next rise
-* (tools/readback.py rettrip, first read cycle from the column v(rd0_cyc)). thold is 3 us: at
+* (tools/readback.tcl rettrip, first read cycle from the column v(rd0_cyc)). thold is 3 us: at
 * ff 85 C the array source settles with a time constant of 0.85 us (retention bench, review A3),
 * so its lift is within 3 % of its end within the hold; a longer hold adds CPU time (the step is
 * at most tcyc/50 throughout, as in every whole-macro bench) and no new state.
@@ -63,6 +63,6 @@ run
 * the array source's highest level, reached in the hold (its lift; 0 V in operation)
 meas tran vssa_max_v max v(xdut.vssa)
 wrdata q.txt v(vdd) v(t0_ns) v(tcyc_ns) v(rd0_cyc) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
-* bits_ok is counted from q.txt by tools/readback.py rettrip (the bench's post script)
+* bits_ok is counted from q.txt by tools/readback.tcl rettrip (the bench's post script)
 .endc
 .end

@@ -1,7 +1,7 @@
 shortclk: reads whose CLK-high phase (1 ns) is shorter than the access (F6)
 * As the access bench: write 0x0000 to address 15 and 0xFFFF to address 14 with a 50 % clock, then
 * six reads alternating 15, 14 with CLK high for 1 ns of each cycle (time base in macro_harness).
-* bits_ok (of 96): Q before each next rise (tools/readback.py shortclk); t_access_ns shows the read
+* bits_ok (of 96): Q before each next rise (tools/readback.tcl shortclk); t_access_ns shows the read
 * outlasting CLK high.
 .include cells/array.sp
 .include cells/sram16x16.sp
@@ -59,6 +59,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata q.txt v(vdd) v(t0_ns) v(tcyc_ns) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
-* bits_ok and t_access_ns come from q.txt by tools/readback.py shortclk (the bench's post script)
+* bits_ok and t_access_ns come from q.txt by tools/readback.tcl shortclk (the bench's post script)
 .endc
 .end

@@ -1,7 +1,7 @@
 w1r0: write 1 -> 0, then read the same row in the next cycle (F7)
 * From a supply ramp, at address 5: write 0xFFFF, write 0x0000 (every cell flips 1 -> 0, the case
 * that dumps QB's charge on X if CS rises late), read; write 0xFFFF, read; write 0x0000, read.
-* bits_ok (of 48): Q before each next rise after the three reads (tools/readback.py w1r0).
+* bits_ok (of 48): Q before each next rise after the three reads (tools/readback.tcl w1r0).
 * Then a write of 0xFFFF and an idle cycle (CE low, WE still high): idle_wl_max_v, the highest
 * WWL5/RWL5 in the idle cycle, shows no access repeats (review case R2).
 .include cells/array.sp
@@ -59,6 +59,6 @@ if idle_rwl_max gt idle_wwl_max
 end
 echo "idle_wl_max_v = $&idle_wl_max_v"
 wrdata q.txt v(vdd) v(t0_ns) v(tcyc_ns) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
-* bits_ok comes from q.txt by tools/readback.py w1r0 (the bench's post script)
+* bits_ok comes from q.txt by tools/readback.tcl w1r0 (the bench's post script)
 .endc
 .end

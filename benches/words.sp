@@ -1,7 +1,7 @@
 words: sixteen different words through the whole sram16x16 macro, full array (review case R1)
 * From a supply ramp, two idle cycles, then 16 writes of a different word to each address (each
 * address bit in four data bits, true and complement), 16 reads, the complements, 16 reads.
-* Q is sampled 0.2 ns before each next CLK rise; bits_ok (tools/readback.py words) counts the
+* Q is sampled 0.2 ns before each next CLK rise; bits_ok (tools/readback.tcl words) counts the
 * 512 bits read back right; a run that stops short or loses a column reads -1.
 .include cells/array.sp
 .include cells/sram16x16.sp
@@ -47,6 +47,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata q.txt v(vdd) v(t0_ns) v(tcyc_ns) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
-* bits_ok is counted from q.txt by tools/readback.py words (the bench's post script)
+* bits_ok is counted from q.txt by tools/readback.tcl words (the bench's post script)
 .endc
 .end

@@ -127,7 +127,7 @@ clamps are diodes), so no stability or start-up row exists.
   split).
 - `layout/`: `array.tcl` (the array in Magic from the kit's device generators), `rules.tcl` (LU.b
   and the wide-metal spacing measured on the drawn array), `png.tcl` (the pictures in doc/img).
-- `benches/`: ngspice decks, one a bench; `tools/readback.py` measures the whole-macro benches'
+- `benches/`: ngspice decks, one a bench; `tools/readback.tcl` measures the whole-macro benches'
   read-back and access from their waveforms (tests in `tests/`).
 - `signoff/`: the two configurations (`sram16x16.toml`, kind models; `array.toml`, kind analog),
   equal copies of the locked limits, and the pending list.
