@@ -3,7 +3,6 @@
 #   make test                              what CI runs: build, signoff run on each configuration, own tests
 #   make bench BENCH=access CORNER=ss      one bench at one corner (AT=vdd=0.9,temp=85 SAMPLES=0 optional)
 SIGNOFF ?= signoff
-PYTHON  ?= python3
 CONFIG  := signoff/sram16x16.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= pattern
@@ -48,6 +47,9 @@ signoff: netlists layout
 check:
 	tclsh tests/test_readback.tcl
 	tclsh tests/test_rules.tcl
+	tclsh tests/test_model_params.tcl
+	$(MAKE) model-tb
+	tclsh tests/test_plot.tcl
 
 test: netlists
 	@mkdir -p build
@@ -62,3 +64,62 @@ clean:
 .PHONY: crossings
 crossings: netlists
 	tclsh tools/crossings.tcl -j 4
+
+# The datasheet's sweeps (outside CI; about 1.5 CPU-hours, 50 minutes at 2 cores): each sweep's
+# `signoff sim` runs in build/sweeps/ and is recorded, failed points too, in doc/sweeps/NAME.csv
+# (the list is in tools/sweeps.tcl). SWEEPS=access (or one run, SWEEPS=access_tt) runs part of it;
+# `tclsh tools/sweeps.tcl collect` remakes the CSVs from the runs alone, `-n` prints the commands.
+SWEEPS ?=
+.PHONY: sweeps datasheet
+sweeps: netlists layout
+	tclsh tools/sweeps.tcl -j 2 $(SWEEPS)
+
+# The datasheet's plots (doc/img) from the recorded sweeps; doc/img/array.png and bitcell.png come
+# from the drawn layout (layout/png.tcl).
+PLOTS := doc/img/access_vdd.png doc/img/retention_temp.png doc/img/butterfly.png doc/img/write_margin.png
+datasheet: $(PLOTS)
+
+doc/img/access_vdd.png: doc/sweeps/access.csv tools/plot.tcl
+	tclsh tools/plot.tcl $< -o $@ -x vdd_v -y t_access_ns -by corner -points -yrange 0:10 \
+	  -hline "8=limit 8 ns (ss 0.9 V)" -title "Read access against supply, 0 C" \
+	  -xlabel "VDD = VDDA (V)" -ylabel "CLK rise to last Q (ns)" \
+	  -note "doc/sweeps/access.csv: signoff sim access, extracted array, periphery schematic"
+
+doc/img/retention_temp.png: doc/sweeps/retention.csv tools/plot.tcl
+	tclsh tools/plot.tcl $< -o $@ -x temp_c -y i_bit_pa -by corner -points -logy -xrange 0:90 \
+	  -also "i_bit_unsettled_pa=upper bound" -size 600x380 \
+	  -hline "600=limit 600 pA (ff 85 C)" -title "Retention leakage a bit at 0.7 V (RET high)" \
+	  -xlabel "temperature (C)" -ylabel "leakage a bit (pA)" \
+	  -note "doc/sweeps/retention.csv: signoff sim retention, extracted array, worst of three patterns"
+
+doc/img/butterfly.png: doc/sweeps/butterfly.csv tools/plot.tcl
+	tclsh tools/plot.tcl $< -o $@ -x q_v -y qb_v -by label -xrange 0:0.7 -yrange 0:0.7 -size 560x420 \
+	  -title "Hold butterfly at 0.7 V, tt 27 C" -xlabel "Q (V)" -ylabel "QB (V)" \
+	  -note "doc/sweeps/butterfly.csv: signoff sim butterfly, bitcell schematic, no mismatch"
+
+doc/img/write_margin.png: doc/sweeps/wm.csv tools/plot.tcl
+	tclsh tools/plot.tcl $< -o $@ -x rank -y wm_v -points \
+	  -hline "0.1=goal: mean - 4 sigma >= 100 mV" -title "Write margin at 0.9 V, ss 0 C, 50 samples" \
+	  -xlabel "sample, sorted by margin" -ylabel "VDD - wordline write-trip (V)" \
+	  -note "doc/sweeps/wm.csv: signoff sim wm --samples 50, bitcell schematic"
+
+# The real-number model (model/sram16x16.sv). model-tb: Verilator's lint of the model, then its
+# self-checking bench in Icarus with the committed tables (make check runs it). model: the
+# per-corner parameter tables, each from the `model` bench of the sign-off configuration at that
+# corner (block benches, the model's access in Icarus and the whole-macro access on transistors,
+# printed side by side), copied to model/params/ (about 10 CPU-minutes a corner; MODEL_CORNERS=tt
+# for one).
+MODEL_CORNERS ?= tt ss ff sf fs
+.PHONY: model model-tb
+model-tb:
+	@mkdir -p build/model
+	verilator --lint-only --timing -Wall -Imodel/params model/sram16x16.sv
+	iverilog -g2012 -Wall -I model/params -s tb_sram16x16 -o build/model/tb_sram16x16.vvp model/sram16x16.sv model/tb_sram16x16.sv
+	vvp -n build/model/tb_sram16x16.vvp | tee build/model/tb_sram16x16.log | grep -v '^sram16x16: '
+	@grep -q '^tb_sram16x16: PASS [0-9]* FAIL 0$$' build/model/tb_sram16x16.log
+
+model: netlists layout
+	@set -e; for c in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$c --out build/model/$$c; \
+	  cp build/model/$$c/spec/model/$$c/sram16x16_$$c.svh model/params/; \
+	done

@@ -2,8 +2,8 @@ Design review table of sram16x16
 ================================
 
 Every finding of the plan's design review (F1 to F7), of the second review of the plan (R1 to
-R3), of the first cut (N1 to N3) and of the review of the change after the first landing (A1 to
-A5), with its failing case, its severity, the fix in the design (or the reason for none) and the
+R3), of the first cut (N1 to N3), of the review of the change after the first landing (A1 to
+A5) and of the step that added the model (N4, M1), with its failing case, its severity, the fix in the design (or the reason for none) and the
 test or run that covers it. "Status" says what has been run, at which corners and on which netlist;
 until the array is extracted every figure here is from the schematic (estimated wire loads).
 Figures name their run in ``README.md`` and the notes in ``doc/``.
@@ -111,6 +111,26 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
      - energy bench split by block supply: control and registers 1.20 pJ, sense and output 0.72 pJ, array 0.32 pJ, decoder 0.14 pJ (first-cut circuit, schematic); not reduced yet
      - ``energy`` (row ``e_read``), split by block supply
      - unmet, pending
+   * - N4
+     - (extracted array) ngspice stops with 'timestep too small' in the power-up of ``vssa_lift``
+       (tt 0 C, ss 0 and 85 C, sf 0 and 85 C) and of ``retention`` (every point but ff 85 C): a
+       50 ns step is accepted across the bench drivers', footer gate's and precharge line's wake-up
+       at 0.3 to 0.45 V, after which no step converges
+     - high (no figure at those points)
+     - none kept: options (xmu, chgtol, abstol, rshunt, gmin, itl4), breakpoints and ramp shapes
+       each moved or cured single points only; a 5 ns step limit cures it at ten times the cost;
+       chained transients handing their node voltages on (a short power-up at a small step, then
+       the hold) are in progress (doc/failures.md)
+     - short cases cut from the CI run's decks (36 s to the stop); ``vssa_lift``, ``retention``
+       sweep (doc/sweeps/retention.csv)
+     - pending (signoff/pending): the schematic array meets both rows at every point
+   * - M1
+     - (model) the model's macro leakage output (``I_MACRO_A``) counts the array side only: with the
+       periphery in the leak bench's DC sweep its flip-flops and output latches settle mid-rail
+     - moderate
+     - none yet: the periphery's retention leakage needs a transient state, as the array's
+     - ``model`` bench (benches/model_leak.sp); the model's testbench
+     - pending (signoff/pending, model_macro_leakage)
    * - A1
      - the replica cell's QB strapped to VSS shorts the raised array source through MC and MN2
      - critical

@@ -1,0 +1,510 @@
+# model_params.tcl: the sram16x16 model's parameter table of one corner, from block simulations.
+#
+#   tclsh tools/model_params.tcl [-out FILE.svh] [-dir DIR]
+#
+# Run inside a `signoff` command bench (tools/model_bench.tcl sources it), which sets
+# SIGNOFF_CORNER, SIGNOFF_HEADER (models, options, temperature, vdd of the corner), SIGNOFF_NETLIST
+# (the cells; with the extracted array) and SIGNOFF_DIR. For each supply point of the table it
+# runs benches/model_read.sp (the macro with its array reduced to rows 14 and 15, each line's
+# extracted wire capacitance read from the netlist's array) and times the read terms from its
+# waveforms; then benches/model_leak.sp (retention leakage, DC) over supply and temperature. It
+# writes model/params-style SystemVerilog (function p_<corner>) and prints `name = value` lines.
+# Any simulation that fails, a waveform that is missing or garbled, or a figure that is not
+# found stops it with an error (exit 1).
+#
+# The measurement procedures are tested by tests/test_model_params.tcl.
+
+namespace eval model {
+    # the table's points: the read terms at VDD = VDDA, the leakage over supply and temperature
+    variable VPOINTS {0.9 1.0 1.1 1.2 1.32}
+    variable LVPOINTS {0.7 0.8 0.9 1.0 1.1 1.2 1.32}
+    # the leak bench's sweep: supply 0.7 to 1.32 V by 0.02 V (inner), temperature 0 to 85 C in thirds (outer)
+    variable LTPOINTS {0 28.33 56.67 85}
+    variable LSWEEP {0.7 1.32 0.02}
+    # quantity numbers of the table (model/sram16x16.sv, P_*)
+    variable Q
+    array set Q {vdd 0 t_reg 1 t_dec 2 t_bl 3 t_sq_rise 4 t_sq_fall 5 e_read 6 lv 7 lt 8 i_bit 9 i_macro 10}
+    # the rows the read bench times: read 2 (row 14, every Q rises) and read 3 (row 15, every Q falls)
+    variable READS {{2 rwl14 rise} {3 rwl15 fall}}
+    variable NBITS 16
+}
+
+# ---- waveform files -----------------------------------------------------------------------
+
+# Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) as a dict name -> list, names
+# in lower case. A missing file, a header without time, a row of the wrong width, a field that is
+# not a number, or fewer than two rows is an error.
+proc model::read_wrdata {path {scale time}} {
+    if {![file isfile $path]} { error "no waveform file $path" }
+    set f [open $path r]
+    set header [gets $f]
+    set names [string tolower [regexp -all -inline {\S+} $header]]
+    if {[llength $names] == 0 || [lindex $names 0] ne $scale} {
+        close $f
+        error "$path: first line is not a wrdata header with $scale"
+    }
+    set n [llength $names]
+    foreach name $names { set col($name) {} }
+    set lineno 1
+    while {[gets $f line] >= 0} {
+        incr lineno
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} { continue }
+        if {[llength $fields] != $n} {
+            close $f
+            error "$path:$lineno: [llength $fields] fields, the header has $n"
+        }
+        foreach name $names v $fields {
+            if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
+                close $f
+                error "$path:$lineno: '$v' is not a number"
+            }
+            lappend col($name) $v
+        }
+    }
+    close $f
+    if {[llength $col($scale)] < 2} { error "$path: fewer than two samples" }
+    set cols [dict create]
+    foreach name $names { dict set cols $name $col($name) }
+    return $cols
+}
+
+proc model::column {cols name} {
+    set key [string tolower $name]
+    if {![dict exists $cols $key]} { error "no column $name" }
+    return [dict get $cols $key]
+}
+
+# First time after `after` (and not past `before`, if given) at which y crosses level in the
+# direction dir (rise or fall), linearly interpolated; "" if it does not.
+proc model::crossing {t y level dir after {before ""}} {
+    if {$dir ni {rise fall}} { error "crossing direction '$dir' is neither rise nor fall" }
+    set n [llength $t]
+    for {set k 1} {$k < $n} {incr k} {
+        set tk [lindex $t $k]
+        if {$tk <= $after} { continue }
+        set tp [lindex $t [expr {$k - 1}]]
+        if {$before ne "" && $tp > $before} { break }
+        set a [lindex $y [expr {$k - 1}]]
+        set b [lindex $y $k]
+        if {($dir eq "rise" && $a < $level && $level <= $b) || ($dir eq "fall" && $a > $level && $level >= $b)} {
+            set tc [expr {$tp + ($tk - $tp) * ($level - $a) / double($b - $a)}]
+            if {$tc <= $after} { continue }
+            if {$before ne "" && $tc > $before} { return "" }
+            return $tc
+        }
+    }
+    return ""
+}
+
+# Integral of y over [t0, t1], trapezoids on the samples (both ends interpolated); the interval
+# must lie inside the run.
+proc model::integral {t y t0 t1} {
+    if {$t1 <= $t0} { error "integral over an empty interval $t0 .. $t1" }
+    if {$t0 < [lindex $t 0] || $t1 > [lindex $t end]} { error "integral over $t0 .. $t1 leaves the run" }
+    set sum 0.0
+    set n [llength $t]
+    for {set k 1} {$k < $n} {incr k} {
+        set ta [lindex $t [expr {$k - 1}]]
+        set tb [lindex $t $k]
+        if {$tb <= $t0 || $ta >= $t1} { continue }
+        set ya [lindex $y [expr {$k - 1}]]
+        set yb [lindex $y $k]
+        if {$tb == $ta} { continue }
+        set lo [expr {max($ta, $t0)}]
+        set hi [expr {min($tb, $t1)}]
+        set ylo [expr {$ya + ($yb - $ya) * ($lo - $ta) / ($tb - $ta)}]
+        set yhi [expr {$ya + ($yb - $ya) * ($hi - $ta) / ($tb - $ta)}]
+        set sum [expr {$sum + 0.5 * ($ylo + $yhi) * ($hi - $lo)}]
+    }
+    return $sum
+}
+
+# ---- the read terms from the read bench's waveforms -------------------------------------------
+
+# One read: CLK rise of cycle n (near t0 + n tcyc), the read register, the row's RWL, SAE, and
+# every Q crossing VDD/2 in the read's direction within the cycle. Returns a dict of times (s):
+# clk rd rwl sae q (the last Q) qbit (its number), and each term (s).
+proc model::one_read {cols n rwl dir} {
+    variable NBITS
+    set t [column $cols time]
+    set vdd [lindex [column $cols v(vdd)] end]
+    set t0 [expr {[lindex [column $cols v(t0_ns)] 0] * 1e-9}]
+    set tcyc [expr {[lindex [column $cols v(tcyc_ns)] 0] * 1e-9}]
+    if {!($t0 > 0 && $tcyc > 0 && $vdd > 0)} { error "bad time base: t0 $t0 s, tcyc $tcyc s, vdd $vdd V" }
+    set h [expr {$vdd / 2.0}]
+    set guess [expr {$t0 + $n * $tcyc}]
+    set tclk [crossing $t [column $cols v(clk)] $h rise [expr {$guess - 1e-9}] [expr {$guess + 1e-9}]]
+    if {$tclk eq ""} { error "no CLK rise near [format %.4g $guess] s (read $n)" }
+    set end [expr {$tclk + $tcyc}]
+    set r [dict create clk $tclk]
+    foreach {key name} [list rd v(xdut.xctrl.rd) rwl v(xdut.$rwl) sae v(xdut.sae)] {
+        set tx [crossing $t [column $cols $name] $h rise $tclk $end]
+        if {$tx eq ""} { error "$name does not rise after the CLK rise at [format %.4g $tclk] s (read $n)" }
+        dict set r $key $tx
+    }
+    set worst ""
+    for {set i 0} {$i < $NBITS} {incr i} {
+        set tq [crossing $t [column $cols v(q$i)] $h $dir $tclk $end]
+        if {$tq eq ""} { error "Q$i does not [expr {$dir eq "rise" ? "rise" : "fall"}] after the CLK rise at [format %.4g $tclk] s (read $n)" }
+        if {$worst eq "" || $tq > $worst} {
+            set worst $tq
+            dict set r qbit $i
+        }
+    }
+    dict set r q $worst
+    foreach {term a b} {t_reg clk rd t_dec rd rwl t_bl rwl sae t_sq sae q t_access clk q} {
+        set d [expr {[dict get $r $b] - [dict get $r $a]}]
+        if {$d <= 0} { error "read $n: $b comes before $a ([format %.4g $d] s)" }
+        dict set r $term $d
+    }
+    # energy of the read cycle from the macro's supply pins (VDD, VDDA), CLK rise to CLK rise
+    set p {}
+    foreach a [column $cols i(vdd)] b [column $cols i(vdda)] { lappend p [expr {-($a + $b) * $vdd}] }
+    dict set r e_read [integral $t $p $tclk $end]
+    return $r
+}
+
+# The read terms of the table: t_reg, t_dec, t_bl the larger of the two reads, t_sq of the rising
+# read and of the falling read, e_read their mean; and each read's own access for the record.
+proc model::read_terms {cols} {
+    variable READS
+    set out [dict create]
+    foreach spec $READS {
+        lassign $spec n rwl dir
+        set r [one_read $cols $n $rwl $dir]
+        foreach term {t_reg t_dec t_bl} {
+            if {![dict exists $out $term] || [dict get $r $term] > [dict get $out $term]} { dict set out $term [dict get $r $term] }
+        }
+        dict set out t_sq_$dir [dict get $r t_sq]
+        dict set out t_access_$dir [dict get $r t_access]
+        dict set out qbit_$dir [dict get $r qbit]
+        dict lappend out e_reads [dict get $r e_read]
+    }
+    set es [dict get $out e_reads]
+    dict set out e_read [expr {([lindex $es 0] + [lindex $es 1]) / 2.0}]
+    dict unset out e_reads
+    return $out
+}
+
+# ---- printed figures -----------------------------------------------------------------------
+
+# Every `name = number` line of a log as a dict; a named figure whose value is not a number is an
+# error (a garbled print is never read as missing).
+proc model::figures {text} {
+    set out [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+                error "figure $name = '$value' is not a number"
+            }
+            dict set out $name $value
+        }
+    }
+    return $out
+}
+
+# the name of a supply point in a folder: 0.9 -> v0p9
+proc model::pname {v} { return [string map {. p} $v] }
+
+# The leakage table from the leak bench's sweep (leak.txt): at every supply and temperature point,
+# i_bit (pA) the worst of the three stored patterns' (I(VDDA) + I(write drivers)) / 256 and i_macro
+# (nA) that worst pattern's whole current (the array side of the macro, as benches/retention.sp
+# counts it). The sweep must have every point in its order, and the array must be in its retention
+# bias at each (gates at their rails, every array source lifted but under half the supply).
+proc model::leak_table {cols} {
+    variable LVPOINTS
+    variable LTPOINTS
+    variable LSWEEP
+    lassign $LSWEEP v0 v1 dv
+    set nv [expr {int(round(($v1 - $v0) / $dv)) + 1}]
+    set sweep [column $cols v-sweep]
+    if {[llength $sweep] != $nv * [llength $LTPOINTS]} {
+        error "leak sweep: [llength $sweep] points, want $nv supplies x [llength $LTPOINTS] temperatures"
+    }
+    set c [dict create]
+    foreach name {i(va0) i(vw0) i(va1) i(vw1) i(vac) i(vwc) v(xa0.vssa) v(xa1.vssa) v(xac.vssa) v(hi) v(lo)} {
+        dict set c $name [column $cols $name]
+    }
+    set out [dict create]
+    set kt 0
+    foreach tc $LTPOINTS {
+        foreach v $LVPOINTS {
+            set kv [expr {int(round(($v - $v0) / $dv))}]
+            set k [expr {$kt * $nv + $kv}]
+            set s [lindex $sweep $k]
+            if {abs($s - $v) > 1e-6} { error "leak sweep: point $k is at $s V, want $v V" }
+            set worst ""
+            foreach {a w} {i(va0) i(vw0) i(va1) i(vw1) i(vac) i(vwc)} {
+                set i [expr {[lindex [dict get $c $a] $k] + [lindex [dict get $c $w] $k]}]
+                if {$worst eq "" || $i > $worst} { set worst $i }
+            }
+            set ib [expr {$worst / 256.0 * 1e12}]
+            set im [expr {$worst * 1e9}]
+            if {!($ib > 0)} { error "leak sweep: leakage not positive at $v V, $tc C ($ib pA)" }
+            set held [expr {[lindex [dict get $c v(hi)] $k] > 0.9 * $v && [lindex [dict get $c v(lo)] $k] < 0.1 * $v}]
+            foreach node {v(xa0.vssa) v(xa1.vssa) v(xac.vssa)} {
+                set vs [lindex [dict get $c $node] $k]
+                if {!($vs > 0.0 && $vs < 0.5 * $v)} { set held 0 }
+            }
+            if {!$held} { error "leak sweep: the array is not in its retention bias at $v V, $tc C" }
+            dict set out $v,$tc [list $ib $im]
+        }
+        incr kt
+    }
+    return $out
+}
+
+# ---- the extracted array's line loads -------------------------------------------------------
+
+# The `.subckt array ... .ends` block of a netlist text and the text without it.
+proc model::split_array {text} {
+    if {![regexp -nocase -indices {(?:^|\n)\.subckt\s+array\s} $text m]} { error "the netlist has no .subckt array" }
+    set start [lindex $m 0]
+    if {[string index $text $start] eq "\n"} { incr start }
+    if {![regexp -nocase -indices -start $start {\n\.ends(\s+array)?[^\n]*} $text e]} { error "the netlist's .subckt array has no .ends" }
+    set stop [lindex $e 1]
+    return [list [string range $text $start $stop] [string cat [string range $text 0 [expr {$start - 1}]] [string range $text [expr {$stop + 1}] end]]]
+}
+
+# Each named net's wire capacitance (F): the sum of every capacitor of the array with a terminal
+# on it (a capacitance-only extraction: the net is one node). A net with no capacitor, or a value
+# that is not a number, is an error. Values may carry SPICE suffixes (f, p, n, u, m).
+proc model::line_caps {array_text nets} {
+    set want [dict create]
+    foreach n $nets { dict set want [string tolower $n] 0.0 }
+    set found [dict create]
+    foreach line [split $array_text \n] {
+        if {![regexp -nocase {^\s*(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> name a b v]} { continue }
+        set val [spice_number $v]
+        foreach node [list [string tolower $a] [string tolower $b]] {
+            if {[dict exists $want $node]} {
+                dict set want $node [expr {[dict get $want $node] + $val}]
+                dict set found $node 1
+            }
+        }
+    }
+    set out [dict create]
+    foreach n $nets {
+        set k [string tolower $n]
+        if {![dict exists $found $k]} { error "the array has no capacitor on $n" }
+        dict set out $n [dict get $want $k]
+    }
+    return $out
+}
+
+proc model::spice_number {s} {
+    set s [string tolower $s]
+    if {[string is double -strict $s]} { return [expr {double($s)}] }
+    if {[regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|f|p|n|u|m|k|g|t)[a-z]*$} $s -> num suf]} {
+        set scale [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} $suf]
+        if {[string is double -strict $num]} { return [expr {$num * $scale}] }
+    }
+    error "'$s' is not a SPICE number"
+}
+
+# ---- decks and runs ------------------------------------------------------------------------
+
+# A runnable deck: the bench's title line, the corner's header with vdd set to the point, the
+# cells, then the bench's lines (its .include paths made absolute from the project root, an
+# .include of cells/array.sp dropped: the netlist has the array), `extra` lines before .end.
+proc model::compose {deck_path header_text netlist_path vdd {extra {}}} {
+    set f [open $deck_path r]
+    set lines [split [read $f] \n]
+    close $f
+    set root [pwd]
+    if {![regsub -line {^\.param\s+vdd\s*=.*$} $header_text ".param vdd=$vdd" header]} {
+        error "the header has no .param vdd line"
+    }
+    set out [list [lindex $lines 0] $header ".include $netlist_path"]
+    set ended 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> inc]} {
+            if {$inc eq "cells/array.sp"} { continue }
+            if {[file pathtype $inc] ne "absolute"} { set inc [file join $root $inc] }
+            lappend out ".include $inc"
+            continue
+        }
+        if {[regexp -nocase {^\s*\.end\s*$} $line]} {
+            foreach x $extra { lappend out $x }
+            set ended 1
+        }
+        lappend out $line
+    }
+    if {!$ended} { error "$deck_path has no .end line" }
+    return [join $out \n]
+}
+
+# Runs ngspice on run.sp in dir; fails on a non-zero exit or an error in the log. Returns the log.
+proc model::ngspice {dir} {
+    set code [catch {exec ngspice -b run.sp >& [file join $dir run.log] << "" } msg]
+    set cwd [pwd]
+    set f [open [file join $dir run.log] r]
+    set log [read $f]
+    close $f
+    foreach pat {{(?i)timestep too small[^\n]*} {(?in)^\s*error\M[^\n]*} {(?i)simulation\(s\) aborted} {(?in)^\s*fatal[^\n]*}} {
+        if {[regexp $pat $log m]} { error "ngspice: '[string trim $m]' (run.log)" }
+    }
+    if {$code} { error "ngspice exited with an error ($msg; run.log)" }
+    return $log
+}
+
+proc model::run_deck {dir text} {
+    file mkdir $dir
+    set f [open [file join $dir run.sp] w]
+    puts $f $text
+    close $f
+    set cwd [pwd]
+    cd $dir
+    set code [catch {ngspice .} res opts]
+    cd $cwd
+    if {$code} { return -options $opts $res }
+    return $res
+}
+
+# ---- the table file --------------------------------------------------------------------------
+
+proc model::fmt {x} { return [format %.4g $x] }
+
+# The SystemVerilog table of a corner: function p_<corner>(index), index = quantity * 32 + point.
+proc model::svh {corner process temp reads leak} {
+    variable VPOINTS
+    variable LVPOINTS
+    variable LTPOINTS
+    variable Q
+    set o {}
+    lappend o "// sram16x16 model parameters, corner $corner (process $process, $temp C)."
+    lappend o "// GENERATED by tools/model_params.tcl from block simulations: benches/model_read.sp (read terms,"
+    lappend o "// read energy; the macro with the extracted array's line loads on rows 14 and 15) and"
+    lappend o "// benches/model_leak.sp (retention leakage, DC). Do not edit: `make model` remakes it."
+    lappend o "// Index = quantity * 32 + point (model/sram16x16.sv, P_*); times in ns, energy in pJ, leakage"
+    lappend o "// a bit in pA and of the array side of the macro in nA, at the supply (V) and temperature (C) points."
+    lappend o "function automatic real p_${corner}(input int i);"
+    lappend o "  case (i)"
+    set rows [list vdd $VPOINTS]
+    foreach term {t_reg t_dec t_bl t_sq_rise t_sq_fall} {
+        set vals {}
+        foreach v $VPOINTS { lappend vals [expr {[dict get $reads $v $term] * 1e9}] }
+        lappend rows $term $vals
+    }
+    set vals {}
+    foreach v $VPOINTS { lappend vals [expr {[dict get $reads $v e_read] * 1e12}] }
+    lappend rows e_read $vals lv $LVPOINTS lt $LTPOINTS
+    set ib {}
+    set im {}
+    foreach v $LVPOINTS {
+        foreach tc $LTPOINTS {
+            lassign [dict get $leak $v,$tc] b m
+            lappend ib $b
+            lappend im $m
+        }
+    }
+    lappend rows i_bit $ib i_macro $im
+    foreach {name vals} $rows {
+        set items {}
+        set k 0
+        foreach x $vals {
+            lappend items "[expr {$Q($name) * 32 + $k}]: return [fmt $x];"
+            incr k
+        }
+        lappend o "    // $name"
+        for {set s 0} {$s < [llength $items]} {incr s 6} {
+            lappend o "    [join [lrange $items $s [expr {$s + 5}]] { }]"
+        }
+    }
+    lappend o "    default: return -1.0;"
+    lappend o "  endcase"
+    lappend o "endfunction"
+    return "[join $o \n]\n"
+}
+
+# ---- the whole procedure ---------------------------------------------------------------------
+
+proc model::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set (run through signoff)" }
+    return $::env($name)
+}
+
+# Runs the block benches of the corner in dir and returns {reads leak caps}: reads a dict
+# vdd -> terms, leak the leakage table, caps the line loads.
+proc model::measure {dir header_path netlist_path {log stdout}} {
+    variable VPOINTS
+    set f [open $header_path r]
+    set header [read $f]
+    close $f
+    set f [open $netlist_path r]
+    set netlist [read $f]
+    close $f
+    lassign [split_array $netlist] array_text rest
+    set nets {RBLR VSSA RWL14 RWL15 CS14 CS15 WWL14 WWL15}
+    for {set c 0} {$c < 16} {incr c} { lappend nets RBL$c }
+    set caps [line_caps $array_text $nets]
+    set cells [file join $dir cells_no_array.spice]
+    set f [open $cells w]
+    puts $f $rest
+    close $f
+    set extra {}
+    dict for {n c} $caps { lappend extra ".param c_[string tolower $n]=[format %.5g $c]" }
+    puts $log "model: extracted line loads (fF): [join [lmap {n c} $caps {format %s=%.2f $n [expr {$c * 1e15}]}] {, }]"
+    set reads [dict create]
+    foreach v $VPOINTS {
+        set d [file join $dir model_read_v[pname $v]]
+        set t0 [clock milliseconds]
+        # a run that ngspice stops early ('timestep too small') is made again with a smaller step
+        # limit; the stopped run's log is kept beside it (run_tcycN.log) and the retry is printed
+        set tried {}
+        foreach div {50 80 37} {
+            set code [catch {run_deck $d [compose benches/model_read.sp $header $cells $v [concat $extra [list ".param tmaxdiv=$div"]]]} msg]
+            if {!$code} { break }
+            file rename -force [file join $d run.log] [file join $d run_tcyc$div.log]
+            lappend tried $div
+            if {![string match -nocase "*timestep too small*" $msg]} { break }
+        }
+        if {$code} { error "read bench at $v V: $msg (logs in $d)" }
+        if {[llength $tried]} {
+            puts $log "model: read bench at $v V: ngspice stopped early with a step limit of tcyc/[join $tried {, tcyc/}] (logs run_tcyc*.log in $d); the point was made with tcyc/$div"
+        }
+        set terms [read_terms [read_wrdata [file join $d read.txt]]]
+        dict set reads $v $terms
+        puts $log [format "model: read bench at %s V (%.0f s): t_reg %.4f, t_dec %.4f, t_bl %.4f, t_sq rise %.4f / fall %.4f ns; access rise %.4f / fall %.4f ns; e_read %.4f pJ" \
+            $v [expr {([clock milliseconds] - $t0) / 1000.0}] \
+            [expr {[dict get $terms t_reg] * 1e9}] [expr {[dict get $terms t_dec] * 1e9}] [expr {[dict get $terms t_bl] * 1e9}] \
+            [expr {[dict get $terms t_sq_rise] * 1e9}] [expr {[dict get $terms t_sq_fall] * 1e9}] \
+            [expr {[dict get $terms t_access_rise] * 1e9}] [expr {[dict get $terms t_access_fall] * 1e9}] \
+            [expr {[dict get $terms e_read] * 1e12}]]
+    }
+    set d [file join $dir model_leak]
+    set t0 [clock milliseconds]
+    run_deck $d [compose benches/model_leak.sp $header $cells 0.7]
+    set leak [leak_table [read_wrdata [file join $d leak.txt] v-sweep]]
+    puts $log [format "model: leak bench (%.0f s): i_bit %.2f pA at 0.7 V 85 C, %.2f pA at 0.7 V 0 C; array %.3f nA at 0.7 V 85 C" \
+        [expr {([clock milliseconds] - $t0) / 1000.0}] [lindex [dict get $leak 0.7,85] 0] [lindex [dict get $leak 0.7,0] 0] [lindex [dict get $leak 0.7,85] 1]]
+    return [list $reads $leak $caps]
+}
+
+proc model::main {argv} {
+    set out ""
+    set dir ""
+    foreach {k v} $argv {
+        switch -- $k {
+            -out { set out $v }
+            -dir { set dir $v }
+            default { error "unknown option $k (use -out FILE -dir DIR)" }
+        }
+    }
+    set corner [env SIGNOFF_CORNER]
+    if {$dir eq ""} { set dir [env SIGNOFF_DIR] }
+    if {$out eq ""} { set out [file join $dir sram16x16_$corner.svh] }
+    lassign [measure $dir [env SIGNOFF_HEADER] [env SIGNOFF_NETLIST]] reads leak
+    set f [open $out w]
+    puts -nonewline $f [svh $corner [env SIGNOFF_PROCESS] [env SIGNOFF_TEMP] $reads $leak]
+    close $f
+    puts "model: table written to $out"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "model_params.tcl"} {
+    if {[catch {model::main $argv} msg]} {
+        puts stderr "model_params: $msg"
+        exit 1
+    }
+}

@@ -187,6 +187,37 @@ and the fix. All runs are on the schematic unless an entry says extracted.
   a quarter cycle later, after which tt and every other corner read 512) and in the power-up of
   vssa_lift on the extracted array at five of ten points. The stops remain a knife-edge of the
   step control at regenerative events; the cause inside the device evaluation was not found.
+- **Power-up stops of vssa_lift on the extracted array (tt 0 C, ss 0/85 C, sf 0/85 C): the step
+  control does not see the wake-up (N2, third look).** Short case: the first pattern's transient
+  of each failing run of the CI run of 2026-12-24, cut at 0.8 to 2 us: 36 s to the stop. Seen:
+  the accepted steps are TMAX-bound (50 ns) through the 1 us ramp;
+  between 0.38 and 0.43 us (VDDA about 0.35 V) the bench drivers, the footer switch's gate and the
+  precharge line all move within one 50 ns step, and every later step fails down to 6e-20 s.
+  With a 100 ns ramp the steps double from 10 ps to 41 ns without one rejection and the run stops
+  at 41 to 56 ns. Cause, as far as measured: in the power-up the currents are pA to nA, below the
+  truncation-error floor (abstol 1 pA, chgtol 10 fC against fF-sized node charges), so the
+  error estimate lets the step grow across the wake-up and Newton then finds no solution even at
+  the smallest step. Tried on the short cases, one change at a time: xmu 0.45 (stop moves to
+  0.50 us), xmu 0.4 (passes at tt 0 C), xmu 0.3 and gear (stop), chgtol 1e-16 (stop), chgtol
+  1e-17 or chgtol 1e-16 with abstol 1e-14 (tt passes, sf and ss 0 C stop), rshunt 1e12, gmin
+  1e-10, itl4 100 (stop), breakpoints every 5 ns through 0.1 to 2 us (passes at four of four
+  points, but 4340 steps in 2 us: about ten times the cost of the whole transient), the bench
+  drivers on a constant supply (sf 85 C stops at 0.38 us, at RET_N). A step limit of 5 ns
+  passes and costs a factor of 10 over the 77 us of each pattern's transient. No fix kept: the
+  rows stay pending (signoff/pending) with the schematic figures; the ten points need either a
+  step limit that ngspice can change within one transient or a state handed from a short
+  power-up run to the hold run.
+- **Retention round trip as chained transients (rettrip, tt and ff, extracted array; branch
+  wip/phases).** Idea: ngspice keeps one step limit through a transient, so the round trip runs as
+  four transients (writes at tcyc/50, ramp down and hold at 10 ns, ramp up, reads at tcyc/50),
+  each starting from the node voltages at the end of the one before (`.ic`, sources written
+  {T - tsh}). Seen: with `uic` the devices' internal nodes (NAME#gp, #si: 12,294 of 14,066 node
+  voltages), which .ic cannot name, started at 0 V and the first step flipped stored bits (a Q at
+  1.2 V fell to 0.73 V); holding the nodes for the initial point (no `uic`) kept every bit, but
+  ngspice's KLU cannot add the elements that holding needs, and on Sparse 1.3 the excursion phase
+  took 597 steps for its first 200 ns (LTE-bound in the ramp, 66 ms an iteration) and did not
+  finish in 25 minutes. Open: the rows stay pending; the next attempt starts the excursion phase
+  after the ramp (a quiet state) and checks where the steps go.
 
 ## Layout of the array
 

@@ -1,0 +1,272 @@
+# sram16x16 datasheet
+
+16 words x 16 bits, synchronous, one port, on IHP SG13G2 (sg13_lv devices only). First cut: every
+figure names the run that made it and whether it is **extracted** (the drawn array extracted by
+Magic, capacitance only, with the periphery on its schematic: the periphery is not drawn),
+**schematic** or **model**. Figures marked *refresh* come from the CI run of 2026-12-24 (README,
+Results) and are to be remade after the pending changes to the control, the input registers and
+the energy bench; `make sweeps` then `make datasheet` remake the recorded sweeps and the plots.
+
+## What it is
+
+The macroblock buffer of a motion-detecting image sensor: it reads in 8 ns at 0.9 V, runs from 0.9
+to 1.32 V over 0 to 85 C, and keeps its data at 0.7 V between frames under a retention input
+(RET). The bitcell is a positive-feedback-controlled 8T cell: a 6T-style latch whose second
+inverter's pull-down is split by a row-decoded feedback select device (MC, gate CS), with a
+decoupled two-transistor read port. A read is self-timed by a replica column: the replica bitline's
+fall fires the 16 clocked sense latches against the host's reference VREF, and the sense enable
+ends the wordline. In retention a switch and clamps inside the array (`footer`) lift the array's
+NMOS sources (VSSA) by 0.05 to 0.15 V, so every off device sees a negative gate-source voltage.
+
+Array with its ties and footer: 70.2 x 59.4 um (4170 um2, drawn); bitcell 3.39 x 3.60 um
+(12.20 um2). The periphery is not drawn: no macro area or pin placement exists yet.
+
+## Block diagram
+
+```
+                 precharge x17 (VDDA, PRE_N)
+   rowdec     +--------------------------------+  replica column
+   A -> pre-  |  16 x 16 bitcell (drawn,       |  (replica_cell x16, RBLR)
+   decode,    |  extracted)                    |
+   WWL, RWL,  |  WBL/WBLB/RBL per column        |  footer: switch (RET_N) and
+   CS x16     |  WWL/RWL/CS per row             |  clamps, VSSA -> VSS
+              +--------------------------------+
+   ctrl       wdrv x16 | sense x16 (VREF) | outlatch x16 -> Q0..Q15
+   inreg      vrefcap (>= 2 pF MOS on VREF)
+   CLK CE WE RET -> ctrl: clock gates CKA/CKD, cycle registers, ROWEN/WLEN_R/WLEN_W/WREN,
+                         precharge interlock PRE_N, RET_N, replica detector -> SAE
+```
+
+## Pins
+
+| pin | dir | function |
+|---|---|---|
+| CLK | in | rising-edge clock |
+| CE | in | enable, sampled at CLK rise; 0: no operation, every wordline stays low |
+| WE | in | sampled at CLK rise; 1 write, 0 read |
+| RET | in | retention bias, a level (sequence below) |
+| A0..A3 | in | word address, sampled at CLK rise (A0 least significant) |
+| D0..D15 | in | write data, sampled at CLK rise |
+| Q0..Q15 | out | read data, valid t_access after CLK rise, held until the next read |
+| VREF | in | sense reference, 0.75 x VDD from the host |
+| VDD | supply | periphery |
+| VDDA | supply | array, replica column, read-bitline precharge |
+| VSS | ground | ground and substrate |
+
+## Operating conditions
+
+| quantity | value | note |
+|---|---|---|
+| VDD = VDDA, operation | 0.9 to 1.32 V | VDDA equals VDD in every characterised run |
+| temperature | 0 to 85 C | |
+| VDD = VDDA, retention | 0.7 V, RET high | |
+| supply ramps | at most 1 V/us | entering and leaving retention |
+| VREF | 0.75 x VDD, tolerance +/- 0.05 x VDD, source resistance 1 kOhm (as characterised) | doc/notes-read.md |
+| CLK | 50 % duty in the characterised runs, except the short-CLK-high reads (1 ns) | |
+| cycle, as characterised | 10 ns at 1.1 V and above, 16 ns at 0.9 and 1.0 V | macro_harness: the cycle follows the supply; the least cycle is not measured |
+| Q load, as characterised | a kit buffer input (sg13g2_buf_1) and 5 fF | |
+| inputs, as characterised | through kit buffers (sg13g2_buf_1, 100 ps source edges), changed at the CLK fall before the sampling rise | setup and hold times are not measured |
+| process corners | tt (1.2 V, 27 C), ss (0.9 V, 0 C), ff (1.32 V, 85 C), sf (0.9 V, 0 C), fs (1.32 V, 0 C); rows move supply and temperature | signoff/sram16x16.limits.toml |
+
+0.8 V at the slow corner is a stretch goal, not met (pattern_0v8_ss below).
+
+## Timing
+
+### Read (CE = 1, WE = 0 at CLK rise)
+
+```
+            |<------------------------- tcyc ------------------------->|
+CLK    _____/~~~~~~~~~~~~~~~~~~~\______________________________________/~~~~
+            |<-- tCH >= 1 ns -->|                                       |
+CE, WE ==X==X=== sampled ===X===========================================X===
+A      ==X==X=== sampled ===X===========================================X===
+Q      =====================X=== old word ==X========= new word ==========X===
+            |<--------- t_access ----------->|
+RWL[r] ______/~~~~~~~~~~~~~\_______________________  self-timed: ends at SAE
+PRE_N  _____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\__________  precharge (PRE_N low) off from CLK rise,
+                                                      back once CLK is low and the row released
+```
+
+- t_access, CLK rise to the last Q: at most 8 ns at ss 0.9 V (table below; plot below for ss, tt
+  and ff against the supply).
+- The read is timed from the registered enable, not from CLK: a CLK fall before the end of the read
+  changes nothing. Least CLK-high for a read: **1 ns** (rows short_clk_high_tt and _ss: every bit
+  right with CLK high 1 ns, at tt 1.2 V and at ss 0.9 V where the access is 5.95 ns). Shorter CLK
+  high was not run.
+- The precharge of the read bitlines returns in the CLK-low phase, once the row is released: the
+  CLK-low time must cover it. The least CLK-low time and the least cycle are not measured; the
+  cycles run are 16 ns at 0.9 and 1.0 V and 10 ns from 1.1 V (every access row met at them).
+- Q holds its word until the next read's output latches change it (row toggle_hold: every Q
+  toggles and holds through the latch reset).
+
+### Write (CE = 1, WE = 1 at CLK rise)
+
+```
+            |<------------------------- tcyc ------------------------->|
+CLK    _____/~~~~~~~~~~~~~~~~~~~~~~~~~~~\______________________________/~~~~
+CE, WE ==X==X=== sampled ===X===========================================X===
+A, D   ==X==X=== sampled ===X===========================================X===
+CS[r]  ~~~~~~~\_____________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+WWL[r] ________/~~~~~~~~~~~~~~~~~~~~~~\_____________________________________
+WREN   _______/~~~~~~~~~~~~~~~~~~~~~~~~~\___________________________________
+                                    |  at CLK fall: CS high first, then WWL low,
+                                    |  then WREN low (review case F7)
+```
+
+- The wordline is high from shortly after CLK rise until CLK falls: CLK-high is the write pulse.
+  The least CLK-high for a write is **not measured**; the characterised runs write with CLK high
+  5 ns (10 ns cycle) and 8 ns (16 ns cycle). Write margin of the cell: table below.
+- A read of the same row in the next cycle after a 1-to-0 write reads right (rows
+  write_1to0_read_tt and _mc).
+
+### Retention entry and exit
+
+```
+CLK    _/~~\__/~~\_____________ stopped (low) ____________________________/~~\__/~~\__/~~\_
+CE     ~~~~~~~\____________________________________________________________________/~~~~~~~
+              | one CLK rise with CE low                                 idle cycle |
+RET    _____________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_____________________
+VDD,   ~~~~~~~~~~~~~~~~~~~\                                    /~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+VDDA                       \____________ 0.7 V ________________/
+                      <= 1 V/us         hold             <= 1 V/us
+VSSA   _____________________/~~~~~ lift 0.05 .. 0.15 V ~~~~~~\__________________________________
+```
+
+Entry: CE low for one CLK rise, then RET high (CLK stopped), then VDD = VDDA ramped down to 0.7 V at
+at most 1 V/us. Exit: ramp back, RET low, one idle CLK cycle (CE low) before the next access. The
+array source settles to its lift with a time constant of about 0.85 us at ff 85 C (retention bench,
+doc/notes-footer.md). The round trip through the whole macro (rows retention_round_trip_tt and
+_ff) has **no figure yet**: the run did not finish within its time-out (pending).
+
+## Characteristics: the locked rows
+
+Every row of `signoff/sram16x16.limits.toml`. Netlist: *extracted* = the drawn array extracted
+(capacitance only) with the periphery's schematic; *schematic* = the cells' SPICE. "CI" is the run
+of 2026-12-24 named in the README (`signoff run` on a clean clone, build/signoff/). "sweeps" is
+`make sweeps` of this datasheet (doc/sweeps/, runs on the working tree of 2026-12-24: see each
+CSV's first line).
+
+| row | condition | limit | figure | run | netlist | status |
+|---|---|---|---|---|---|---|
+| function_tt | checkerboard and inverse, 16 words each, tt 1.2 V 27 C | 512 bits | 512 *refresh* | `ngspice -b` on a copy of the CI deck with CE falling a quarter cycle after the last CLK fall (as now committed) | extracted | met |
+| function_corners | as function_tt, each corner at its own supply and temperature | 512 bits | ff 512, fs 512, ss 512, sf 512, tt 512 *refresh* | `signoff sim ... pattern --corner C --at vdd=V` for each corner | extracted | met |
+| pattern_0v9 | as function_tt at 0.9 V, every corner | 512 bits | tt, ss, ff, sf, fs 512 *refresh* | CI | extracted | met |
+| pattern_0v8_ss (stretch) | as function_tt, ss 0.8 V | 512 bits | no figure: ngspice stops at 285.3 ns ('timestep too small', a write cycle) *refresh* | CI | extracted | unmet (stretch, gates nothing) |
+| t_access | CLK rise to last Q, ss 0.9 V, 0 and 85 C | <= 8 ns | 6.08 ns (0 C), 5.33 ns (85 C) *refresh*; sweeps: 6.097 ns (0 C) | CI; sweeps `access_ss` | extracted | met (plan target 6 ns: over at 0 C) |
+| hsnm_mean | hold margin at 0.7 V, VSSA at its bound 0.15 V, 50 samples, every corner, 0 and 85 C | >= 0.05 V | worst 0.2100 V (fs 85 C) | CI | schematic (bitcell) | met |
+| hsnm_sigma | as hsnm_mean | <= 0.075 V | worst 0.0100 V (sf 0 C) | CI | schematic (bitcell) | met |
+| goal hsnm_mean - 4 hsnm_sigma | worst mean less 4 x worst sigma | >= 0.05 V | 0.170 V | CI | schematic (bitcell) | met |
+| wm_mean | VDD less the wordline write-trip at 0.9 V, 50 samples, every corner, 0 and 85 C | >= 0.1 V | worst 0.2847 V (ss 0 C); sweeps: 0.2847 V (ss 0 C) | CI; sweeps `wm_ss` | schematic (bitcell) | met |
+| wm_sigma | as wm_mean | <= 0.2 V | worst 0.0227 V; sweeps: 0.0224 V (ss 0 C) | CI; sweeps `wm_ss` | schematic (bitcell) | met |
+| goal wm_mean - 4 wm_sigma | worst mean less 4 x worst sigma | >= 0.1 V | 0.194 V | CI | schematic (bitcell) | met |
+| i_retention | leakage a bit, read port included, worst stored pattern, ff 0.7 V 85 C | <= 600 pA | 299.1 pA (checkerboard; VSSA 0.110 V); sweeps: 299.1 pA | CI; sweeps `retention_ff` | extracted (array, precharge, write drivers) | met (target 450 pA) |
+| e_read | read energy a 16-bit word, tt 1.2 V | <= 2 pJ | 2.387 pJ *refresh* (control and registers 1.20, sense and output 0.72, array 0.32, decoder 0.14 pJ) | CI | extracted | **unmet** (pending) |
+| model_access | model's read access against the extracted macro's, tt | <= 10 % | **not measured**: no model yet | - | model | pending |
+
+### The project's own rows (not locked), for reference
+
+| row | limit | figure | netlist |
+|---|---|---|---|
+| words_tt | 512 bits (distinct words) | 512 *refresh* | extracted |
+| toggle_hold_tt, _corners | 192 bits | tt, ff 1.32 V, ss 0.9 V: 192 each *refresh*; sweeps: 192 at all 15 access points | extracted |
+| short_clk_high_tt, _ss | 96 bits with CLK high 1 ns | 96 at tt and ss 0.9 V *refresh* | extracted |
+| write_1to0_read_tt | 48 bits | 48 *refresh* | extracted |
+| write_1to0_read_mc, write_1to0_margin0_mc | every sample right; '0' margin >= 40 mV | 20 samples at ff, fs 1.32 V and ss 0.9 V: all right, least margin 260.5 mV | schematic column, extracted line loads |
+| idle_wordlines_tt, _corners | <= 0.1 V | 2.6 mV (tt), 1.4 mV (ss), 3.0 mV (ff) *refresh* | extracted |
+| read_margin_ss, _ff | >= 0 after the 40 mV offset budget | least 213.2 mV (ss 85 C), 216.8 mV (ss 0 C), 309.2 mV (ff) | schematic column |
+| vssa_lift_min, _max | 0.05 V <= lift <= 0.15 V | extracted: 0.063 to 0.109 V where it ran; stops in the power-up at tt 0 C, ss and sf (pending); schematic: 0.055 to 0.129 V at every point | extracted / schematic |
+| vssa_bounce | <= 30 mV, ff 1.32 V 0 C | 17.7 mV | extracted |
+| retention_round_trip_tt, _ff | 256 bits | no figure (time-out) | extracted |
+| rbl_half (array) | <= 1.5 ns | tt 0.280, ss 0.932, ff 0.212, sf 0.748, fs 0.209 ns | extracted |
+
+## Curves
+
+Each plot is made by `make datasheet` (tools/plot.tcl) from a recorded sweep in doc/sweeps/; the
+CSV's first line names the command, the time, the tree and the netlist. A point that failed is a
+row of the CSV saying so, and a red x on the plot's axis.
+
+### Read access against the supply
+
+![access](img/access_vdd.png)
+
+`doc/sweeps/access.csv`: `signoff sim signoff/sram16x16.toml access --corner C --at temp=0 --at
+vdd=0.9,1.0,1.1,1.2,1.32` for C = ss, tt, ff; **extracted** array, periphery schematic. All three
+corners at 0 C (the slow corner's temperature; the access is longest cold: 6.08 ns at 0 C against
+5.33 ns at 85 C, CI). *Refresh* after the control changes land.
+
+| VDD = VDDA (V) | ss (ns) | tt (ns) | ff (ns) | cycle run (ns) |
+|---|---|---|---|---|
+| 0.9 | 6.097 | 4.248 | 3.051 | 16 |
+| 1.0 | 4.071 | 3.056 | 2.222 | 16 |
+| 1.1 | 2.833 | 2.277 | 1.755 | 10 |
+| 1.2 | 2.282 | 1.789 | 1.463 | 10 |
+| 1.32 | 1.775 | 1.463 | 1.216 | 10 |
+
+Every point also held every Q through its latch reset (hold_bits_ok 192 of 192). Runs of 2026-12-24,
+ss from 20:57 UTC on commit 34c5e68, tt from 21:10 and ff from 21:23 UTC on commit 6a176f7, each
+with the working tree's uncommitted changes of that time (CSV first line).
+
+### Retention leakage a bit against temperature, 0.7 V
+
+![retention](img/retention_temp.png)
+
+`doc/sweeps/retention.csv`: `signoff sim signoff/sram16x16.toml retention --corner C --at temp=0,27,55,85
+--at vdd=0.7` for C = ff, tt; **extracted** array with 17 precharge and 16 write drivers (the
+retention bench); worst of all-0, all-1 and checkerboard, write-driver supply included.
+
+| corner | 0 C | 27 C | 55 C | 85 C |
+|---|---|---|---|---|
+| ff | failed: stops at 0.42 us | failed: stops at 0.32 us | failed: stops at 0.28 us | **299.1 pA** (VSSA 0.110 V, settled: -0.07 mV/us; macro 76.6 nA) |
+| tt | failed: stops at 0.43 us | failed: stops at 0.47 us | no figure; at most 10.9 pA | no figure; at most 44.6 pA |
+
+Runs of 2026-12-24 from 21:37 UTC, commit 6a176f7 with the working tree's changes. **Only ff 85 C
+gives a figure** (the i_retention point, equal to CI's 299.1 pA). Five points stop in the power-up
+of the bench, long before the retention state (ngspice 'timestep too small' at the node
+xbretn.net1, the bench's kit buffer driving RET_N, while the supply ramps through 0.3 to 0.45 V);
+at tt 55 and 85 C the run ends but VSSA is still rising (0.019 and 0.078 V, 2.4 and 2.9 mV/us over
+the last microsecond, against the bench's 1 mV/us), so the bench refuses the figure: the worst
+pattern's current at 20 us (plotted as hollow markers) bounds the settled leakage from above, as
+the lift still grows and VSSA's charging current is in the supply current. At low leakage the lift
+settles far more slowly than the 0.85 us time constant of ff 85 C. The curve is to be remade once
+the bench runs through at every point (doc/sweeps/retention.csv holds each point's reason).
+
+### Hold butterfly at 0.7 V with the array source lift
+
+![butterfly](img/butterfly.png)
+
+`doc/sweeps/butterfly.csv`: `signoff sim build/sweeps/butterfly.toml butterfly --corner tt --at
+vdd=0.7` (benches/butterfly.sp: the hsnm bench's cell and method, no mismatch, run with VSSA at the
+footer's bound 0.15 V and at 0); **schematic** bitcell, tt 27 C, run of 2026-12-24 21:10 UTC. INV1
+drives Q from QB, INV2 drives QB from Q; both curves are drawn as (Q, QB). Largest square in the
+smaller lobe: 0.239 V with the lift (hsnm_lift_v), 0.306 V without (hsnm_nolift_v). The lift costs
+hold margin and buys leakage (retention above); the rows judge it at the bound with mismatch
+(hsnm_mean, hsnm_sigma).
+
+### Write-trip spread
+
+![write margin](img/write_margin.png)
+
+`doc/sweeps/wm.csv`: `signoff sim signoff/sram16x16.toml wm --corner ss --at temp=0 --at vdd=0.9
+--samples 50`; **schematic** bitcell with fixed-seed mismatch, ss 0 C (the corner of the least mean
+in CI). Each sample's margin is the worse of the write-1 and write-0 trips.
+Mean 0.2847 V, sigma 0.0224 V, mean - 4 sigma 0.195 V against the 100 mV goal; least sample
+0.237 V, greatest 0.341 V; every sample flipped both ways (run of 2026-12-24 21:10 UTC).
+
+### Layout
+
+![array](img/array.png)
+
+The drawn array, 70.2 x 59.4 um with its tie columns and footer (`make layout`, `tclsh
+layout/png.tcl`; doc/layout.md). DRC clean, LVS match (signoff/array.toml, SIGNOFF PASS).
+
+## Not yet measured
+
+- Setup and hold times of CE, WE, A and D against CLK; CLK-low minimum; least cycle time; least
+  CLK-high for a write.
+- Input capacitance of the pins, Q drive strength and its delay against load.
+- Supply current in operation: standby leakage at full supply, write energy, read energy other than
+  at tt 1.2 V (e_read is unmet: 2.387 pJ against 2 pJ).
+- Retention round trip through the whole macro (no figure: time-out), and the retention entry and
+  exit times.
+- The real-number model (model_access).
+- Mismatch of the array source lift; the periphery's layout and the macro's area.

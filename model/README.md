@@ -1,0 +1,107 @@
+# sram16x16 real-number model
+
+`sram16x16.sv` is a SystemVerilog model of the macro for the sensor's digital simulations. It has
+the macro's ports (CLK, CE, WE, RET, A0..A3, D0..D15, Q0..Q15) with VREF, VDD, VDDA and VSS as
+`real` volts, and three real outputs the transistors do not have: `E_READ_J` (read energy
+accumulated since time 0), `I_BIT_A` and `I_MACRO_A` (retention leakage). Parameters: `CORNER`
+(tt ss ff sf fs: the table), `TEMP_C` (for the leakage), `QUIET`.
+
+    iverilog -g2012 -I model/params model/sram16x16.sv your_bench.sv
+    verilator --lint-only --timing -Wall -Imodel/params model/sram16x16.sv
+
+## Equations
+
+With v = VDD - VSS at the CLK rise, each term linear in v between the table's supply points
+(0.9, 1.0, 1.1, 1.2, 1.32 V) and held outside them:
+
+    t_access(v) = t_reg(v) + t_dec(v) + t_bl(v) + t_sq(v, Q rising | Q falling)
+
+| term | from | to |
+|---|---|---|
+| t_reg | CLK 50 % | the control's read register (ctrl `rd`) 50 % |
+| t_dec | read register | far-row read wordline (RWL14 / RWL15) 50 % |
+| t_bl | RWL | SAE 50 % (replica bitline past the detector's trip) |
+| t_sq | SAE | Q 50 %, the last of the 16 bits, rising and falling apart |
+
+A read's Q bits that rise land at the sum with t_sq rising, those that fall with t_sq falling;
+a bit that does not change does not move, and Q holds until the next read. `E_READ_J` grows by
+e_read(v) at every read asked. `I_BIT_A` and `I_MACRO_A` are the retention leakage at VDDA and
+`TEMP_C`, ln-bilinear between the table's points (0.7 to 1.32 V; 0, 28.3, 56.7, 85 C), worst of
+all-0, all-1 and checkerboard. `I_MACRO_A` is the array side of the macro as
+`benches/retention.sp` counts it (cells, replica column, precharge, write drivers); the
+periphery's own retention leakage is not in the table yet (its latches have more than one DC
+solution in the leak bench).
+
+## Unknowns
+
+Q goes X (every bit), and the words named go X, when:
+- an input the cycle uses is X at a CLK rise (CE; with CE = 1: WE, A, RET, and D in a write), or
+  CLK rises to X; a possible write makes X every word whose address agrees with A's known bits;
+- an access is asked below the operating supply (VDD or VDDA under 0.9 V - 0.02 V) or with VREF
+  outside k x VDD (k = 0.75 +/- 0.05): the accessed word too;
+- RET is used outside its sequence: raised (or X) in a cycle that began with an access, an
+  access while RET is high or X, an access at the first CLK rise after RET fell: the accessed word
+  too;
+- VDDA falls below the retention level (0.7 V - 0.02 V): every word;
+- VDD falls below the retention level: Q only.
+
+An idle cycle (CE = 0) uses no other input, so its A, D and WE may be X. Not modelled: write
+timing (a write lands at its rise), setup and hold, the supply ramp rate, precharge.
+
+## Tables
+
+`params/sram16x16_<corner>.svh` are GENERATED: `make model` runs the sign-off configuration's
+`model` bench at each corner (`tools/model_bench.tcl`), which
+1. runs the block benches at the table's points (`tools/model_params.tcl`):
+   `benches/model_read.sp`, the macro (its real top and the access bench's harness) with the array
+   reduced to rows 14 and 15, each line loaded by its wire capacitance read from the extracted
+   array, reads of 15, 14, 15 timed from the waveforms; `benches/model_leak.sp`, the array in
+   retention for the three patterns, DC over supply and temperature;
+2. runs `bench_access.sv` (the access bench's schedule on the model) in Icarus with that table;
+3. runs `benches/access.sp` on transistors (extracted array) at the same corner, measured by the
+   access bench's own post command, and prints `access_error_pct` beside both times.
+The delays are the corner's own temperature (the configuration's corner); only the leakage
+follows `TEMP_C`. `signoff run` builds the typical table again and `[[rebuilt]]` holds the
+committed one equal to it.
+
+## Benches
+
+- `tb_sram16x16.sv` (`make model-tb`, in `make check`): every address with distinct words and
+  their complements, Q edges against the equation, read energy, operation at 0.9 V, retention
+  entry and exit with 1 V/us ramps and a 10 ms hold, March C- with four backgrounds, the leakage
+  interpolation, and every X case; a reset test from power-up (inputs X while CE is low) fails on
+  any unknown Q once the first write and read are done. Five instances, one a corner, must agree.
+  Prints PASS and FAIL counts; $fatal on any failure. In Verilator (2-state) the X checks cannot
+  pass; the others do.
+- `bench_access.sv`: the model's access for the `model` bench.
+
+## Agreement with the transistors
+
+`signoff sim signoff/sram16x16.toml model --corner C` (each corner at its own supply and
+temperature; the transistor access is `benches/access.sp` on the extracted array with the
+periphery's schematic, the same deck as the `access` bench), the runs that made the committed
+tables:
+
+| corner | model access (ns) | transistor access (ns) | access_error_pct | block bench, rise / fall (ns) |
+|---|---|---|---|---|
+| tt 1.2 V 27 C | 1.784 | 1.8186 | 1.90 | 1.7816 / 1.7519 |
+| ss 0.9 V 0 C | 6.010 | 6.0786 | 1.13 | 6.0099 / 5.7649 |
+| ff 1.32 V 85 C | 1.262 | 1.2866 | 1.91 | 1.2598 / 1.2352 |
+| fs 1.32 V 0 C | 1.448 | 1.4434 | 0.32 | 1.4451 / 1.3900 |
+| sf 0.9 V 0 C | 4.420 | 4.3173 | 2.38 | 4.4202 / 4.1471 |
+
+The locked row `model_access` (at most 10 %) is judged at typical; the plan's 5 % holds at each
+corner run. The model is a little fast at tt, ss and ff, a little slow at sf and fs; the read bench differs from the whole macro in two ways: the read bench's lines are lumped
+capacitors to ground (the extraction's coupling capacitance, to lines that also move, counts
+once), and it starts its reads after a 10 ns power-up instead of 100 ns.
+
+Other figures of those runs: read energy (block bench) 2.21 pJ at tt 1.2 V (the `energy` bench's
+own figure is the reference for the e_read row; the model's is not compared with it yet);
+retention leakage a bit at ff 0.7 V 85 C 320 pA from the leak bench, against 299.1 pA from
+`benches/retention.sp` on the extracted array (README): the leak bench's cells are schematic and
+its 16 columns share one set of lines.
+
+The sf run made its 1.0 V point with a step limit of tcyc/80: at tcyc/50 ngspice stopped early in the read bench (the bench's CLK buffer, 70.3 ns; logs kept in the run folder), and tools/model_params.tcl made the point again and printed so.
+
+CPU: about 4 minutes of block benches (five read-bench runs of 40 to 60 s, the leak bench 2 s)
+and 4 to 5 minutes of whole-macro access a corner.
