@@ -9,17 +9,17 @@ function automatic real p_fs(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.4975; 33: return 0.3628; 34: return 0.2794; 35: return 0.2241; 36: return 0.1836;
+    32: return 0.498; 33: return 0.3625; 34: return 0.2794; 35: return 0.2241; 36: return 0.1833;
     // t_dec
-    64: return 1.336; 65: return 0.9889; 66: return 0.7604; 67: return 0.6035; 68: return 0.4909;
+    64: return 1.335; 65: return 0.9863; 66: return 0.7613; 67: return 0.6037; 68: return 0.4888;
     // t_bl
-    96: return 1.519; 97: return 1.089; 98: return 0.831; 99: return 0.6694; 100: return 0.5427;
+    96: return 1.519; 97: return 1.103; 98: return 0.8239; 99: return 0.6691; 100: return 0.5427;
     // t_sq_rise
-    128: return 0.7366; 129: return 0.5301; 130: return 0.3812; 131: return 0.3088; 132: return 0.2308;
+    128: return 0.7408; 129: return 0.5871; 130: return 0.3557; 131: return 0.3086; 132: return 0.2307;
     // t_sq_fall
-    160: return 0.5322; 161: return 0.4481; 162: return 0.3079; 163: return 0.2268; 164: return 0.1965;
+    160: return 0.6483; 161: return 0.3688; 162: return 0.342; 163: return 0.2757; 164: return 0.1985;
     // e_read
-    192: return 1.189; 193: return 1.494; 194: return 1.794; 195: return 2.188; 196: return 2.688;
+    192: return 1.236; 193: return 1.53; 194: return 1.891; 195: return 2.273; 196: return 2.78;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;

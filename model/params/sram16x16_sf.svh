@@ -9,17 +9,17 @@ function automatic real p_sf(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.4321; 33: return 0.3317; 34: return 0.252; 35: return 0.2107; 36: return 0.1749;
+    32: return 0.4326; 33: return 0.3316; 34: return 0.252; 35: return 0.2106; 36: return 0.1751;
     // t_dec
-    64: return 1.386; 65: return 0.9521; 66: return 0.7291; 67: return 0.5781; 68: return 0.4815;
+    64: return 1.386; 65: return 0.9573; 66: return 0.7262; 67: return 0.5783; 68: return 0.4829;
     // t_bl
-    96: return 1.794; 97: return 1.214; 98: return 0.8931; 99: return 0.7132; 100: return 0.5779;
+    96: return 1.791; 97: return 1.227; 98: return 0.8942; 99: return 0.7132; 100: return 0.5779;
     // t_sq_rise
-    128: return 0.8078; 129: return 0.4264; 130: return 0.4487; 131: return 0.2755; 132: return 0.2151;
+    128: return 0.805; 129: return 0.4318; 130: return 0.4504; 131: return 0.2755; 132: return 0.2154;
     // t_sq_fall
-    160: return 0.6745; 161: return 0.464; 162: return 0.3108; 163: return 0.2637; 164: return 0.2269;
+    160: return 0.5607; 161: return 0.4156; 162: return 0.3095; 163: return 0.2459; 164: return 0.2306;
     // e_read
-    192: return 1.195; 193: return 1.501; 194: return 1.817; 195: return 2.194; 196: return 2.701;
+    192: return 1.229; 193: return 1.549; 194: return 1.875; 195: return 2.252; 196: return 2.79;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;

@@ -9,17 +9,17 @@ function automatic real p_ss(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.6373; 33: return 0.4541; 34: return 0.3315; 35: return 0.2712; 36: return 0.2199;
+    32: return 0.6453; 33: return 0.4538; 34: return 0.3315; 35: return 0.2712; 36: return 0.2197;
     // t_dec
-    64: return 1.902; 65: return 1.241; 66: return 0.9112; 67: return 0.7427; 68: return 0.5773;
+    64: return 1.871; 65: return 1.236; 66: return 0.9105; 67: return 0.7573; 68: return 0.5745;
     // t_bl
-    96: return 2.493; 97: return 1.609; 98: return 1.171; 99: return 0.9053; 100: return 0.687;
+    96: return 2.484; 97: return 1.611; 98: return 1.171; 99: return 0.9045; 100: return 0.6921;
     // t_sq_rise
-    128: return 0.9782; 129: return 0.7524; 130: return 0.522; 131: return 0.3449; 132: return 0.2704;
+    128: return 0.9903; 129: return 0.7393; 130: return 0.5219; 131: return 0.3218; 132: return 0.2664;
     // t_sq_fall
-    160: return 0.8258; 161: return 0.5363; 162: return 0.4337; 163: return 0.3258; 164: return 0.2444;
+    160: return 0.7194; 161: return 0.5323; 162: return 0.4334; 163: return 0.3214; 164: return 0.24;
     // e_read
-    192: return 1.155; 193: return 1.45; 194: return 1.773; 195: return 2.121; 196: return 2.583;
+    192: return 1.196; 193: return 1.503; 194: return 1.836; 195: return 2.196; 196: return 2.677;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;

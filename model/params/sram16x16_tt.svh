@@ -9,17 +9,17 @@ function automatic real p_tt(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.4458; 33: return 0.3277; 34: return 0.263; 35: return 0.2202; 36: return 0.1817;
+    32: return 0.4494; 33: return 0.3277; 34: return 0.2633; 35: return 0.2178; 36: return 0.1816;
     // t_dec
-    64: return 1.318; 65: return 0.9744; 66: return 0.7356; 67: return 0.5924; 68: return 0.4951;
+    64: return 1.316; 65: return 0.9755; 66: return 0.736; 67: return 0.5935; 68: return 0.4932;
     // t_bl
-    96: return 1.603; 97: return 1.142; 98: return 0.8748; 99: return 0.6865; 100: return 0.5589;
+    96: return 1.569; 97: return 1.143; 98: return 0.8739; 99: return 0.6865; 100: return 0.5589;
     // t_sq_rise
-    128: return 0.6758; 129: return 0.4944; 130: return 0.4147; 131: return 0.2851; 132: return 0.2302;
+    128: return 0.7541; 129: return 0.4951; 130: return 0.4136; 131: return 0.2851; 132: return 0.2303;
     // t_sq_fall
-    160: return 0.544; 161: return 0.3944; 162: return 0.3514; 163: return 0.2584; 164: return 0.1961;
+    160: return 0.5437; 161: return 0.4102; 162: return 0.3437; 163: return 0.2583; 164: return 0.2086;
     // e_read
-    192: return 1.198; 193: return 1.47; 194: return 1.827; 195: return 2.212; 196: return 2.695;
+    192: return 1.24; 193: return 1.531; 194: return 1.89; 195: return 2.281; 196: return 2.798;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;

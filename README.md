@@ -56,7 +56,7 @@ macro.
 | wm_mean, wm_sigma, goal | mean - 4 sigma >= 100 mV at 0.9 V | worst mean 0.2847 V (ss 0 C), worst sigma 22.7 mV: 0.194 V | bitcell schematic, same | met |
 | i_retention | <= 600 pA a bit, ff 0.7 V 85 C | 299.1 pA (checkerboard; VSSA 0.110 V, settled: slope -0.07 mV/us) | extracted array | met (target 450 pA) |
 | e_read | <= 2 pJ, tt 1.2 V | 2.387 pJ (split on the first-cut control: control and registers 1.20, sense and output 0.72, array 0.32, decoder 0.14 pJ) | extracted array | pending |
-| model_access | <= 10 %, tt (plan target 5 % at every corner) | 1.90 % at tt (model 1.784 ns, transistors 1.8186 ns); ss 1.13, ff 1.91, sf 2.38, fs 0.32 % (`signoff sim signoff/sram16x16.toml model --corner C` runs, before the control and register changes of this step: to be remade with `make model`) | model against extracted array | met |
+| model_access | <= 10 %, tt (plan target 5 % at every corner) | 1.94 % at tt (model 1.783 ns, transistors 1.8183 ns); ss 1.54, ff 1.90, sf 1.68, fs 0.10 % (`make model`: `signoff sim signoff/sram16x16.toml model --corner C`, 2026-12-24 22:48, commit c9e6a93) | model against extracted array | met |
 | words_tt (own, R1) | 512 bits | 512 | extracted array | met |
 | toggle_hold_tt, _corners (own, F1) | 192 bits | tt, ff 1.32 V, ss 0.9 V: 192 each | extracted array | met |
 | short_clk_high_tt, _ss (own, F6) | 96 bits | 96 at tt (access 1.82 ns) and ss 0.9 V (5.95 ns against 1 ns of CLK high) | extracted array | met |
