@@ -36,7 +36,7 @@ layout:
 
 # Every configuration runs whole; SIGNOFF OPEN (all that fails is pending) passes, FAIL and ERROR
 # stop the build. The pending list is printed with the verdict.
-signoff: netlists layout
+signoff: netlists layout model-table
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c | tee build/signoff-$$(basename $$c .toml).log; \
@@ -110,7 +110,12 @@ doc/img/write_margin.png: doc/sweeps/wm.csv tools/plot.tcl
 # printed side by side), copied to model/params/ (about 10 CPU-minutes a corner; MODEL_CORNERS=tt
 # for one).
 MODEL_CORNERS ?= tt ss ff sf fs
-.PHONY: model model-tb
+.PHONY: model model-tb model-table
+# The table at tt that signoff/sram16x16.toml's [[rebuilt]] holds equal to model/params/ (built
+# before `signoff run`, which compares it before running any bench).
+model-table: netlists layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model/tt
+	@test -s build/model/tt/spec/model/tt/sram16x16_tt.svh
 model-tb:
 	@mkdir -p build/model
 	verilator --lint-only --timing -Wall -Imodel/params model/sram16x16.sv
