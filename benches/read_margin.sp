@@ -161,7 +161,7 @@ XOL15 o15 ob15 q15 vdd 0 outlatch
 + v(xctrl.det) v(xc15.q) v(xc15.x) v(VSSA)
 .control
 set num_threads=1
-tran 10p 180n 0 100p
+tran 10p 180n 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata rm.txt v(CLK) v(SAE) v(RBL) v(RBLR) v(VREF) v(OUT) v(OUTB) v(RWL15) v(PRE_N) v(xctrl.det)

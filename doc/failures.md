@@ -218,6 +218,13 @@ and the fix. All runs are on the schematic unless an entry says extracted.
   took 597 steps for its first 200 ns (LTE-bound in the ramp, 66 ms an iteration) and did not
   finish in 25 minutes. Open: the rows stay pending; the next attempt starts the excursion phase
   after the ramp (a quiet state) and checks where the steps go.
+- **The read-margin bench at a 100 ps step lost samples (read_margin, CI run of 2026-12-24 from
+  22:58, schematic column).** Tried to cut the bench's CPU by a third: on two samples at ss 0 C
+  the margins moved under 1 mV ('0') and 8 mV ('1'), and 200 ps already lost one. In CI's 30 runs
+  sample 4 at ss 0 C read -999 mV (a wrong or missed read) with two more values out of bounds,
+  and sample 8 at ff gave no '0' margin (its measure window missed). Cause: the decision is a
+  race of tens of ps that a 100 ps step can jump; two samples were no test of it. Fix: back to
+  50 ps, as in the CI run before, where all 30 runs held.
 
 ## Layout of the array
 
