@@ -146,7 +146,7 @@ clamps are diodes), so no stability or start-up row exists.
   `doc/sweeps/`, `doc/img/`).
 - `tests/faults/`: the planted faults, patches that `signoff` applies to a copy (a layout fault in
   signoff/array.toml; two circuit faults in signoff/sram16x16.toml: the replica cell's read device
-  typed ten times too long, caught by the model's agreement row; the bitcell's read gate on the
+  typed five times too long, caught by the model's agreement row (12.1 % against 10 %); the bitcell's read gate on the
   write wordline, caught by read_margin_ff).
 - `signoff/`: the two configurations (`sram16x16.toml`, kind models; `array.toml`, kind analog),
   equal copies of the locked limits, and the pending list.
