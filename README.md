@@ -119,7 +119,7 @@ PDK_ROOT) are needed too; ImageMagick for the datasheet's plots.
 ## What does not apply
 
 The macro has no synthesised logic (the specification asks for hand-written circuits; the kit's
-clock gates and glue gates and the project's own register cell are instantiated in the netlists),
+flip-flops, clock gates and glue gates are instantiated in the netlists),
 so it has no OpenROAD flow, slack rows or logic fault. The Icarus reset test runs on the
 real-number model (model/tb_sram16x16.sv: no unknown output once the first write and read are
 done). It has no feedback amplifier and no self-biased block
@@ -146,7 +146,7 @@ clamps are diodes), so no stability or start-up row exists.
   `doc/sweeps/`, `doc/img/`).
 - `tests/faults/`: the planted faults, patches that `signoff` applies to a copy (a layout fault in
   signoff/array.toml; two circuit faults in signoff/sram16x16.toml: the replica cell's read device
-  typed five times too long, caught by the model's agreement row (12.1 % against 10 %); the bitcell's read gate on the
+  typed five times too long, caught by the model's agreement row (12.1 % against 10 % at tt: the model bench run on a patched copy, model against extracted array); the bitcell's read gate on the
   write wordline, caught by read_margin_ff).
 - `signoff/`: the two configurations (`sram16x16.toml`, kind models; `array.toml`, kind analog),
   equal copies of the locked limits, and the pending list.
