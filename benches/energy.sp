@@ -2,13 +2,24 @@ energy: read energy a 16-bit word of sram16x16, split by block group, typical co
 * The split-supply top (benches/sram16x16_split.sp, generated with the product top): VDDA (array,
 * replica column, precharge), VDD_DEC (row decoder), VDD_SA (sense and output latches), VDD_CTRL
 * (control and registers), VDD_WD (write drivers), each its own source at {vdd}. From a supply
-* ramp: write 0xAAAA to address 0 and 0x5555 to address 1, then eight reads alternating 0, 1 (every
-* Q toggles). e_*_pj: each pin's energy over reads 3..8 (six 20 ns cycles) divided by six;
-* e_read_pj is their sum, what one VDD pin feeding all of them would draw. The bench drivers and
-* Q loads run from their own supply vdrv; VREF comes from kref x VDD through the host's 1 kOhm.
+* ramp: one idle cycle, write 0xAAAA to address 0 and 0x5555 to address 1, then six reads
+* alternating 0, 1 (every Q toggles; D keeps following A0, so the data registers see their input
+* move in every read). e_*_pj: each pin's energy over reads 3..6 (cycles 5..8, CLK rise to CLK
+* rise) divided by four; e_read_pj is their sum, what one VDD pin feeding all of them would draw.
+* Time base as every whole-macro bench (benches/macro_harness.sp): t0 = 150 ns, the cycle set by
+* the supply (10 ns at 1.2 V), TMAX tcyc/50. The bench drivers and Q loads run from their own
+* supply vdrv; VREF comes from kref x VDD through the host's 1 kOhm.
+* Known answer, checked in every run: CKREF (100 fF) charged to {vdd} once a cycle from its own
+* source through 10 kOhm and discharged through it, metered by the same code over the same window:
+* e_ref_pj must be C VDD^2 a cycle (0.144 pJ at 1.2 V) within 5 %, or the figure fails.
+* A read that read wrong (any of the 16 bits of the last two reads), a measure that finds nothing
+* or a pin that gave no energy fails the figure (e_read_pj = 1e9).
 .include cells/array.sp
 .include benches/sram16x16_split.sp
-.param tcyc=20n t0=300n tr=100p kref=0.75
+.param t0=150n tr=100p kref=0.75 tcyc={vdd > 1.05 ? 10n : (vdd > 0.85 ? 16n : 24n)}
+.param cref=100f
+VT0 t0_ns 0 {t0/1n}
+VTC tcyc_ns 0 {tcyc/1n}
 VDDC vddc 0 pwl(0 0 100n {vdd})
 VDDD vddd 0 pwl(0 0 100n {vdd})
 VDDS vdds 0 pwl(0 0 100n {vdd})
@@ -16,12 +27,12 @@ VDDW vddw 0 pwl(0 0 100n {vdd})
 VDDA vdda 0 pwl(0 0 100n {vdd})
 VDRV vdrv 0 pwl(0 0 100n {vdd})
 VCLK s_clk 0 pulse(0 {vdd} {t0} {tr} {tr} {tcyc/2-tr} {tcyc})
-* cycles 2, 3 write; 4..11 read
-VCE s_ce 0 pwl(0 0 {t0+1.5*tcyc} 0 {t0+1.5*tcyc+tr} {vdd} {t0+11.5*tcyc} {vdd} {t0+11.5*tcyc+tr} 0)
-VWE s_we 0 pwl(0 0 {t0+1.5*tcyc} 0 {t0+1.5*tcyc+tr} {vdd} {t0+3.5*tcyc} {vdd} {t0+3.5*tcyc+tr} 0)
+* cycle 0 idle; cycles 1, 2 write; 3..8 read; inputs change at the CLK fall before their cycle
+VCE s_ce 0 pwl(0 0 {t0+0.5*tcyc} 0 {t0+0.5*tcyc+tr} {vdd})
+VWE s_we 0 pwl(0 0 {t0+0.5*tcyc} 0 {t0+0.5*tcyc+tr} {vdd} {t0+2.5*tcyc} {vdd} {t0+2.5*tcyc+tr} 0)
 VRET s_ret 0 0
-* address 0 in even cycles, 1 in odd ones
-VA0 s_a0 0 pulse(0 {vdd} {t0+2.5*tcyc} {tr} {tr} {tcyc-tr} {2*tcyc})
+* address 0 in odd cycles, 1 in even ones
+VA0 s_a0 0 pulse(0 {vdd} {t0+1.5*tcyc} {tr} {tr} {tcyc-tr} {2*tcyc})
 VA1 s_a1 0 0
 VA2 s_a2 0 0
 VA3 s_a3 0 0
@@ -104,50 +115,78 @@ CLQ15 Q15 0 5f
 VREFS vref_s 0 pwl(0 0 100n {kref*vdd})
 RREF vref_s VREF 1k
 XDUT CLK CE WE RET A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VREF vddc vddd vdds vddw vdda 0 sram16x16_split
-.save v(vddc) i(VDDC) i(VDDD) i(VDDS) i(VDDW) i(VDDA) v(Q0) v(Q1)
+* known answer for the energy code: a 100 fF load switched once a cycle from its own source
+* (10 ps edges against RC = 1 ns, so nearly all the charge moves at the full source voltage)
+VREFE s_ref 0 pulse(0 {vdd} {t0} 10p 10p {tcyc/2-10p} {tcyc})
+RREFE s_ref n_ref 10k
+CKREF n_ref 0 {cref}
+VCREF cref_ff 0 {cref/1f}
+.save v(vddc) v(t0_ns) v(tcyc_ns) v(cref_ff) i(VDDC) i(VDDD) i(VDDS) i(VDDW) i(VDDA) i(VREFE) v(s_ref)
++ v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
+.tran 10p {t0+9*tcyc} 0 {tcyc/50}
 .control
 set num_threads=1
-tran 20p 560n 0 100p
-* reads 3..8 are cycles 6..11: t0 + 6 tcyc = 420 ns to t0 + 12 tcyc = 540 ns; every pin sits at
-* v(vddc) (one {vdd}); a source's current is negative while it supplies
+run
+* reads 3..6 are cycles 5..8, t0 + 5 tcyc to t0 + 9 tcyc (the deck's time base); every pin sits
+* at v(vddc) (one {vdd}); a source's current is negative while it supplies
+let tc = v(tcyc_ns)[0]*1e-9
+let tw0 = v(t0_ns)[0]*1e-9 + 5*tc
+let tw1 = v(t0_ns)[0]*1e-9 + 9*tc
+let nrd = 4
 let pa = -v(vddc)*i(VDDA)
 let pd = -v(vddc)*i(VDDD)
 let ps = -v(vddc)*i(VDDS)
 let pc = -v(vddc)*i(VDDC)
 let pw = -v(vddc)*i(VDDW)
+let pr = -v(s_ref)*i(VREFE)
 let ea = -1
 let ed = -1
 let es = -1
 let ec = -1
 let ew = -1
-meas tran ea integ pa from=420n to=540n
-meas tran ed integ pd from=420n to=540n
-meas tran es integ ps from=420n to=540n
-meas tran ec integ pc from=420n to=540n
-meas tran ew integ pw from=420n to=540n
-let e_array_pj = ea/6*1e12
-let e_dec_pj = ed/6*1e12
-let e_sa_pj = es/6*1e12
-let e_ctrl_pj = ec/6*1e12
-let e_wd_pj = ew/6*1e12
+let er = -1
+meas tran ea integ pa from=$&tw0 to=$&tw1
+meas tran ed integ pd from=$&tw0 to=$&tw1
+meas tran es integ ps from=$&tw0 to=$&tw1
+meas tran ec integ pc from=$&tw0 to=$&tw1
+meas tran ew integ pw from=$&tw0 to=$&tw1
+meas tran er integ pr from=$&tw0 to=$&tw1
+meas tran vddf find v(vddc) at=$&tw1
+let e_array_pj = ea/nrd*1e12
+let e_dec_pj = ed/nrd*1e12
+let e_sa_pj = es/nrd*1e12
+let e_ctrl_pj = ec/nrd*1e12
+let e_wd_pj = ew/nrd*1e12
 let e_read_pj = e_array_pj + e_dec_pj + e_sa_pj + e_ctrl_pj + e_wd_pj
-* the energy of a read that read wrong is no read energy: check Q0 and Q1 after the last two
-* reads (address 0 holds 0xAAAA: Q0 = 0, Q1 = 1; address 1 holds 0x5555: Q0 = 1, Q1 = 0)
-let q0a = -1
-let q1a = -1
-let q0b = -1
-let q1b = -1
-meas tran q0a find v(Q0) at=519.8n
-meas tran q1a find v(Q1) at=519.8n
-meas tran q0b find v(Q0) at=539.8n
-meas tran q1b find v(Q1) at=539.8n
-meas tran vddf find v(vddc) at=539.8n
-let reads_ok = (q0a lt vddf/2) and (q0a ge 0) and (q1a gt vddf/2) and (q0b gt vddf/2) and (q1b lt vddf/2) and (q1b ge 0)
-* a pin that gave nothing (measure failed) or a wrong read fails the figure
-if (reads_ok = 0) or (ea le 0) or (ec le 0) or (es le 0) or (ed le 0)
+let e_ref_pj = er/nrd*1e12
+let e_ref_want_pj = v(cref_ff)[0]*1e-15*vddf*vddf*1e12
+let ref_ok = (e_ref_pj gt 0.95*e_ref_want_pj) and (e_ref_pj lt 1.05*e_ref_want_pj)
+* the energy of a read that read wrong is no read energy: all 16 Q 0.2 ns before the rise that
+* ends the last two reads (cycle 7 reads address 0, 0xAAAA: Qi = 1 for odd i; cycle 8 reads
+* address 1, 0x5555: Qi = 1 for even i); a Q that a measure cannot find stays at -999 and fails
+* (a low Q a few uV under 0 V is a right 0)
+let ta = v(t0_ns)[0]*1e-9 + 8*tc - 0.2n
+let tb = tw1 - 0.2n
+let bits_ok = 0
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let qa = -999
+  let qb = -999
+  meas tran qa find v(Q$i) at=$&ta
+  meas tran qb find v(Q$i) at=$&tb
+  let odd = $i % 2
+  let oka = (qa gt -0.1) and ((odd = 1 and qa gt vddf/2) or (odd = 0 and qa lt vddf/2))
+  let okb = (qb gt -0.1) and ((odd = 0 and qb gt vddf/2) or (odd = 1 and qb lt vddf/2))
+  let bits_ok = bits_ok + oka + okb
+end
+let reads_ok = (bits_ok = 32)
+* a pin that gave nothing (measure failed), a wrong read or a wrong known answer fails the figure
+if (reads_ok = 0) or (ref_ok = 0) or (ea le 0) or (ec le 0) or (es le 0) or (ed le 0) or (ew lt -1e-14)
   let e_read_pj = 1e9
 end
+echo "bits_ok = $&bits_ok"
 echo "reads_ok = $&reads_ok"
+echo "e_ref_pj = $&e_ref_pj"
+echo "e_ref_want_pj = $&e_ref_want_pj"
 echo "e_array_pj = $&e_array_pj"
 echo "e_dec_pj = $&e_dec_pj"
 echo "e_sa_pj = $&e_sa_pj"

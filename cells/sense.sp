@@ -19,10 +19,10 @@ XM4  OUTB OUT  DN  VSS sg13_lv_nmos w=1u l=0.2u  $ matched to XM3
 XM5  OUT  OUTB VDD VDD sg13_lv_pmos w=1u l=0.2u  $ latch PMOS: restores the losing side to VDD, L 0.2 um for matching
 XM6  OUTB OUT  VDD VDD sg13_lv_pmos w=1u l=0.2u  $ matched to XM5
 * reset (SAE low): both outputs and both input-pair drains to VDD
-XMR1 OUT  SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u  $ output reset: restores OUT within 0.3 ns of SAE fall at ss
-XMR2 OUTB SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u  $ matched to XMR1
-XMR3 DP   SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ drain reset: no memory of the last decision
-XMR4 DN   SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ matched to XMR3
+XMR1 OUT  SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ output reset: the next read is a CLK-low phase away, so 0.3 um (OUT back within ~0.5 ns at ss) suffices; every SAE edge charges its gate (x 17 latches)
+XMR2 OUTB SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ matched to XMR1
+XMR3 DP   SAE VDD VDD sg13_lv_pmos w=0.2u l=0.13u  $ drain reset: no memory of the last decision; DP is ~2 fF, so 0.2 um restores it as fast as XMR1 does OUT
+XMR4 DN   SAE VDD VDD sg13_lv_pmos w=0.2u l=0.13u  $ matched to XMR3
 * kickback on RBL: when SAE rises, the input pair's channels fill from RBL and pull it down (about
 * 50 mV on a 20 fF bitline at ss, against about 10 mV on the shared, 4.7 pF VREF); an overlap
 * coupler from SAE gives RBL most of that charge back, so both inputs move alike at the decision.

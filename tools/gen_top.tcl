@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # gen_top.tcl: write cells/inreg.sp and cells/sram16x16.sp, the two blocks of sram16x16 that are
-# rows of identical instances (22 registers; 17 precharge, 16 write drivers, 16 sense latches,
+# rows of identical instances (20 input registers; 17 precharge, 16 write drivers, 16 sense latches,
 # 16 output latches). The files say they are generated; edit this script, then `make netlists`.
 #
 #   tclsh tools/gen_top.tcl [-dir CELLDIR]
@@ -29,19 +29,45 @@ proc write_file {path lines} {
 
 # --- inreg
 set o [list $HEAD]
-lappend o {* inreg: the input registers of sram16x16 (kit sg13g2_dfrbp_1, rising edge, reset unused).
-* Ports: CKA CKD A0..A3 D0..D15 AR0..AR3 DR0..DR15 VDD VSS
+lappend o {* inreg: the input registers of sram16x16: two banks of the block's own register bit (cells/dff.sp,
+* rising edge, 22 devices), each bank on one pair of clock phases made here from its gated clock.
+* Ports: CKA CKD CE WE A0..A3 D0..D15 AR0..AR3 DR0..DR15 VDD VSS
 *   CKA  gated clock of the 4 address registers (pulses only when CE was high at CLK rise)
 *   CKD  gated clock of the 16 data registers (pulses only on writes), so a read clocks only
 *        the address registers and the two cycle registers of ctrl (F5: read energy)
-*   AR*, DR*  registered address and data; Q_N outputs are left open
-* Budget: clock-to-Q 0.6 ns at ss 0.9 V (access split), about 32 fJ a clocked register at 1.2 V.
+*   CE, WE  the host's pins: each bank's input enable, so that a master whose gated clock idles
+*        low (transparent) does not follow its pin: the address bank takes EN = CE, the data
+*        bank EN = CE and WE, the same conditions under which ctrl's clock gates pulse CKA and CKD
+*   AR*, DR*  registered address and data
+* Timing: CE, WE, A and D are sampled at CLK rise: set up before it, held until the bank's clock
+* phases have switched (the clock gate and two inverters after CLK, about 0.3 ns at ss 0.9 V).
+* Budget: clock-to-Q 0.6 ns at ss 0.9 V (access split); in a read only the address bank's
+* phases and the bits whose address changes switch.
 * The enable and write bits are registered in ctrl, on the ungated CLK.}
-lappend o ".subckt inreg CKA CKD [bus A 4] [bus D] [bus AR 4] [bus DR] VDD VSS"
-lappend o "* address registers, one kit flip-flop a bit (the decoder's inputs)"
-for {set i 0} {$i < 4} {incr i} { lappend o "XA$i AR$i arn$i CKA A$i VDD VDD VSS sg13g2_dfrbp_1" }
-lappend o "* data registers, one kit flip-flop a bit (the write drivers' inputs)"
-for {set i 0} {$i < $N} {incr i} { lappend o "XD$i DR$i drn$i CKD D$i VDD VDD VSS sg13g2_dfrbp_1" }
+lappend o ".subckt inreg CKA CKD CE WE [bus A 4] [bus D] [bus AR 4] [bus DR] VDD VSS"
+lappend o "* address bank clock phases: can = not CKA, cap = not can; each drives 4 bits x (two 0.3 um"
+lappend o "* transmission-gate gates + two 0.2 um keeper gates), about 7 fF with wire"
+lappend o "XPCA1 can CKA VDD VDD sg13_lv_pmos w=1.2u l=0.13u  \$ on the access path: 0.6 um cost 0.12 ns of clock-to-Q at ss 0.9 V 0 C, this width matches the kit flip-flop"
+lappend o "XNCA1 can CKA VSS VSS sg13_lv_nmos w=0.6u l=0.13u  \$ half the PMOS (mobility ratio about 2)"
+lappend o "XPCA2 cap can VDD VDD sg13_lv_pmos w=1.2u l=0.13u  \$ as XPCA1"
+lappend o "XNCA2 cap can VSS VSS sg13_lv_nmos w=0.6u l=0.13u  \$ as XNCA1"
+lappend o "* data bank clock phases: cdn = not CKD, cdp = not cdn; 16 bits, about 30 fF with wire; they"
+lappend o "* switch only in write cycles"
+lappend o "XPCD1 cdn CKD VDD VDD sg13_lv_pmos w=1.2u l=0.13u  \$ 4x the bits of the address bank, 2x the width: edges within ~100 ps at ss, writes are not access-critical"
+lappend o "XNCD1 cdn CKD VSS VSS sg13_lv_nmos w=0.6u l=0.13u  \$ half the PMOS"
+lappend o "XPCD2 cdp cdn VDD VDD sg13_lv_pmos w=1.2u l=0.13u  \$ as XPCD1"
+lappend o "XNCD2 cdp cdn VSS VSS sg13_lv_nmos w=0.6u l=0.13u  \$ as XNCD1"
+lappend o "* data bank input enable: wen = CE and WE (NAND2 + inverter), into 16 bits' NAND inputs (~16 fF)"
+lappend o "XPW1 wenb CE VDD VDD sg13_lv_pmos w=0.3u l=0.13u  \$ drives only the inverter below"
+lappend o "XPW2 wenb WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u  \$ as XPW1"
+lappend o "XNW1 wenb CE nw  VSS sg13_lv_nmos w=0.3u l=0.13u  \$ 2-stack, about XPW1's strength"
+lappend o "XNW2 nw   WE VSS VSS sg13_lv_nmos w=0.3u l=0.13u  \$ as XNW1"
+lappend o "XPW3 wen wenb VDD VDD sg13_lv_pmos w=0.6u l=0.13u  \$ ~16 fF; it moves only when CE or WE does, half a cycle before the edge"
+lappend o "XNW3 wen wenb VSS VSS sg13_lv_nmos w=0.3u l=0.13u  \$ half the PMOS"
+lappend o "* address registers (the decoder's inputs), enabled by CE"
+for {set i 0} {$i < 4} {incr i} { lappend o "XA$i A$i CE cap can AR$i VDD VSS dff" }
+lappend o "* data registers (the write drivers' inputs), enabled by CE and WE"
+for {set i 0} {$i < $N} {incr i} { lappend o "XD$i D$i wen cdp cdn DR$i VDD VSS dff" }
 lappend o ".ends inreg"
 write_file [file join $dir inreg.sp] $o
 
@@ -54,7 +80,7 @@ proc top_body {name vc vr vw vs} {
     set sup [lsort -unique [list $vc $vr $vw $vs]]
     lappend o ".subckt $name CLK CE WE RET [bus A 4] [bus D] [bus Q] VREF [join $sup] VDDA VSS"
     lappend o "XCTRL CLK CE WE RET RBLR PRE_N ROWEN WLEN_R WLEN_W WREN SAE CKD CKA RET_N $vc VSS ctrl"
-    lappend o "XREG CKA CKD [bus A 4] [bus D] [bus AR 4] [bus DR] $vc VSS inreg"
+    lappend o "XREG CKA CKD CE WE [bus A 4] [bus D] [bus AR 4] [bus DR] $vc VSS inreg"
     lappend o "XDEC [bus AR 4] ROWEN WLEN_R WLEN_W [bus WWL] [bus RWL] [bus CS] $vr VSS rowdec"
     lappend o "XARR [bus WBL] [bus WBLB] [bus RBL] RBLR [bus WWL] [bus RWL] [bus CS] RET_N VDDA VSSA VSS array"
     lappend o "* read-bitline precharge, 16 data columns and the replica bitline"

@@ -218,13 +218,6 @@ and the fix. All runs are on the schematic unless an entry says extracted.
   took 597 steps for its first 200 ns (LTE-bound in the ramp, 66 ms an iteration) and did not
   finish in 25 minutes. Open: the rows stay pending; the next attempt starts the excursion phase
   after the ramp (a quiet state) and checks where the steps go.
-- **The read-margin bench at a 100 ps step lost samples (read_margin, CI run of 2026-12-24 from
-  22:58, schematic column).** Tried to cut the bench's CPU by a third: on two samples at ss 0 C
-  the margins moved under 1 mV ('0') and 8 mV ('1'), and 200 ps already lost one. In CI's 30 runs
-  sample 4 at ss 0 C read -999 mV (a wrong or missed read) with two more values out of bounds,
-  and sample 8 at ff gave no '0' margin (its measure window missed). Cause: the decision is a
-  race of tens of ps that a 100 ps step can jump; two samples were no test of it. Fix: back to
-  50 ps, as in the CI run before, where all 30 runs held.
 
 ## Layout of the array
 
@@ -247,3 +240,24 @@ and the fix. All runs are on the schematic unless an entry says extracted.
 - **The first planted layout fault would not be caught.** Dropping one VSSA rail's strap leaves the
   rail connected, because the replica column's WBLB (tied to VSSA in every replica cell) joins all
   VSSA rails. Fix: the planted fault ties a substrate tie to VSSA, which LVS catches.
+
+## Read energy
+
+- **The data registers' masters followed D with their clock gated (energy, tt 1.2 V, extracted
+  array: 2.41 pJ a read against 2 pJ).** Cause: the kit's sg13g2_dfrbp_1 has its master
+  transparent while its clock is low, and the clock gate idles CKD low, so in every read the 16
+  data registers' masters (input NAND, transmission gate, 1 um master inverter) switched with the
+  bench's D; each register also carries its own two clock inverters. Fix: the block's own register
+  bit (`cells/dff.sp`, 22 devices against 34) whose input NAND holds the master still while its
+  enable is low (CE for the address bank, CE and WE for the data bank: the clock gates' own
+  conditions), on clock phases shared by its bank: control and registers 1.262 to 1.033 pJ,
+  e_read 2.411 to 2.180 pJ; clock-to-Q and hold no worse than the kit flip-flop's at ss, ff, fs.
+- **A right read counted as wrong (energy, tt 1.2 V).** Seen: bits_ok 16 of 32 while every Q was
+  right. Cause: the check `Q >= 0`, meant to catch a measure that found nothing (left at -1),
+  failed every low Q once the smaller output latch left it 5 uV under 0 V. Fix: a missing measure
+  stays at -999 and the check is Q > -0.1 V.
+- **Per-element meters made the whole-macro run at least six times slower (energy, tt 1.2 V).**
+  Seen: a 0 V source in front of each supply pin of each element of ctrl and inreg (59 sources
+  inside the subcircuits) had not finished after 26 minutes, against 4.3 for the bench itself.
+  Cause not found. Fix: group supplies brought out as ports to top-level sources (a debugging copy
+  of the deck only), which ran in 4.5 minutes.
