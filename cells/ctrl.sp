@@ -33,9 +33,9 @@ XRR rrst_n SAE RET VDD VSS sg13g2_nor2_1
 *     CLK-high phase delayed past the address registers' clock-to-Q and predecode, so a write
 *     after a write never opens the old row. The delay takes the data registers' gated clock
 *     CKD (CLK through the clock gate, only in write cycles), not CLK: it stays still in reads
-*     and idle cycles (about 30 fJ a cycle at tt 1.2 V); CKD lags CLK by the clock gate, which
-*     only moves the write's row enable later, past the address registers (clocked by CKA, the
-*     same gate's twin)
+*     and idle cycles (44 fJ a cycle at tt 1.2 V, energy bench split); CKD lags CLK by the clock
+*     gate, which only moves the write's row enable later, past the address registers (clocked
+*     by CKA, the same gate's twin)
 XDR rdd1 rd VDD VSS sg13g2_dlygate4sd1_1
 XRO rdx rd rdd1 VDD VSS sg13g2_or2_1
 XDC cwd CKD VDD VSS sg13g2_dlygate4sd3_1
@@ -56,8 +56,8 @@ XWB WREN wren_n VDD VSS sg13g2_inv_4
 *     PRE_N drives 17 precharge gates (0.6/0.3 um) and their wire, about 50 fF; it switches every
 *     cycle, so its driver is the smallest whose edges stay far inside their windows: it must rise
 *     before RWL (about 1.4 ns later at ss 0.9 V) and its fall starts a restore of about 1.6 ns.
-*     buf_2 (2.24/1.48 um) takes about 0.1 ns at tt; the first cut's buf_8 cost about 45 fJ a
-*     cycle more in its own input and output capacitance
+*     buf_2 (2.24/1.48 um) takes about 0.15 ns at tt; the buf_8 before it drew 45 fJ a cycle
+*     more (110 against 65 fJ, energy bench split), in its own input and output capacitance
 XD4 rowdd rowd VDD VSS sg13g2_dlygate4sd1_1
 XPO pre rowdd CLK RET VDD VSS sg13g2_or3_1
 XPB PRE_N pre VDD VSS sg13g2_buf_2
@@ -73,14 +73,14 @@ XMDN det RBLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ pull-down: narrow (highest
 * SAE = det and pre (precharge off) and not RET, in two stages (the first cut's inv_1, nor2_1,
 * buf_8 took 0.87 ns at ss 0.9 V 0 C). pre gates out the supply ramp: RBLR lags VDD while it is
 * precharged, and with a trip near VDD - |Vtp| the detector alone fired SAE during power-up.
-* (pre and not RET is settled before RBLR falls, so the critical path stays det -> nand2_2 -> inv_4;
+* (pre and not RET is settled before RBLR falls, so the critical path stays det -> nand2_2 -> inv_8;
 * a nand3_1 there cost 0.45 ns at ss 0.9 V 0 C). SAE carries 17 latches (about 10 fF each) and
-* switches in every read: inv_4 rather than inv_8 saves about 45 fJ a read at tt 1.2 V (its own
-* input and output capacitance) and cost 22 ps of access at ss 0.9 V 0 C (access bench, 6.28 ns
-* with inv_8, 6.30 ns with inv_4)
+* switches in every read; an inv_4 would save about 25 fJ a read at tt 1.2 V for 22 ps of access
+* at ss, but with it the pattern bench stopped ('timestep too small', doc/failures.md) at tt 1.2 V
+* in the SAE edge of a read, so the driver stays inv_8
 XSG saeen pre ret_n VDD VSS sg13g2_and2_1
 XSN sae_n det saeen VDD VSS sg13g2_nand2_2
-XSB SAE sae_n VDD VSS sg13g2_inv_4
+XSB SAE sae_n VDD VSS sg13g2_inv_8
 * --- array source switch: RET_N drives the footer's 40 um gate (about 60 fF); it only moves at
 *     retention entry and exit, so a small inverter suffices
 XRNB RET_N RET VDD VSS sg13g2_inv_2

@@ -3,7 +3,8 @@
 * Two cross-coupled NAND2: QI = NAND(OUTB, QBI), QBI = NAND(OUT, QI). OUTB low sets QI = 1,
 * OUT low sets QI = 0, both high hold (through the sense latch's reset). Q = not QBI through an
 * inverter that drives a kit buffer input (sg13g2_buf_1) plus 5 fF with clean edges.
-* Budget: with the sense latch, SAE to Q <= 1.0 ns at ss 0.9 V 0 C.
+* Budget: with the sense latch, SAE to Q <= 1.0 ns at ss 0.9 V 0 C (0.94 ns, sense bench, with the
+* 0.4 um devices; 0.90 ns with 0.6 um, which drew 0.05 pJ a read more at tt 1.2 V).
 .subckt outlatch OUT OUTB Q VDD VSS
 * NAND A: QI = not(OUTB and QBI)
 XPA1 QI  OUTB VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ set pull-up: OUTB low raises QI (~2 fF); 0.4 um keeps SAE to Q within budget at ss, and its gate is OUTB's load

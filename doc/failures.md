@@ -218,6 +218,13 @@ and the fix. All runs are on the schematic unless an entry says extracted.
   took 597 steps for its first 200 ns (LTE-bound in the ramp, 66 ms an iteration) and did not
   finish in 25 minutes. Open: the rows stay pending; the next attempt starts the excursion phase
   after the ramp (a quiet state) and checks where the steps go.
+- **The read-margin bench at a 100 ps step lost samples (read_margin, CI run of 2026-12-24 from
+  22:58, schematic column).** Tried to cut the bench's CPU by a third: on two samples at ss 0 C
+  the margins moved under 1 mV ('0') and 8 mV ('1'), and 200 ps already lost one. In CI's 30 runs
+  sample 4 at ss 0 C read -999 mV (a wrong or missed read) with two more values out of bounds,
+  and sample 8 at ff gave no '0' margin (its measure window missed). Cause: the decision is a
+  race of tens of ps that a 100 ps step can jump; two samples were no test of it. Fix: back to
+  50 ps, as in the CI run before, where all 30 runs held.
 
 ## Layout of the array
 
@@ -261,3 +268,14 @@ and the fix. All runs are on the schematic unless an entry says extracted.
   inside the subcircuits) had not finished after 26 minutes, against 4.3 for the bench itself.
   Cause not found. Fix: group supplies brought out as ports to top-level sources (a debugging copy
   of the deck only), which ran in 4.5 minutes.
+- **The pattern bench stopped with a smaller SAE driver (pattern, tt 1.2 V and ss 0.9 V, extracted
+  array; N2).** Seen: with SAE from an inv_4 (and the smaller output latch and sense resets)
+  'timestep too small' at 371.6 ns (tt, the SAE edge of a read) and 776.1 ns (ss, a write: the
+  data registers, ROWEN and the cells flipping). The steps before each stop were 130 to 320 ps
+  (TMAX) across edges of 30 to 100 ps. Cause, as far as found: the truncation-error control never
+  acts on the periphery's nodes, whose charges (fF x V, about 1 fC) sit far under ngspice's
+  default chgtol of 1e-14 C, so the step is set by TMAX and the Newton iteration count only; an
+  inverter chain of kit cells alone steps 400 ps across its 30 ps edges with trap ringing of
+  +/- 10 mV, and takes 62 instead of 37 points with chgtol = 1e-17. The same tt and ss decks with
+  `chgtol=1e-16` ran through the stops (2.4x the CPU time). Fix in this cut: SAE stays on the
+  inv_8; with it both patterns read 512 of 512.

@@ -134,30 +134,84 @@ limits the trip.
 | final (SAE gated by pre through and2_1 + nand2_2) | 6.08 ns | not run |
 
 
-## 4. Energy split (energy bench on the split-supply top)
+## 4. Read energy: split and reduction
 
-`benches/energy.sp` now instantiates `sram16x16_split` (five supply pins at {vdd}); e_read_pj is
-the sum of the five, what a single VDD pin would draw (the first cut's single-pin figure was
-2.37 pJ; the split bench on the same circuit gives 2.38 pJ).
+Every figure in this section is **schematic periphery + extracted array** (the array from
+`build/layout/array.gds`, as the configuration lists it), tt 1.2 V 27 C, no mismatch.
 
-| part, pJ a read, tt 1.2 V 27 C | first cut | final control |
+### The bench
+
+`benches/energy.sp` instantiates `sram16x16_split` (one supply pin a block group, generated with the
+product top) and follows the whole-macro time base of `benches/macro_harness.sp`: t0 = 150 ns, the
+cycle set by the supply (10 ns at 1.2 V), TMAX tcyc/50. One idle cycle, writes of 0xAAAA (address
+0) and 0x5555 (address 1), six reads alternating 0, 1 (every Q toggles, D keeps following A0);
+the figure is each pin's energy over reads 3..6 (CLK rise to CLK rise) divided by four. It fails
+the figure (1e9) when any of the 16 bits of the last two reads is wrong or unmeasured, a pin's
+measure finds nothing, or its known answer misses: a 100 fF capacitor switched once a cycle from
+its own source through 10 kOhm (10 ps edges) must read C VDD^2 = 0.144 pJ within 5 % through the
+same code (it reads 0.1416). The earlier bench (20 ns cycles, 560 ns, 100 ps step, Q0 and Q1
+checked) gave 2.387 pJ on the same tree where this one gives 2.411 pJ, in 4.3 instead of 10.5
+CPU-minutes.
+
+### Runs and split
+
+Runs: `signoff sim signoff/sram16x16.toml energy --corner tt` on each tree (e0 .. e5); the
+first column is the earlier bench run with `ngspice -b` on the same netlist as e0.
+
+| pJ a read | earlier bench, tree before | e0, tree before | e1 registers | e2 + control | e4 + sense side, SAE inv_4 | e5 final |
+|---|---|---|---|---|---|---|
+| e_array_pj (VDDA: array, replica, precharge) | 0.332 | 0.327 | 0.327 | 0.326 | 0.328 | 0.326 |
+| e_dec_pj (row decoder) | 0.146 | 0.146 | 0.143 | 0.145 | 0.144 | 0.145 |
+| e_sa_pj (sense latches, output latches, Q loads) | 0.664 | 0.676 | 0.678 | 0.672 | 0.579 | 0.590 |
+| e_ctrl_pj (control, registers, clock gates) | 1.244 | 1.262 | 1.033 | 0.919 | 0.880 | 0.895 |
+| e_wd_pj (write drivers) | 0.0004 | 0.0001 | 0.0001 | 0.0001 | 0.0000 | 0.0001 |
+| e_read_pj | 2.387 | 2.411 | 2.180 | 2.062 | 1.931 | **1.956** |
+
+The steps:
+- e1, input registers: `cells/dff.sp`, the block's own register bit (22 devices; the kit's
+  sg13g2_dfrbp_1 has 34), in two banks on shared clock phases (`inreg`). Its input NAND holds the
+  master still while the enable is low (address bank EN = CE, data bank EN = CE and WE), so the 16
+  data masters no longer follow D while CKD idles low. inreg 0.26 to 0.04 pJ a read, CKA's
+  clock gate 0.05 to 0.03 pJ (it drives two inverters instead of four flip-flop clock inputs).
+- e2, control: the write's row-enable delay (dlygate4sd3) takes CKD instead of CLK, so it stays
+  still in reads (0.05 pJ); PRE_N from a buf_2 instead of a buf_8 (0.06 pJ).
+- e4, sense side: output-latch devices 0.6 to 0.4 um, its driver 1.2/0.6 to 0.8/0.4 um (0.05 pJ);
+  the sense latch's reset PMOS 0.5 to 0.3 um (outputs) and 0.3 to 0.2 um (drains), less SAE load
+  (0.03 pJ); SAE from an inv_4 (0.025 pJ). With the inv_4 the pattern bench stopped ('timestep
+  too small', doc/failures.md), so e5 keeps the inv_8.
+
+Finer split of e5 (a debugging copy of the run deck with each element of ctrl and inreg on its
+own top-level source; the parts add up to e_ctrl_pj within 1 fJ), fJ a read:
+
+| SAE inv_8 (17 latches' SAE gates) | rd register | ROWEN buf_4 | PRE_N buf_2 | WLEN_R buf_4 | SAE nand2_2 | CKA clock gate | delays XD4, XDR | address bank phases + bits | the rest of ctrl |
+|---|---|---|---|---|---|---|---|---|---|
+| 231 | 91 | 85 | 65 | 59 | 48 | 33 | 28 + 27 | 26 + 17 | 185 |
+
+The same split of e0 (tree before): data registers 146, address registers 112 (with CKA's gate 50
+against 33 now), PRE_N buf_8 110, the CLK delay cell 44, SAE inv_8 257. On the other pins of e5:
+sense latches 375, output latches with the Q loads 216, precharge (the
+bitlines' recharge) 325, decoder 145. The largest remaining parts are fixed by other blocks or by
+the read itself: the 17 latches' SAE gates, the '1' bitlines (fully discharged by the time SAE
+fires) and every Q toggling into its load.
+
+### The rest of the read after the change
+
+| run (schematic periphery + extracted array) | before | after (e5 netlist) |
 |---|---|---|
-| e_array_pj (VDDA: array, replica, precharge) | 0.324 | not run |
-| e_dec_pj (row decoder) | 0.140 | not run |
-| e_sa_pj (sense latches, output latches, Q loads) | 0.718 | not run |
-| e_ctrl_pj (control, registers, clock gates) | 1.201 | not run |
-| e_wd_pj (write drivers) | 0.0001 | not run |
-| e_read_pj | 2.384 | not run |
+| access, ss 0.9 V 0 C: t_access_ns, hold_bits_ok (`access --corner ss --at temp=0`) | 6.085, 192 | 6.281, 192 |
+| pattern, tt 1.2 V: bits_ok (`pattern --corner tt --at vdd=1.2`) | 512 (CI, doc/failures.md N2) | 512 |
+| pattern, ss 0.9 V 0 C: bits_ok (`pattern --corner ss --at vdd=0.9`) | 512 (CI, doc/failures.md N2) | 512 |
+| w1r0, tt 1.2 V: bits_ok, idle_wl_max_v (`w1r0 --corner tt`: F7, R2) | not run here | 48, 0.0015 V |
+| transistors in the macro (sram16x16_split, flattened) | 4110 | 3884 |
 
-Runs: first cut, `ngspice -b` on the energy run deck with the first-cut `ctrl` put back
-(build/read/en_before), tt 1.2 V, no mismatch. The final control was not run through the energy
-bench in this round (`signoff sim signoff/sram16x16.toml energy --corner tt` is the run to make).
+Access by step (same bench and point): registers alone 6.079 ns, with the control change 6.288 ns,
+with the sense side 6.281 ns (inv_4: 6.303 ns; 85 C 5.554 ns). The bench's own spread is of the
+same order: the same read in different cycles differs by up to 0.35 ns (TMAX is 0.32 ns at ss),
+so the 0.2 ns between the trees is not resolved into a cause. The register bit alone (block deck,
+ss 0.9 V 0 C, its own clock gate, 15 fF load) has a clock-to-Q (rise / fall) of 0.98 / 1.05 ns
+from CLK against the kit flip-flop's 1.12 / 1.05 ns, and a hold requirement no worse than the kit's at ss, ff, fs.
 
-The control and registers take half (1.2 pJ), the sense side 0.72 pJ. Not reduced in this round.
-Where it goes, by estimate (not yet split further): the two clock gates, two cycle registers and
-the CLK delay cell of `ctrl` switch every cycle; PRE_N (buf_8, 17 precharge gates) and SAE (17
-latches' tails and XK1 couplers) are the largest nets; the energy bench changes D every cycle
-(D follows A0), so the 16 data registers' transparent masters toggle even with CKD gated. On the
-sense side, each latch discharges DP, DN, its tail node and one output every read, and every Q
-toggles into 5 fF plus a buffer input in this bench.
-
+Not done: the 1.6 pJ target. Next levers, by size: the rd register (91 fJ, a lighter resettable
+register), the SAE load per latch (tail and XK1, against the offset and '0' margin), the replica
+trip (the '1' bitlines are fully discharged when SAE fires). The model's parameter tables were
+built on the earlier netlist and are to be remade (`make model`).
