@@ -247,3 +247,35 @@ and the fix. All runs are on the schematic unless an entry says extracted.
 - **The first planted layout fault would not be caught.** Dropping one VSSA rail's strap leaves the
   rail connected, because the replica column's WBLB (tied to VSSA in every replica cell) joins all
   VSSA rails. Fix: the planted fault ties a substrate tie to VSSA, which LVS catches.
+
+## Read energy
+
+- **The data registers' masters followed D with their clock gated (energy, tt 1.2 V, extracted
+  array: 2.41 pJ a read against 2 pJ).** Cause: the kit's sg13g2_dfrbp_1 has its master
+  transparent while its clock is low, and the clock gate idles CKD low, so in every read the 16
+  data registers' masters (input NAND, transmission gate, 1 um master inverter) switched with the
+  bench's D; each register also carries its own two clock inverters. Fix: the block's own register
+  bit (`cells/dff.sp`, 22 devices against 34) whose input NAND holds the master still while its
+  enable is low (CE for the address bank, CE and WE for the data bank: the clock gates' own
+  conditions), on clock phases shared by its bank: control and registers 1.262 to 1.033 pJ,
+  e_read 2.411 to 2.180 pJ; clock-to-Q and hold no worse than the kit flip-flop's at ss, ff, fs.
+- **A right read counted as wrong (energy, tt 1.2 V).** Seen: bits_ok 16 of 32 while every Q was
+  right. Cause: the check `Q >= 0`, meant to catch a measure that found nothing (left at -1),
+  failed every low Q once the smaller output latch left it 5 uV under 0 V. Fix: a missing measure
+  stays at -999 and the check is Q > -0.1 V.
+- **Per-element meters made the whole-macro run at least six times slower (energy, tt 1.2 V).**
+  Seen: a 0 V source in front of each supply pin of each element of ctrl and inreg (59 sources
+  inside the subcircuits) had not finished after 26 minutes, against 4.3 for the bench itself.
+  Cause not found. Fix: group supplies brought out as ports to top-level sources (a debugging copy
+  of the deck only), which ran in 4.5 minutes.
+- **The pattern bench stopped with a smaller SAE driver (pattern, tt 1.2 V and ss 0.9 V, extracted
+  array; N2).** Seen: with SAE from an inv_4 (and the smaller output latch and sense resets)
+  'timestep too small' at 371.6 ns (tt, the SAE edge of a read) and 776.1 ns (ss, a write: the
+  data registers, ROWEN and the cells flipping). The steps before each stop were 130 to 320 ps
+  (TMAX) across edges of 30 to 100 ps. Cause, as far as found: the truncation-error control never
+  acts on the periphery's nodes, whose charges (fF x V, about 1 fC) sit far under ngspice's
+  default chgtol of 1e-14 C, so the step is set by TMAX and the Newton iteration count only; an
+  inverter chain of kit cells alone steps 400 ps across its 30 ps edges with trap ringing of
+  +/- 10 mV, and takes 62 instead of 37 points with chgtol = 1e-17. The same tt and ss decks with
+  `chgtol=1e-16` ran through the stops (2.4x the CPU time). Fix in this cut: SAE stays on the
+  inv_8; with it both patterns read 512 of 512.
