@@ -62,7 +62,7 @@ clean:
 # Crossings (outside CI): each block's shortest bench at the crossings of crossings/crossings.toml;
 # the table goes to build/crossings/summary.md and is recorded in doc/crossings.md.
 .PHONY: crossings
-crossings: netlists
+crossings: netlists layout
 	tclsh tools/crossings.tcl -j 4
 
 # The datasheet's sweeps (outside CI; about 1.5 CPU-hours, 50 minutes at 2 cores): each sweep's
@@ -113,9 +113,15 @@ MODEL_CORNERS ?= tt ss ff sf fs
 .PHONY: model model-tb model-table
 # The table at tt that signoff/sram16x16.toml's [[rebuilt]] holds equal to model/params/ (built
 # before `signoff run`, which compares it before running any bench).
+# The table alone (MODEL_TABLE_ONLY=1, tools/model_bench.tcl): the model's access and the
+# whole-macro access on transistors run in the sign-off's own `model` row.
+# signoff sim's own status is ignored here: the model_access figure is absent by design in this run;
+# the model bench's line 'model: table written to' (printed only when every block run gave its
+# figures) and a non-empty table are what must hold.
 model-table: netlists layout
-	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model/tt
-	@test -s build/model/tt/spec/model/tt/sram16x16_tt.svh
+	-MODEL_TABLE_ONLY=1 $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model-table/tt
+	@grep -q '^model: table written to' build/model-table/tt/spec/model/tt/command.log
+	@test -s build/model-table/tt/spec/model/tt/sram16x16_tt.svh
 model-tb:
 	@mkdir -p build/model
 	verilator --lint-only --timing -Wall -Imodel/params model/sram16x16.sv

@@ -54,7 +54,7 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
      - high
      - address registers on CKA (only when CE), data registers on CKD (only on writes)
      - ``energy`` at tt 1.2 V, reads only, split by block supply (row ``e_read``)
-     - e_read above the row: pending with its split (README)
+     - met: 1.956 pJ at tt 1.2 V (``energy``, 2026-12-25); the 1.6 pJ target pending
    * - F6
      - a read longer than the CLK-high phase is cut short by precharge, or SAE never comes
      - critical
@@ -108,9 +108,9 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
    * - N3
      - (first cut) read energy 2.37 pJ at tt 1.2 V against 2 pJ
      - high
-     - energy bench split by block supply: control and registers 1.20 pJ, sense and output 0.72 pJ, array 0.32 pJ, decoder 0.14 pJ (first-cut circuit, schematic); not reduced yet
+     - energy bench split by block supply (first cut: control and registers 1.20 pJ, sense and output 0.72 pJ, array 0.32 pJ, decoder 0.14 pJ); a 22-device input register whose master holds while its bank idles, smaller clock and PRE_N drivers, smaller sense and output latch: 1.956 pJ (doc/notes-read.md section 4)
      - ``energy`` (row ``e_read``), split by block supply
-     - unmet, pending
+     - met (extracted array, schematic periphery); the 1.6 pJ target pending
    * - N4
      - (extracted array) ngspice stops with 'timestep too small' in the power-up of ``vssa_lift``
        (tt 0 C, ss 0 and 85 C, sf 0 and 85 C) and of ``retention`` (every point but ff 85 C): a

@@ -12,6 +12,7 @@
 #      corner's header and cells (the extracted array), measured by the access bench's own `post`
 #      command from the configuration -> t_access_ns;
 #   4. access_error_pct = |model - transistors| / transistors x 100, beside both times.
+# With MODEL_TABLE_ONLY=1 in the environment it stops after step 1 (make model-table).
 # Exits 1 when a simulation fails or a figure is missing.
 
 source [file join [file dirname [info script]] model_params.tcl]
@@ -123,6 +124,12 @@ proc modelbench::main {} {
     puts -nonewline $f [model::svh $corner [model::env SIGNOFF_PROCESS] [model::env SIGNOFF_TEMP] $reads $leak]
     close $f
     puts "model: table written to $table"
+    # `make model-table` wants the table alone (signoff's [[rebuilt]] compares it before any bench
+    # runs); the model's access and the whole-macro access are then left to the `model` row's run
+    if {[info exists ::env(MODEL_TABLE_ONLY)] && $::env(MODEL_TABLE_ONLY) eq "1"} {
+        puts "model: MODEL_TABLE_ONLY=1: the table alone; no access figures (steps 2 to 4 not run)"
+        return
+    }
 
     # 2. the model's access in Icarus with that table
     set pdir [params_dir $dir $corner $table]

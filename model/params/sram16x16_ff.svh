@@ -9,17 +9,17 @@ function automatic real p_ff(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.3183; 33: return 0.247; 34: return 0.2097; 35: return 0.1773; 36: return 0.1505;
+    32: return 0.3196; 33: return 0.2507; 34: return 0.2081; 35: return 0.1767; 36: return 0.1535;
     // t_dec
-    64: return 0.9246; 65: return 0.7205; 66: return 0.5936; 67: return 0.5007; 68: return 0.4275;
+    64: return 0.9731; 65: return 0.772; 66: return 0.6231; 67: return 0.5341; 68: return 0.4482;
     // t_bl
-    96: return 1.081; 97: return 0.8356; 98: return 0.6834; 99: return 0.5691; 100: return 0.4799;
+    96: return 1.044; 97: return 0.827; 98: return 0.6545; 99: return 0.5584; 100: return 0.485;
     // t_sq_rise
-    128: return 0.4088; 129: return 0.3945; 130: return 0.3317; 131: return 0.2433; 132: return 0.204;
+    128: return 0.5385; 129: return 0.4086; 130: return 0.2951; 131: return 0.2568; 132: return 0.2231;
     // t_sq_fall
-    160: return 0.3613; 161: return 0.349; 162: return 0.2545; 163: return 0.2114; 164: return 0.1993;
+    160: return 0.4099; 161: return 0.3302; 162: return 0.2701; 163: return 0.2373; 164: return 0.2009;
     // e_read
-    192: return 1.309; 193: return 1.662; 194: return 2.037; 195: return 2.448; 196: return 3.021;
+    192: return 1.148; 193: return 1.458; 194: return 1.762; 195: return 2.131; 196: return 2.639;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;

@@ -9,17 +9,17 @@ function automatic real p_fs(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.498; 33: return 0.3625; 34: return 0.2794; 35: return 0.2241; 36: return 0.1833;
+    32: return 0.4816; 33: return 0.3637; 34: return 0.276; 35: return 0.228; 36: return 0.1864;
     // t_dec
-    64: return 1.335; 65: return 0.9863; 66: return 0.7613; 67: return 0.6037; 68: return 0.4888;
+    64: return 1.454; 65: return 1.027; 66: return 0.7578; 67: return 0.6282; 68: return 0.5099;
     // t_bl
-    96: return 1.519; 97: return 1.103; 98: return 0.8239; 99: return 0.6691; 100: return 0.5427;
+    96: return 1.508; 97: return 1.074; 98: return 0.8386; 99: return 0.6672; 100: return 0.5341;
     // t_sq_rise
-    128: return 0.7408; 129: return 0.5871; 130: return 0.3557; 131: return 0.3086; 132: return 0.2307;
+    128: return 0.7409; 129: return 0.5039; 130: return 0.3687; 131: return 0.3205; 132: return 0.2468;
     // t_sq_fall
-    160: return 0.6483; 161: return 0.3688; 162: return 0.342; 163: return 0.2757; 164: return 0.1985;
+    160: return 0.6605; 161: return 0.4645; 162: return 0.3401; 163: return 0.2511; 164: return 0.2182;
     // e_read
-    192: return 1.236; 193: return 1.53; 194: return 1.891; 195: return 2.273; 196: return 2.78;
+    192: return 1.081; 193: return 1.358; 194: return 1.656; 195: return 1.987; 196: return 2.451;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;

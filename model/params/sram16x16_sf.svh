@@ -9,17 +9,17 @@ function automatic real p_sf(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.4326; 33: return 0.3316; 34: return 0.252; 35: return 0.2106; 36: return 0.1751;
+    32: return 0.4558; 33: return 0.3166; 34: return 0.249; 35: return 0.2146; 36: return 0.1784;
     // t_dec
-    64: return 1.386; 65: return 0.9573; 66: return 0.7262; 67: return 0.5783; 68: return 0.4829;
+    64: return 1.409; 65: return 1.033; 66: return 0.7959; 67: return 0.6249; 68: return 0.5079;
     // t_bl
-    96: return 1.791; 97: return 1.227; 98: return 0.8942; 99: return 0.7132; 100: return 0.5779;
+    96: return 1.848; 97: return 1.203; 98: return 0.8764; 99: return 0.6986; 100: return 0.5592;
     // t_sq_rise
-    128: return 0.805; 129: return 0.4318; 130: return 0.4504; 131: return 0.2755; 132: return 0.2154;
+    128: return 0.6548; 129: return 0.5087; 130: return 0.4636; 131: return 0.3163; 132: return 0.2503;
     // t_sq_fall
-    160: return 0.5607; 161: return 0.4156; 162: return 0.3095; 163: return 0.2459; 164: return 0.2306;
+    160: return 0.7247; 161: return 0.3684; 162: return 0.342; 163: return 0.2655; 164: return 0.2119;
     // e_read
-    192: return 1.229; 193: return 1.549; 194: return 1.875; 195: return 2.252; 196: return 2.79;
+    192: return 1.078; 193: return 1.351; 194: return 1.639; 195: return 1.977; 196: return 2.433;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;

@@ -9,17 +9,17 @@ function automatic real p_ss(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.6453; 33: return 0.4538; 34: return 0.3315; 35: return 0.2712; 36: return 0.2197;
+    32: return 0.6037; 33: return 0.4382; 34: return 0.3336; 35: return 0.276; 36: return 0.214;
     // t_dec
-    64: return 1.871; 65: return 1.236; 66: return 0.9105; 67: return 0.7573; 68: return 0.5745;
+    64: return 2.111; 65: return 1.351; 66: return 0.9639; 67: return 0.7878; 68: return 0.6181;
     // t_bl
-    96: return 2.484; 97: return 1.611; 98: return 1.171; 99: return 0.9045; 100: return 0.6921;
+    96: return 2.491; 97: return 1.606; 98: return 1.115; 99: return 0.9022; 100: return 0.6749;
     // t_sq_rise
-    128: return 0.9903; 129: return 0.7393; 130: return 0.5219; 131: return 0.3218; 132: return 0.2664;
+    128: return 1.054; 129: return 0.6381; 130: return 0.4992; 131: return 0.3634; 132: return 0.2984;
     // t_sq_fall
-    160: return 0.7194; 161: return 0.5323; 162: return 0.4334; 163: return 0.3214; 164: return 0.24;
+    160: return 0.8317; 161: return 0.5549; 162: return 0.3843; 163: return 0.3186; 164: return 0.2707;
     // e_read
-    192: return 1.196; 193: return 1.503; 194: return 1.836; 195: return 2.196; 196: return 2.677;
+    192: return 1.063; 193: return 1.307; 194: return 1.589; 195: return 1.913; 196: return 2.348;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;

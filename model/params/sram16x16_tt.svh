@@ -9,17 +9,17 @@ function automatic real p_tt(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.4494; 33: return 0.3277; 34: return 0.2633; 35: return 0.2178; 36: return 0.1816;
+    32: return 0.4438; 33: return 0.318; 34: return 0.2636; 35: return 0.2221; 36: return 0.1844;
     // t_dec
-    64: return 1.316; 65: return 0.9755; 66: return 0.736; 67: return 0.5935; 68: return 0.4932;
+    64: return 1.423; 65: return 1.023; 66: return 0.7565; 67: return 0.632; 68: return 0.5153;
     // t_bl
-    96: return 1.569; 97: return 1.143; 98: return 0.8739; 99: return 0.6865; 100: return 0.5589;
+    96: return 1.621; 97: return 1.114; 98: return 0.8669; 99: return 0.6978; 100: return 0.5535;
     // t_sq_rise
-    128: return 0.7541; 129: return 0.4951; 130: return 0.4136; 131: return 0.2851; 132: return 0.2303;
+    128: return 0.6238; 129: return 0.5749; 130: return 0.3999; 131: return 0.3402; 132: return 0.2556;
     // t_sq_fall
-    160: return 0.5437; 161: return 0.4102; 162: return 0.3437; 163: return 0.2583; 164: return 0.2086;
+    160: return 0.6201; 161: return 0.4674; 162: return 0.3613; 163: return 0.2627; 164: return 0.2154;
     // e_read
-    192: return 1.24; 193: return 1.531; 194: return 1.89; 195: return 2.281; 196: return 2.798;
+    192: return 1.087; 193: return 1.351; 194: return 1.659; 195: return 1.998; 196: return 2.452;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;

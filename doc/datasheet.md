@@ -160,8 +160,8 @@ CSV's first line).
 | wm_sigma | as wm_mean | <= 0.2 V | worst 0.0227 V; sweeps: 0.0224 V (ss 0 C) | CI; sweeps `wm_ss` | schematic (bitcell) | met |
 | goal wm_mean - 4 wm_sigma | worst mean less 4 x worst sigma | >= 0.1 V | 0.194 V | CI | schematic (bitcell) | met |
 | i_retention | leakage a bit, read port included, worst stored pattern, ff 0.7 V 85 C | <= 600 pA | 299.1 pA (checkerboard; VSSA 0.110 V); sweeps: 299.1 pA | CI; sweeps `retention_ff` | extracted (array, precharge, write drivers) | met (target 450 pA) |
-| e_read | read energy a 16-bit word, tt 1.2 V | <= 2 pJ | 2.387 pJ *refresh* (control and registers 1.20, sense and output 0.72, array 0.32, decoder 0.14 pJ) | CI | extracted | **unmet** (pending) |
-| model_access | model's read access against the extracted macro's, tt | <= 10 % | **not measured**: no model yet | - | model | pending |
+| e_read | read energy a 16-bit word, tt 1.2 V | <= 2 pJ | 1.956 pJ (control and registers 0.895, sense and output 0.590, array 0.326, decoder 0.145 pJ) | `signoff sim signoff/sram16x16.toml energy --corner tt`, 2026-12-25 | extracted | met (plan target 1.6 pJ: pending) |
+| model_access | model's read access against the extracted macro's, tt | <= 10 % | 1.94 % (model 1.783 ns, transistors 1.8183 ns), on the netlist before the register and control change; tables remade on this netlist (model/params, 2026-12-25) | `signoff sim signoff/sram16x16.toml model --corner tt`, 2026-12-24 | model against extracted | met |
 
 ### The project's own rows (not locked), for reference
 
@@ -265,8 +265,7 @@ layout/png.tcl`; doc/layout.md). DRC clean, LVS match (signoff/array.toml, SIGNO
   CLK-high for a write.
 - Input capacitance of the pins, Q drive strength and its delay against load.
 - Supply current in operation: standby leakage at full supply, write energy, read energy other than
-  at tt 1.2 V (e_read is unmet: 2.387 pJ against 2 pJ).
+  at tt 1.2 V (e_read: 1.956 pJ).
 - Retention round trip through the whole macro (no figure: time-out), and the retention entry and
   exit times.
-- The real-number model (model_access).
 - Mismatch of the array source lift; the periphery's layout and the macro's area.

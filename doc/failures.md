@@ -279,3 +279,10 @@ and the fix. All runs are on the schematic unless an entry says extracted.
   +/- 10 mV, and takes 62 instead of 37 points with chgtol = 1e-17. The same tt and ss decks with
   `chgtol=1e-16` ran through the stops (2.4x the CPU time). Fix in this cut: SAE stays on the
   inv_8; with it both patterns read 512 of 512.
+- **Behavioural data sources moved a stop (pattern, tt 1.2 V, extracted array; N2).** Tried as a
+  CPU lever: the pattern and words decks' 16 kit XOR/XNOR data gates (160 PSP devices of the
+  bench) replaced by behavioural bench sources feeding the same kit buffers. Seen: 'timestep too
+  small' at 361.5 ns (a read, cycle 21; `signoff sim ... pattern --corner tt --at vdd=1.2`,
+  2026-12-25), where the deck with the kit gates reads 512. Cause: the same knife-edge of the step
+  control as above (the data edges are no longer the gates' smooth ones, so every step after them
+  moves). Fix: none kept; the decks keep the kit gates.

@@ -213,5 +213,7 @@ from CLK against the kit flip-flop's 1.12 / 1.05 ns, and a hold requirement no w
 
 Not done: the 1.6 pJ target. Next levers, by size: the rd register (91 fJ, a lighter resettable
 register), the SAE load per latch (tail and XK1, against the offset and '0' margin), the replica
-trip (the '1' bitlines are fully discharged when SAE fires). The model's parameter tables were
-built on the earlier netlist and are to be remade (`make model`).
+trip (the '1' bitlines are fully discharged when SAE fires). The model's parameter tables
+(model/params) were remade on this netlist: `signoff sim signoff/sram16x16.toml model --corner C`
+at each corner with MODEL_TABLE_ONLY=1 (the table alone), 2026-12-25. Check run of the landed tree
+(`signoff sim signoff/sram16x16.toml energy --corner tt`, 2026-12-25): 1.95562 pJ, the split as e5.
