@@ -1,17 +1,21 @@
 rettrip: retention round trip of sram16x16: write, RET and 0.7 V, read back
 * From a supply ramp: 16 writes of the checkerboard at the corner's supply, an idle cycle, CLK
 * stopped, RET high, VDD = VDDA ramped to 0.7 V at 1 V/us (the interface's limit), held thold,
-* ramped back, RET low a cycle before the clock returns, two idle cycles, 16 reads. bits_ok (of 256): Q before each next rise
-* (tools/readback.tcl rettrip, first read cycle from the column v(rd0_cyc)). thold is 3 us: at
+* ramped back, RET low a cycle before the clock returns, two idle cycles, 16 reads. bits_ok (of
+* 256): Q before each next rise (tools/readback.tcl rettrip, first read cycle from the column
+* v(rd0_cyc)). thold is 3 us: at
 * ff 85 C the array source settles with a time constant of 0.85 us (retention bench, review A3),
-* so its lift is within 3 % of its end within the hold.
+* so its lift is within 3 % of its end within the hold. At tt 27 C the array source stays below
+* VSS through the hold (vssa_max_v -0.091 V at the hold's end; ff 85 C 0.093 V; runs of
+* 2026-12-25): the tt row reads back after a hold whose lift has not built up.
 * Step: wherever a clock edge or a read happens (power-up, writes, idle cycles, RET's edges, reads:
 * every time before the excursion starts and from 50 ns before RET's fall on) the step is at
 * most about tcyc/50, as in every whole-macro bench (doc/failures.md N2); over the excursion (ramps
 * and hold, clock stopped) it grows to tcyc. ngspice keeps one TMAX for a transient and breakpoints
 * cut the step after each one to a tenth of their spacing, so TMAX is tcyc and the step pacer below
 * holds the clocked windows' step; the deck prints the largest step of both kinds of window
-* (step_clocked_max_ns, step_hold_max_ns). The inputs are parked low while CLK is stopped: their
+* (step_clocked_max_ns, step_hold_max_ns: tt 0.181 and ff 0.175 ns against 0.2 ns, 10 ns over the
+* excursion, runs of 2026-12-25, about 11.5 CPU-minutes each). The inputs are parked low while CLK is stopped: their
 * edges would be breakpoints all through the excursion.
 .include cells/array.sp
 .include cells/sram16x16.sp
@@ -69,17 +73,17 @@ XDG12 s_d12 s_a0 vdrv 0 sg13g2_buf_1
 XDG13 s_d13 s_a0 vdrv 0 sg13g2_inv_1
 XDG14 s_d14 s_a0 vdrv 0 sg13g2_buf_1
 XDG15 s_d15 s_a0 vdrv 0 sg13g2_inv_1
-.save v(vdd) v(t0_ns) v(tcyc_ns) v(rd0_cyc) v(tdown_ns) v(tup_ns) v(tend_ns) v(xdut.vssa) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
+.save v(vdd) v(t0_ns) v(tcyc_ns) v(rd0_cyc) v(tdown_ns) v(tup_ns) v(tend_ns) v(hs_ns) v(he_ns) v(xdut.vssa) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
 + v(Q12) v(Q13) v(Q14) v(Q15)
 * step pacer (no connection to the macro): gate x sin and gate x cos of 2 pi fpace t, each on
 * 1 pF (1 pC, far above chgtol, so the truncation-error control acts on it). Trapezoidal
 * integration holds the step where either charge's third derivative is large; the two phases
-* keep the bound nearly even over a period. fpace = 7.5/tcyc: on the pacer alone the largest step
-* is 0.93 tcyc/50 (6.0/tcyc: 1.16, 7.0/tcyc: 1.00; one phase needed 10/tcyc and a third more
-* points). The gate is 1 until the excursion starts (tdown) and again from tup, 50 ns before RET's
+* keep the bound nearly even over a period. fpace = 8/tcyc: on the pacer alone the largest step
+* is 0.88 tcyc/50 (6/tcyc: 1.16, 7/tcyc: 1.00; one phase needed 10/tcyc and 14 % more points).
+* At 7.5/tcyc (0.93) the ff run stopped in a read (doc/failures.md). The gate is 1 until the excursion starts (tdown) and again from tup, 50 ns before RET's
 * fall, ramped over 2 ns; 0 in between (ramps, hold, idle at the full supply), where TMAX = tcyc
 * rules.
-.param fpace={7.5/tcyc} tup={tretlo-50n}
+.param fpace={8/tcyc} tup={tretlo-50n}
 VPG pgate 0 pwl(0 1 {tdown} 1 {tdown+2n} 0 {tup} 0 {tup+2n} 1)
 BPACES paces 0 V = v(pgate)*sin(6.283185307*{fpace}*time)
 CPACES paces 0 1p
@@ -88,14 +92,19 @@ CPACEC pacec 0 1p
 VTD tdown_ns 0 {tdown/1n}
 VTU tup_ns 0 {tup/1n}
 VTE tend_ns 0 {(t0+(rd0+16)*tcyc)/1n}
+VHS hs_ns 0 {(tdown+tramp)/1n}
+VHE he_ns 0 {(tdown+tramp+thold)/1n}
 .tran 50p {t0+(rd0+16)*tcyc} 0 {tcyc}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-* the array source's highest level, reached in the hold (its lift; 0 V in operation)
-meas tran vssa_max_v max v(xdut.vssa)
+* the array source's highest level in the hold at 0.7 V (its lift; 0 V in operation; over the
+* whole run the highest level comes after the ramp back, with RET still high at the full supply)
+let hs = v(hs_ns)[0]*1n
+let he = v(he_ns)[0]*1n
+meas tran vssa_max_v max v(xdut.vssa) from=$&hs to=$&he
 * largest step in the clocked windows (steps starting before tdown or from tup + 2 ns) and in
 * the excursion; a transient that ended short gives 1e9 for both
 let npt = length(time)

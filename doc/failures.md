@@ -218,6 +218,30 @@ and the fix. All runs are on the schematic unless an entry says extracted.
   took 597 steps for its first 200 ns (LTE-bound in the ramp, 66 ms an iteration) and did not
   finish in 25 minutes. Open: the rows stay pending; the next attempt starts the excursion phase
   after the ramp (a quiet state) and checks where the steps go.
+- **Retention round trip timed out at one step limit (rettrip, tt and ff, extracted array).**
+  Cause: ngspice keeps one TMAX for a transient, so the tcyc/50 that the reads need (N2) held the
+  4 us excursion too, where the clock is stopped. Breakpoints are no cure: a pwl source with a
+  point every 0.2 ns took 4,460 points for 1,000 intervals (each breakpoint cuts the next step to
+  a tenth of the spacing). Fix (benches/rettrip.sp): TMAX = tcyc and a bench-only step pacer, two
+  B sources (gate x sin and gate x cos at fpace) on 1 pF each with no connection to the macro: the
+  truncation-error control on their 1 pC charges holds the step while the gate is 1 (up to the
+  excursion, and from 50 ns before RET's fall on), and TMAX alone rules over the ramps and hold.
+  The deck prints the largest step of each window (step_clocked_max_ns, step_hold_max_ns). Met on
+  the way, on the pacer alone (tcyc 10 ns): one phase at 8.3/tcyc (the draft) stepped up to
+  1.17 tcyc/50, as its bound loosens where the sine's third derivative passes through zero; one
+  phase needed 10/tcyc (7,414 points); two phases step at most 0.93 tcyc/50 at 7.5/tcyc and
+  0.88 tcyc/50 at 8/tcyc (6,526 points). Runs of 2026-12-25: a short case (thold 0.3 us, tt
+  1.2 V, 7.5/tcyc: 11.0 CPU-minutes, 4,962 points, largest clocked step 0.187 ns) read every bit
+  right (counted with that check lifted, on a copy of the script) but gave bits_ok -1: its reads
+  started at cycle 163, and tools/readback.tcl takes only a first read cycle at 2 mod 16. Fix: the
+  stopped clock keeps that rounding, and RET's fall and the pacer's return follow the clock's
+  return, so the rounding's extra stopped cycles run at TMAX. With that deck at 7.5/tcyc, tt
+  1.2 V read 256 of 256 (11.2 CPU-minutes), but ff 1.32 V 85 C stopped ('timestep too small') at
+  4.9012 us, 1.23 ns after the CLK rise of the tenth read (within its access), after steps of 30
+  to 90 ps, well under the pacer's bound: a stop as in N2, not a step the pacer let grow. Copies
+  of that run's deck at 8/tcyc and 9/tcyc both ran through and read 256 (12.0 and 12.4 CPU-minutes,
+  largest clocked step 0.175 and 0.156 ns); the bench keeps 8/tcyc. The stop was moved by a
+  different step sequence, not cured: N2's cause stays open.
 - **The read-margin bench at a 100 ps step lost samples (read_margin, CI run of 2026-12-24 from
   22:58, schematic column).** Tried to cut the bench's CPU by a third: on two samples at ss 0 C
   the margins moved under 1 mV ('0') and 8 mV ('1'), and 200 ps already lost one. In CI's 30 runs
