@@ -3,7 +3,7 @@ Design review table of sram16x16
 
 Every finding of the plan's design review (F1 to F7), of the second review of the plan (R1 to
 R3), of the first cut (N1 to N3), of the review of the change after the first landing (A1 to
-A5) and of the step that added the model (N4, M1), with its failing case, its severity, the fix in the design (or the reason for none) and the
+A5), of the step that added the model (N4, M1) and of the retention round trip (N5, N6), with its failing case, its severity, the fix in the design (or the reason for none) and the
 test or run that covers it. "Status" says what has been run, at which corners and on which netlist;
 until the array is extracted every figure here is from the schematic (estimated wire loads).
 Figures name their run in ``README.md`` and the notes in ``doc/``.
@@ -131,6 +131,22 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
      - none yet: the periphery's retention leakage needs a transient state, as the array's
      - ``model`` bench (benches/model_leak.sp); the model's testbench
      - pending (signoff/pending, model_macro_leakage)
+   * - N5
+     - (extracted array) the retention round trip never ended: ngspice keeps one step limit a
+       transient, and the tcyc/50 that the reads need (N2) held the 4 us excursion too
+     - high (no figure)
+     - bench only: TMAX = tcyc and a step pacer (two B sources on 1 pF, no connection to the
+       macro) holding the clocked windows at most about tcyc/50; the inputs parked while CLK is
+       stopped; the largest step of each window printed (doc/failures.md)
+     - ``rettrip`` (rows ``retention_round_trip_tt``, ``_ff``)
+     - met: 256 of 256 at tt 1.2 V and ff 1.32 V 85 C (2026-12-25, extracted array; clocked steps at most 0.181 ns, tcyc/50 = 0.2 ns); at 7.5/tcyc ff stopped in a read, moved (not cured) at 8/tcyc: N2's cause stays open
+   * - N6
+     - (extracted array) with RET still high once the supply is back at 1.2 or 1.32 V, VSSA rises
+       to 0.184 V (tt) and 0.235 V (ff 85 C), above the 0.15 V bound, which is stated at 0.7 V
+     - low
+     - none: the cells then hold on about 1 V; RET falls 100 ns after the supply's return
+     - ``rettrip`` (every bit read back right after it)
+     - seen in rettrip at tt and ff (2026-12-25); not swept over corners
    * - A1
      - the replica cell's QB strapped to VSS shorts the raised array source through MC and MN2
      - critical
@@ -151,7 +167,7 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
      - the lift found as the DC crossing of the two currents; the retention bench prints VSSA's
        slope at its end and fails unsettled; the round trip also at ff, 85 C
      - ``vssa_lift``, ``retention`` (vssa_slope), ``rettrip`` at tt and ff 85 C
-     - retention fails unsettled (1 mV/us); VSSA time constant 0.85 us at ff 85 C; retention round trip at tt and ff: see README
+     - retention fails unsettled (1 mV/us); VSSA time constant 0.85 us at ff 85 C; retention round trip at tt 1.2 V and ff 1.32 V 85 C: 256 of 256 each (rettrip, 2026-12-25, extracted array); at tt VSSA stays at -0.091 V through the 3 us hold, so the lifted state is read back from at ff only
    * - A4
      - a wider read stack draws more current through the footer (31 mV in an all-ones read at
        ff 1.32 V for a doubled MR + MN2) and leaks more

@@ -66,7 +66,7 @@ macro.
 | read_margin_ss, read_margin_ff (own) | >= 0 after the 40 mV offset budget, every sample | least 213.2 mV (ss 85 C), 216.8 (ss 0 C), 309.2 (ff), 10 samples each | column: schematic | met |
 | vssa_lift_min, vssa_lift_max (own, A1, A2) | 0.05 V <= lift <= 0.15 V | tt 85 C 0.083 / 0.092, ff 0.082 to 0.109, fs 0.063 to 0.095 V; ngspice stops in the power-up at tt 0 C, ss and sf | extracted array | pending (all ten points met on the schematic: doc/notes-footer.md) |
 | vssa_bounce (own, A4) | <= 30 mV, ff 1.32 V 0 C | 17.7 mV | extracted array | met |
-| retention_round_trip_tt, _ff (own, A3) | 256 bits | no figure: not finished in 60 minutes (step at most tcyc/50 over the 4 us excursion; now a 20 minute time-out) | extracted array | pending |
+| retention_round_trip_tt, _ff (own, A3) | 256 bits | tt 1.2 V 256, ff 1.32 V 85 C 256 (`signoff sim signoff/sram16x16.toml rettrip --corner C`, 2026-12-25; 11.4 and 11.3 CPU-minutes; largest step in the clocked windows 0.181 and 0.175 ns, in the hold 10 ns); at tt VSSA stays at -0.091 V through the 3 us hold (no lift builds at 27 C within it), so only the ff row reads back from the lifted state | extracted array | met |
 | rbl_half (array configuration) | <= 1.5 ns | tt 0.280, ss 0.932, ff 0.212, sf 0.748, fs 0.209 ns | extracted array | met; DRC 0, LVS match, planted layout fault caught: SIGNOFF PASS |
 | LU.b, wide-metal spacing (array configuration) | kit bounds | LU 13.74 um (bound 20), Metal1 0.36 um (0.22), Metal2 0.50 um (0.24) | drawn array | met |
 

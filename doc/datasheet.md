@@ -136,7 +136,10 @@ Entry: CE low for one CLK rise, then RET high (CLK stopped), then VDD = VDDA ram
 at most 1 V/us. Exit: ramp back, RET low, one idle CLK cycle (CE low) before the next access. The
 array source settles to its lift with a time constant of about 0.85 us at ff 85 C (retention bench,
 doc/notes-footer.md). The round trip through the whole macro (rows retention_round_trip_tt and
-_ff) has **no figure yet**: the run did not finish within its time-out (pending).
+_ff: write, 3 us at 0.7 V, read back) read 256 of 256 bits at tt 1.2 V and at ff 1.32 V 85 C
+(`signoff sim ... rettrip`, 2026-12-25, extracted array). With RET still high once the supply is
+back, VSSA rises to 0.184 V (tt) and 0.235 V (ff): above the 0.15 V bound, which is stated at
+0.7 V; the cells hold (every bit read back right), and RET's fall ends it.
 
 ## Characteristics: the locked rows
 
@@ -176,7 +179,7 @@ CSV's first line).
 | read_margin_ss, _ff | >= 0 after the 40 mV offset budget | least 213.2 mV (ss 85 C), 216.8 mV (ss 0 C), 309.2 mV (ff) | schematic column |
 | vssa_lift_min, _max | 0.05 V <= lift <= 0.15 V | extracted: 0.063 to 0.109 V where it ran; stops in the power-up at tt 0 C, ss and sf (pending); schematic: 0.055 to 0.129 V at every point | extracted / schematic |
 | vssa_bounce | <= 30 mV, ff 1.32 V 0 C | 17.7 mV | extracted |
-| retention_round_trip_tt, _ff | 256 bits | no figure (time-out) | extracted |
+| retention_round_trip_tt, _ff | 256 bits | 256 at tt 1.2 V and ff 1.32 V 85 C (rettrip, 2026-12-25) | extracted |
 | rbl_half (array) | <= 1.5 ns | tt 0.280, ss 0.932, ff 0.212, sf 0.748, fs 0.209 ns | extracted |
 
 ## Curves
@@ -266,6 +269,6 @@ layout/png.tcl`; doc/layout.md). DRC clean, LVS match (signoff/array.toml, SIGNO
 - Input capacitance of the pins, Q drive strength and its delay against load.
 - Supply current in operation: standby leakage at full supply, write energy, read energy other than
   at tt 1.2 V (e_read: 1.956 pJ).
-- Retention round trip through the whole macro (no figure: time-out), and the retention entry and
-  exit times.
+- The retention entry and exit times (the round trip's schedule is fixed: 1 V/us ramps, RET one
+  cycle after the idle rise and 100 ns after the supply's return).
 - Mismatch of the array source lift; the periphery's layout and the macro's area.
