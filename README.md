@@ -49,9 +49,9 @@ macro.
 |---|---|---|---|---|
 | function_tt | 512 bits, tt 1.2 V | 512 (`ngspice -b` on a copy of the CI deck with CE falling a quarter cycle after the last CLK fall, as now committed; the CI deck before that stopped at 805.7 ns) | extracted array | met |
 | function_corners | 512 bits, every corner, own supply | ff 512, fs 512, ss 512, sf 512, tt 512 (with the committed deck: `signoff sim ... pattern --corner C --at vdd=V` runs of each, and the tt copy above) | extracted array | met |
-| pattern_0v9 | 512 bits at 0.9 V, every corner | tt, ss, ff, sf, fs 512 | extracted array | met |
-| pattern_0v8_ss (stretch) | 512 bits, ss 0.8 V | ngspice stops at 285.3 ns ('timestep too small', a write cycle) | extracted array | unmet (stretch, gates nothing) |
-| t_access | <= 8 ns, ss 0.9 V, 0 and 85 C | 6.08 ns (0 C), 5.33 ns (85 C); with this tree's register, control and sense (doc/notes-read.md section 4, run e5) 6.281 ns at 0 C | extracted array | met (plan target 6 ns: 0.28 ns over at 0 C) |
+| pattern_0v9 | 512 bits at 0.9 V, every corner | ss 512, sf 512; tt, ff and fs stop with 'timestep too small' in a read (655.5, 504.5, 1113.7 ns) on this netlist (`signoff sim signoff/sram16x16.toml pattern`, 2026-12-25; the netlist before the read-energy changes read 512 at all five, CI run of 2026-12-24; doc/failures.md) | extracted array | pending |
+| pattern_0v8_ss (stretch) | 512 bits, ss 0.8 V | ngspice stops at 357.8 ns ('timestep too small', a write cycle; same run as pattern_0v9) | extracted array | unmet (stretch, gates nothing) |
+| t_access | <= 8 ns, ss 0.9 V, 0 and 85 C | 6.281 ns (0 C), 5.488 ns (85 C) (`signoff sim signoff/sram16x16.toml access`, 2026-12-25, this tree; tt 1.884 ns, ff 1.301 ns) | extracted array | met (plan target 6 ns: 0.28 ns over at 0 C) |
 | hsnm_mean, hsnm_sigma, goal | mean - 4 sigma >= 50 mV at 0.7 V, VSSA at its bound 0.15 V | worst mean 0.2100 V (fs 85 C), worst sigma 10.0 mV (sf 0 C): 0.170 V | bitcell schematic, 5 corners x 0/85 C x 50 samples | met |
 | wm_mean, wm_sigma, goal | mean - 4 sigma >= 100 mV at 0.9 V | worst mean 0.2847 V (ss 0 C), worst sigma 22.7 mV: 0.194 V | bitcell schematic, same | met |
 | i_retention | <= 600 pA a bit, ff 0.7 V 85 C | 299.1 pA (checkerboard; VSSA 0.110 V, settled: slope -0.07 mV/us) | extracted array | met (target 450 pA) |
@@ -59,10 +59,10 @@ macro.
 | model_access | <= 10 %, tt (plan target 5 % at every corner) | 1.94 % at tt (model 1.783 ns, transistors 1.8183 ns); ss 1.54, ff 1.90, sf 1.68, fs 0.10 % (`make model`: `signoff sim signoff/sram16x16.toml model --corner C`, 2026-12-24 22:48, commit c9e6a93) | model against extracted array | met |
 | words_tt (own, R1) | 512 bits | 512 | extracted array | met |
 | toggle_hold_tt, _corners (own, F1) | 192 bits | tt, ff 1.32 V, ss 0.9 V: 192 each | extracted array | met |
-| short_clk_high_tt, _ss (own, F6) | 96 bits | 96 at tt (access 1.82 ns) and ss 0.9 V (5.95 ns against 1 ns of CLK high) | extracted array | met |
+| short_clk_high_tt, _ss (own, F6) | 96 bits | 96 at tt (access 1.852 ns) and ss 0.9 V (5.999 ns against 1 ns of CLK high) (`signoff sim ... shortclk`, 2026-12-25) | extracted array | met |
 | write_1to0_read_tt (own, F7) | 48 bits | 48 | extracted array | met |
 | write_1to0_read_mc, write_1to0_margin0_mc (own, F7) | every sample right; '0' margin >= 40 mV | 20 samples each at ff, fs 1.32 V and ss 0.9 V: all right, least margin 260.5 mV (ss) | column: cell schematics, extracted loads | met |
-| idle_wordlines_tt, _corners (own, R2) | <= 0.1 V | 2.6 mV (tt), 1.4 mV (ss), 3.0 mV (ff) | extracted array | met |
+| idle_wordlines_tt, _corners (own, R2) | <= 0.1 V | 1.46 mV (tt), 0.81 mV (ss), 1.87 mV (ff) (`signoff sim ... w1r0`, 2026-12-25; 48 bits at each) | extracted array | met |
 | read_margin_ss, read_margin_ff (own) | >= 0 after the 40 mV offset budget, every sample | least 213.2 mV (ss 85 C), 216.8 (ss 0 C), 309.2 (ff), 10 samples each | column: schematic | met |
 | vssa_lift_min, vssa_lift_max (own, A1, A2) | 0.05 V <= lift <= 0.15 V | tt 85 C 0.083 / 0.092, ff 0.082 to 0.109, fs 0.063 to 0.095 V; ngspice stops in the power-up at tt 0 C, ss and sf | extracted array | pending (all ten points met on the schematic: doc/notes-footer.md) |
 | vssa_bounce (own, A4) | <= 30 mV, ff 1.32 V 0 C | 17.7 mV | extracted array | met |

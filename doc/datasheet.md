@@ -3,9 +3,10 @@
 16 words x 16 bits, synchronous, one port, on IHP SG13G2 (sg13_lv devices only). First cut: every
 figure names the run that made it and whether it is **extracted** (the drawn array extracted by
 Magic, capacitance only, with the periphery on its schematic: the periphery is not drawn),
-**schematic** or **model**. Figures marked *refresh* come from the CI run of 2026-12-24 (README,
-Results) and are to be remade after the pending changes to the control, the input registers and
-the energy bench; `make sweeps` then `make datasheet` remake the recorded sweeps and the plots.
+**schematic** or **model**. The whole-macro figures come from `signoff sim` runs of 2026-12-25 on
+this netlist (with the input-register, control and sense changes of the read-energy work), named
+in each row; the recorded sweeps and plots (doc/sweeps) are from the netlist before those changes
+and are to be remade (`make sweeps` then `make datasheet`).
 
 ## What it is
 
@@ -151,11 +152,11 @@ CSV's first line).
 
 | row | condition | limit | figure | run | netlist | status |
 |---|---|---|---|---|---|---|
-| function_tt | checkerboard and inverse, 16 words each, tt 1.2 V 27 C | 512 bits | 512 *refresh* | `ngspice -b` on a copy of the CI deck with CE falling a quarter cycle after the last CLK fall (as now committed) | extracted | met |
-| function_corners | as function_tt, each corner at its own supply and temperature | 512 bits | ff 512, fs 512, ss 512, sf 512, tt 512 *refresh* | `signoff sim ... pattern --corner C --at vdd=V` for each corner | extracted | met |
-| pattern_0v9 | as function_tt at 0.9 V, every corner | 512 bits | tt, ss, ff, sf, fs 512 *refresh* | CI | extracted | met |
-| pattern_0v8_ss (stretch) | as function_tt, ss 0.8 V | 512 bits | no figure: ngspice stops at 285.3 ns ('timestep too small', a write cycle) *refresh* | CI | extracted | unmet (stretch, gates nothing) |
-| t_access | CLK rise to last Q, ss 0.9 V, 0 and 85 C | <= 8 ns | 6.08 ns (0 C), 5.33 ns (85 C) *refresh*; sweeps: 6.097 ns (0 C) | CI; sweeps `access_ss` | extracted | met (plan target 6 ns: over at 0 C) |
+| function_tt | checkerboard and inverse, 16 words each, tt 1.2 V 27 C | 512 bits | 512 | `signoff sim ... pattern`, 2026-12-25 | extracted | met |
+| function_corners | as function_tt, each corner at its own supply and temperature | 512 bits | ff 512, fs 512, ss 512, sf 512, tt 512 | `signoff sim ... pattern`, 2026-12-25 | extracted | met |
+| pattern_0v9 | as function_tt at 0.9 V, every corner | 512 bits | ss, sf 512; tt, ff, fs: no figure, 'timestep too small' in a read (655.5, 504.5, 1113.7 ns) | `signoff sim ... pattern`, 2026-12-25 | extracted | **pending** (doc/failures.md) |
+| pattern_0v8_ss (stretch) | as function_tt, ss 0.8 V | 512 bits | no figure: ngspice stops at 357.8 ns ('timestep too small', a write cycle) | `signoff sim ... pattern`, 2026-12-25 | extracted | unmet (stretch, gates nothing) |
+| t_access | CLK rise to last Q, ss 0.9 V, 0 and 85 C | <= 8 ns | 6.281 ns (0 C), 5.488 ns (85 C); sweeps (netlist before the register and control change): 6.097 ns (0 C) | `signoff sim ... access`, 2026-12-25; sweeps `access_ss` | extracted | met (plan target 6 ns: over at 0 C) |
 | hsnm_mean | hold margin at 0.7 V, VSSA at its bound 0.15 V, 50 samples, every corner, 0 and 85 C | >= 0.05 V | worst 0.2100 V (fs 85 C) | CI | schematic (bitcell) | met |
 | hsnm_sigma | as hsnm_mean | <= 0.075 V | worst 0.0100 V (sf 0 C) | CI | schematic (bitcell) | met |
 | goal hsnm_mean - 4 hsnm_sigma | worst mean less 4 x worst sigma | >= 0.05 V | 0.170 V | CI | schematic (bitcell) | met |
@@ -170,12 +171,12 @@ CSV's first line).
 
 | row | limit | figure | netlist |
 |---|---|---|---|
-| words_tt | 512 bits (distinct words) | 512 *refresh* | extracted |
-| toggle_hold_tt, _corners | 192 bits | tt, ff 1.32 V, ss 0.9 V: 192 each *refresh*; sweeps: 192 at all 15 access points | extracted |
-| short_clk_high_tt, _ss | 96 bits with CLK high 1 ns | 96 at tt and ss 0.9 V *refresh* | extracted |
-| write_1to0_read_tt | 48 bits | 48 *refresh* | extracted |
+| words_tt | 512 bits (distinct words) | 512 (`signoff sim ... words`, 2026-12-25) | extracted |
+| toggle_hold_tt, _corners | 192 bits | tt, ff 1.32 V, ss 0.9 V: 192 each (`signoff sim ... access`, 2026-12-25); sweeps: 192 at all 15 access points | extracted |
+| short_clk_high_tt, _ss | 96 bits with CLK high 1 ns | 96 at tt and ss 0.9 V (`signoff sim ... shortclk`, 2026-12-25) | extracted |
+| write_1to0_read_tt | 48 bits | 48 (`signoff sim ... w1r0`, 2026-12-25) | extracted |
 | write_1to0_read_mc, write_1to0_margin0_mc | every sample right; '0' margin >= 40 mV | 20 samples at ff, fs 1.32 V and ss 0.9 V: all right, least margin 260.5 mV | schematic column, extracted line loads |
-| idle_wordlines_tt, _corners | <= 0.1 V | 2.6 mV (tt), 1.4 mV (ss), 3.0 mV (ff) *refresh* | extracted |
+| idle_wordlines_tt, _corners | <= 0.1 V | 1.46 mV (tt), 0.81 mV (ss), 1.87 mV (ff) (`signoff sim ... w1r0`, 2026-12-25) | extracted |
 | read_margin_ss, _ff | >= 0 after the 40 mV offset budget | least 213.2 mV (ss 85 C), 216.8 mV (ss 0 C), 309.2 mV (ff) | schematic column |
 | vssa_lift_min, _max | 0.05 V <= lift <= 0.15 V | extracted: 0.063 to 0.109 V where it ran; stops in the power-up at tt 0 C, ss and sf (pending); schematic: 0.055 to 0.129 V at every point | extracted / schematic |
 | vssa_bounce | <= 30 mV, ff 1.32 V 0 C | 17.7 mV | extracted |
@@ -194,8 +195,9 @@ row of the CSV saying so, and a red x on the plot's axis.
 
 `doc/sweeps/access.csv`: `signoff sim signoff/sram16x16.toml access --corner C --at temp=0 --at
 vdd=0.9,1.0,1.1,1.2,1.32` for C = ss, tt, ff; **extracted** array, periphery schematic. All three
-corners at 0 C (the slow corner's temperature; the access is longest cold: 6.08 ns at 0 C against
-5.33 ns at 85 C, CI). *Refresh* after the control changes land.
+corners at 0 C (the slow corner's temperature; the access is longest cold: 6.281 ns at 0 C against
+5.488 ns at 85 C, `signoff sim ... access`, 2026-12-25). The plotted sweep is from the netlist
+before the register and control change.
 
 | VDD = VDDA (V) | ss (ns) | tt (ns) | ff (ns) | cycle run (ns) |
 |---|---|---|---|---|

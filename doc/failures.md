@@ -310,3 +310,21 @@ and the fix. All runs are on the schematic unless an entry says extracted.
   2026-12-25), where the deck with the kit gates reads 512. Cause: the same knife-edge of the step
   control as above (the data edges are no longer the gates' smooth ones, so every step after them
   moves). Fix: none kept; the decks keep the kit gates.
+- **Stops at 0.9 V on the read-energy netlist (pattern, tt, ff and fs 0.9 V, extracted array;
+  N2).** Seen in `signoff sim signoff/sram16x16.toml pattern` (2026-12-25, every point of the
+  pattern rows): the five corners at their own supply and ss, sf 0.9 V read 512; tt 0.9 V stopped
+  at 655.5 ns, ff 0.9 V at 504.5 ns, fs 0.9 V at 1113.7 ns (each in a read, between the CLK rise
+  and the precharge), ss 0.8 V at 357.8 ns; the netlist before the register, clock-driver and
+  sense changes read 512 at all five 0.9 V points (CI run of 2026-12-24). Short case: the ff
+  0.9 V deck cut at 515 ns (6 CPU-minutes to the stop), saving every node from 503 ns: the last
+  accepted step (0.214 ns, TMAX-bound) took SAE from 0.008 V to 0.543 V, so all 16 sense latches
+  sat mid-decision at one time point, and from there no step down to 4e-22 s converged. Cause, as
+  far as measured: the truncation-error control does not see the SAE edge (its charges, fF x V,
+  sit under the default chgtol of 10 fC), so a step as long as TMAX lands inside the sense
+  latches' regeneration. On the short case, one change at a time: vntol 1e-5 and itl4 40 stop at
+  the same instant; xmu 0.45 runs through, but stops the ss 0.8 V deck at 110.6 ns (power-up);
+  chgtol 1e-15 runs through (1.33 times the CPU time to 515 ns) and through the tt 0.9 V stop
+  (cut at 665 ns), but also stops ss 0.8 V at 110.6 ns, where the predecoders settle after the
+  ramp at 0.2 V a 0.48 ns step (still TMAX-bound). Not kept yet: a tolerance for the whole
+  configuration changes every figure and needs every row rerun; the row stays pending with
+  these runs.
