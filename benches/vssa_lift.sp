@@ -4,6 +4,8 @@ vssa_lift: lift of the array source (VSSA) in retention, the DC crossing of the 
 * leakage minus switch and clamp, crosses zero at the lift. vssa_lift_v: highest, vssa_lift_low_v: lowest of the patterns;
 * a pattern with no crossing, or with a stored state lost, fails both (9 and -1). vssa_lift_drift_*_mv: how far the
 * crossing moved between 40-80 % and 80-100 % of its step (floating lines still settling).
+* A bench-only step pacer holds the step near 3 ns through the power-up, where a 50 ns step stopped the run
+* on the extracted array (see the pacer below; doc/failures.md N4).
 .include cells/array.sp
 .param vw={max(0.9, vdd)} ev=0 od=0 ts=5u
 * supplies: VDDA (array + precharge), VDDW (write drivers), VDRV (bench drivers only);
@@ -11,6 +13,17 @@ vssa_lift: lift of the array source (VSSA) in retention, the DC crossing of the 
 VDDA vdda 0 PWL(0 0 1u {vw} 1.4u {vw} 1.8u {vdd})
 VDDW vddw 0 PWL(0 0 1u {vw} 1.4u {vw} 1.8u {vdd})
 VDRV vdrv 0 PWL(0 0 1u {vw} 1.4u {vw} 1.8u {vdd})
+* step pacer (bench only, no connection to the macro). On the extracted array the power-up's currents (pA to
+* nA) sit under the error estimate's floor, the step grew to TMAX (50 ns) and ngspice stopped ('timestep too
+* small', 0.28 to 0.53 us; doc/failures.md N4). trap follows this 1 V sine on 1 pF in about 7 steps a period,
+* so the step stays near tpace from 0 to 0.8 us; the gate turns it off over 2 ns and TMAX sets the hold's step.
+* tpace = 3 ns: on the short cases (to 1.3 us) 3, 4 and 5 ns ran through at the five lift points that had
+* stopped, and every step from 2 to 5 ns at ss 0 C; 3 ns at the five retention points that had stopped;
+* 6 and 10 ns still stopped at ss 0 C (0.63, 0.56 us).
+.param tpace=3n fpace={1/(7*tpace)}
+VPGATE pgate 0 PWL(0 1 0.8u 1 0.802u 0)
+BPACE pace 0 V = v(pgate)*sin(6.283185307*fpace*time)
+CPACE pace 0 1p
 * bench drivers: PWL with 100 ps edges into kit buffers on VDRV (sg13g2_buf_*: output first)
 * RET_N (footer gate) high while the states are written, low (retention) from 1.3 us. WREN high and
 * PRE_N low (precharge on) until 1.9 us: the drivers hold the lines through the ramp to vdd, so that they
