@@ -4,8 +4,8 @@ vssa_lift: lift of the array source (VSSA) in retention, the DC crossing of the 
 * leakage minus switch and clamp, crosses zero at the lift. vssa_lift_v: highest, vssa_lift_low_v: lowest of the patterns;
 * a pattern with no crossing, or with a stored state lost, fails both (9 and -1). vssa_lift_drift_*_mv: how far the
 * crossing moved between 40-80 % and 80-100 % of its step (floating lines still settling).
-* A bench-only step pacer holds the step near 3 ns through the power-up, where a 50 ns step stopped the run
-* on the extracted array (see the pacer below; doc/failures.md N4).
+* Bench-only step pacers hold the step near 3 ns through the power-up and 0.5 ns through the writes, where
+* the run stopped on the extracted array (see the pacers below; doc/failures.md N4).
 .include cells/array.sp
 .param vw={max(0.9, vdd)} ev=0 od=0 ts=5u
 * supplies: VDDA (array + precharge), VDDW (write drivers), VDRV (bench drivers only);
@@ -24,6 +24,12 @@ VDRV vdrv 0 PWL(0 0 1u {vw} 1.4u {vw} 1.8u {vdd})
 VPGATE pgate 0 PWL(0 1 0.8u 1 0.802u 0)
 BPACE pace 0 V = v(pgate)*sin(6.283185307*fpace*time)
 CPACE pace 0 1p
+* the same over the two write slots (1.14 to 1.2 us) at 0.5 ns: with the first pacer alone retention tt 55 C
+* stopped in the checkerboard's write (1.175 us, as with no pacer); its short case ran through at 0.2, 0.5, 1 ns
+.param tpace2=0.5n
+VPGATE2 pgate2 0 PWL(0 0 1.14u 0 1.142u 1 1.2u 1 1.202u 0)
+BPACE2 pace2 0 V = v(pgate2)*sin(6.283185307*time/(7*tpace2))
+CPACE2 pace2 0 1p
 * bench drivers: PWL with 100 ps edges into kit buffers on VDRV (sg13g2_buf_*: output first)
 * RET_N (footer gate) high while the states are written, low (retention) from 1.3 us. WREN high and
 * PRE_N low (precharge on) until 1.9 us: the drivers hold the lines through the ramp to vdd, so that they

@@ -1,6 +1,6 @@
 # Short case of the power-up stops of vssa_lift and retention on the extracted array (doc/failures.md N4).
-# Cuts the run deck of one `signoff sim` run of either bench to its first pattern's power-up and sets the
-# bench's step pacer: a 0 pacer step takes the pacer out (BPACE at 0 V), as the benches were before it.
+# Cuts the run deck of one `signoff sim` run of either bench to one pattern (all-0 unless EV OD) and sets the
+# bench's step pacer: a 0 pacer step takes the pacers out (BPACE, BPACE2 at 0 V), as the benches were before.
 #   tclsh tests/cases/powerup_cut.tcl RUNDIR TPACE_NS TSTOP_US [EV OD]
 #   cd RUNDIR && HOME=OUT/spice ngspice -b cut.sp       (OUT: the run's --out folder, which holds .spiceinit)
 # RUNDIR is the folder of run.sp (OUT/spec/BENCH/POINT). The deck prints powerup_end_s (where the transient
@@ -25,8 +25,8 @@ foreach line [split $deck \n] {
         set line [expr {$tpace > 0 ? ".param tpace=${tpace}n fpace={1/(7*tpace)}" : ".param tpace=1n fpace=1e8"}]
         incr pacer
     }
-    if {[string match "BPACE *" $line] && $tpace <= 0} {
-        set line "BPACE pace 0 V = 0"
+    if {[string match "BPACE*" $line] && $tpace <= 0} {
+        set line "[lindex $line 0] [lindex $line 1] 0 V = 0"
     }
     lappend out $line
 }

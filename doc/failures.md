@@ -207,37 +207,45 @@ and the fix. All runs are on the schematic unless an entry says extracted.
   rows stay pending (signoff/pending) with the schematic figures; the ten points need either a
   step limit that ngspice can change within one transient or a state handed from a short
   power-up run to the hold run.
-- **Power-up stops of vssa_lift and retention on the extracted array: a bench-only step pacer (N4,
-  fourth look; runs of 2026-12-25, extracted array, periphery and bench drivers on their
-  schematics).** Short case: `tests/cases/powerup_cut.tcl` cuts a run's deck to its first pattern
-  and 1.3 us (about 30 s a run); without the pacer it stops where the full runs stopped (vssa_lift
-  ss 0 C at 0.532 us, retention ff 0 C at 0.420 us, 'trouble with node xbretn.net1'). Cause, as in
-  the entry above: the power-up's pA to nA currents sit under the error estimate's floor and the
-  step grows to TMAX (50 ns). Fix: in `benches/vssa_lift.sp` and `benches/retention.sp` a source
-  with no connection to the macro, `BPACE pace 0 V = v(pgate)*sin(2 pi fpace t)` on 1 pF, gated on
-  from 0 to 0.8 us (off over 2 ns): trap follows the sine in about 7 steps a period, so the step
-  stays near tpace = 1/(7 fpace) through the power-up and TMAX alone sets the hold's step. Short
-  cases (to 1.3 us, first pattern): tpace 3, 4, 5, 7, 8 and 12 ns ran through at the five lift
-  points that had stopped (tt 0 C, ss 0/85 C, sf 0/85 C); 6 ns stopped at ss 0 C at 0.630 us and
-  10 ns at 0.556 us, with the drivers and RET_N settled at the stop (the named node at 0.2 mV), so
-  the stop is not only a coarse step across the wake-up and its cause in the device evaluation is
-  still not found; 2, 2.5, 3.5 and 4.5 ns ran through at ss 0 C; 3 ns ran through at the five
-  retention points that had stopped (ff 0/27/55 C, tt 0/27 C) and at ff 85 C. Kept: tpace = 3 ns,
-  inside the band of 2 to 5 ns that passed wherever it was run. Cost: 486 against 221 points to
-  1.3 us at ff 85 C (37 against 18 s), about 55 s a three-pattern run. Full runs (`signoff sim -j
-  1 signoff/sram16x16.toml BENCH --corner C --at vdd=0.7 --at temp=T`): vssa_lift ran to its end
-  at all ten points, every lift inside 0.05 to 0.15 V (lowest to highest pattern, 0 C then 85 C):
-  tt 0.0810 to 0.0863, 0.0833 to 0.0921; ss 0.1237 to 0.1258, 0.0694 to 0.0815; sf 0.1046 to
-  0.1059, 0.1038 to 0.1057; ff 0.0823 to 0.0898, 0.1040 to 0.1092; fs 0.0625 to 0.0789, 0.0866 to
-  0.0955 V (lowest fs 0 C, highest ss 0 C; drift at most 2.8 mV); the five points that ran before
-  give their figures within 1 mV (before: tt 85 C 0.083 / 0.092, ff 0.082 to 0.109, fs 0.063 to
-  0.095 V); 49.8 CPU-minutes for the ten. retention ran to its end at ff 0, 27, 55, 85 C and tt 0,
-  27 C (18.6 CPU-minutes): ff 85 C 299.1 pA a bit, VSSA 0.110 V, slope -0.07 mV/us, as before;
-  every other point ends unsettled and fails its figure (VSSA slope at 20 us: ff 0 C 2.22, ff 27 C
-  3.30, ff 55 C 1.15, tt 0 C 1.45, tt 27 C 1.86 mV/us against 1). Seen on the tt 0 C short case
-  (to 3 us): RET_N's fall takes VSSA to -8 mV and the ramp from 0.9 to 0.7 V after it (1.4 to 1.8
-  us) to -0.120 V, from where the cold array's leakage lifts it at about 4 mV/us (VSSA -0.067 V at
-  20 us). Open: the retention bench's settling below 85 C (not changed here).
+- **Power-up and write stops of vssa_lift and retention on the extracted array: bench-only step
+  pacers (N4, fourth look; runs of 2026-12-25, extracted array, periphery and bench drivers on
+  their schematics).** Short case: `tests/cases/powerup_cut.tcl` cuts a run's deck to one pattern
+  and 1.3 us (about 30 s a run); without the pacers it stops where the full runs stopped
+  (vssa_lift ss 0 C at 0.532 us, retention ff 0 C at 0.420 us, 'trouble with node xbretn.net1').
+  Cause, as in the entry above: the power-up's pA to nA currents sit under the error estimate's
+  floor and the step grows to TMAX (50 ns). Fix: in `benches/vssa_lift.sp` and
+  `benches/retention.sp` a source with no connection to the macro, `BPACE pace 0 V =
+  v(pgate)*sin(2 pi fpace t)` on 1 pF, gated on from 0 to 0.8 us (off over 2 ns): trap follows the
+  sine in about 7 steps a period, so the step stays near tpace = 1/(7 fpace) there and TMAX alone
+  sets the hold's step. Short cases (first pattern, to 1.3 us): tpace 3, 4, 5, 7, 8 and 12 ns ran
+  through at the five lift points that had stopped (tt 0 C, ss 0/85 C, sf 0/85 C); 6 ns stopped at
+  ss 0 C at 0.630 us and 10 ns at 0.556 us, with the drivers and RET_N settled at the stop (the
+  named node at 0.2 mV), so the stop is not only a coarse step across the wake-up and its cause in
+  the device evaluation is still not found; 2, 2.5, 3.5 and 4.5 ns ran through at ss 0 C; 2.5, 3,
+  3.5 and 5 ns ran through at the retention points that had stopped (3 ns at ff 0/27/55 C and tt
+  0/27 C, the others at ff 0/27 C and tt 0 C). Kept: tpace = 3 ns. With this pacer alone every
+  full run reached its end but retention tt 55 C, whose checkerboard stopped in its second write
+  slot (1.175 us), as it does with no pacer. Tried: the same pacer on to 1.95 us (through the
+  writes, RET_N's fall, the ramp to 0.7 V and the lines' release): tt 55 C ran through, but
+  retention ff 55 C (all-1, 1.154 us) and tt 27 C (all-1 1.155 us, checkerboard 1.175 us) then
+  stopped in the writes; dropped. Kept: a second pacer (BPACE2) at 0.5 ns over the two write slots
+  only (1.14 to 1.2 us); the tt 55 C checkerboard's short case ran through at 0.2, 0.5 and 1 ns.
+  Full runs with both pacers (`signoff sim -j 1 signoff/sram16x16.toml BENCH --corner C --at
+  vdd=0.7 --at temp=T`): vssa_lift ran to its end at all ten points (50.9 CPU-minutes), every lift
+  inside 0.05 to 0.15 V (lowest to highest pattern, 0 C then 85 C): tt 0.0810 to 0.0863, 0.0833 to
+  0.0921; ss 0.1237 to 0.1258, 0.0694 to 0.0815; sf 0.1046 to 0.1059, 0.1038 to 0.1057; ff 0.0823
+  to 0.0898, 0.1040 to 0.1092; fs 0.0625 to 0.0789, 0.0866 to 0.0955 V (lowest fs 0 C, highest ss
+  0 C; drift at most 2.8 mV); the five points that ran before give their figures within 1 mV
+  (before: tt 85 C 0.083 / 0.092, ff 0.082 to 0.109, fs 0.063 to 0.095 V). Cost of the pacers:
+  about 20 s of CPU a pattern (short case at ff 85 C to 1.3 us: 37 against 18 s without them; a
+  vssa_lift run now 297 to 316 s, a retention run 181 to 201 s). retention ran to its end at all
+  eight points (ff and tt, 0, 27, 55, 85 C; 25.5 CPU-minutes): ff 85 C 299.1 pA a bit, VSSA 0.110
+  V, slope -0.07 mV/us, as before; every other point ends unsettled and fails its figure (VSSA
+  slope at 20 us: ff 0 C 2.22, 27 C 3.30, 55 C 1.15; tt 0 C 1.45, 27 C 1.86, 55 C 2.38, 85 C 2.93
+  mV/us, against 1). Seen on the tt 0 C short case (to 3 us): RET_N's fall takes VSSA to -8 mV and
+  the ramp from 0.9 to 0.7 V after it (1.4 to 1.8 us) to -0.120 V, from where the cold array's
+  leakage lifts it at about 4 mV/us (VSSA -0.067 V at 20 us). Open: the retention bench's settling
+  below 85 C (not changed here); the stops' cause in the device evaluation.
 - **Retention round trip as chained transients (rettrip, tt and ff, extracted array; branch
   wip/phases).** Idea: ngspice keeps one step limit through a transient, so the round trip runs as
   four transients (writes at tcyc/50, ramp down and hold at 10 ns, ramp up, reads at tcyc/50),
