@@ -242,10 +242,14 @@ and the fix. All runs are on the schematic unless an entry says extracted.
   eight points (ff and tt, 0, 27, 55, 85 C; 25.5 CPU-minutes): ff 85 C 299.1 pA a bit, VSSA 0.110
   V, slope -0.07 mV/us, as before; every other point ends unsettled and fails its figure (VSSA
   slope at 20 us: ff 0 C 2.22, 27 C 3.30, 55 C 1.15; tt 0 C 1.45, 27 C 1.86, 55 C 2.38, 85 C 2.93
-  mV/us, against 1). Seen on the tt 0 C short case (to 3 us): RET_N's fall takes VSSA to -8 mV and
-  the ramp from 0.9 to 0.7 V after it (1.4 to 1.8 us) to -0.120 V, from where the cold array's
-  leakage lifts it at about 4 mV/us (VSSA -0.067 V at 20 us). Open: the retention bench's settling
-  below 85 C (not changed here); the stops' cause in the device evaluation.
+  mV/us, against 1). At ss, sf and fs, 0 and 85 C (six more runs, 21.1 CPU-minutes) retention also
+  ran to its end: fs 85 C 93.8 pA a bit, settled (0.89 mV/us, VSSA 0.096 V); ss 85 C 1.94, sf 85 C
+  4.06, sf 0 C 1.02, fs 0 C 1.66 mV/us, unsettled; ss 0 C passes the slope bound (0.31 mV/us, 0.50
+  pA a bit) with VSSA at -0.112 V, far under its lift of 0.124 V in vssa_lift: at 0 C the bound
+  does not show that VSSA has settled. Seen on the tt 0 C short case (to 3 us): RET_N's fall takes
+  VSSA to -8 mV and the ramp from 0.9 to 0.7 V after it (1.4 to 1.8 us) to -0.120 V, from where
+  the cold array's leakage lifts it at about 4 mV/us (VSSA -0.067 V at 20 us). Open: the retention
+  bench's settling below 85 C (not changed here); the stops' cause in the device evaluation.
 - **Retention round trip as chained transients (rettrip, tt and ff, extracted array; branch
   wip/phases).** Idea: ngspice keeps one step limit through a transient, so the round trip runs as
   four transients (writes at tcyc/50, ramp down and hold at 10 ns, ramp up, reads at tcyc/50),
