@@ -3,7 +3,7 @@ Design review table of sram16x16
 
 Every finding of the plan's design review (F1 to F7), of the second review of the plan (R1 to
 R3), of the first cut (N1 to N3), of the review of the change after the first landing (A1 to
-A5), of the step that added the model (N4, M1) and of the retention round trip (N5, N6), with its failing case, its severity, the fix in the design (or the reason for none) and the
+A5), of the step that added the model (N4, M1) and of the retention round trip and the power-up pacers (N5 to N7), with its failing case, its severity, the fix in the design (or the reason for none) and the
 test or run that covers it. "Status" says what has been run, at which corners and on which netlist;
 until the array is extracted every figure here is from the schematic (estimated wire loads).
 Figures name their run in ``README.md`` and the notes in ``doc/``.
@@ -104,7 +104,7 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
      - trapezoidal integration for the whole configuration (gear damps a latch leaving its metastable point, so it stops there), and a step of at most tcyc/50 in every whole-macro bench (a 0.26 ns step across the replica detector's trip preceded every read-time stop); doc/failures.md
      - ``pattern`` at every corner, its own supply and 0.9 V; the short case in
        ``doc/failures.md``
-     - see README: the pattern runs reach their end at every corner but those listed in signoff/pending
+     - on the read-energy netlist tt, ff and fs 0.9 V stop in a read (2026-12-25): the last accepted step (TMAX) crossed the SAE edge, the truncation-error control not acting on fF charges at the default chgtol; chgtol 1e-15 passes the short cases, not yet adopted (signoff/pending, pattern_0v9)
    * - N3
      - (first cut) read energy 2.37 pJ at tt 1.2 V against 2 pJ
      - high
@@ -117,13 +117,23 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
        50 ns step is accepted across the bench drivers', footer gate's and precharge line's wake-up
        at 0.3 to 0.45 V, after which no step converges
      - high (no figure at those points)
-     - none kept: options (xmu, chgtol, abstol, rshunt, gmin, itl4), breakpoints and ramp shapes
-       each moved or cured single points only; a 5 ns step limit cures it at ten times the cost;
-       chained transients handing their node voltages on (a short power-up at a small step, then
-       the hold) are in progress (doc/failures.md)
-     - short cases cut from the CI run's decks (36 s to the stop); ``vssa_lift``, ``retention``
-       sweep (doc/sweeps/retention.csv)
-     - pending (signoff/pending): the schematic array meets both rows at every point
+     - bench-only step pacers (a sine on 1 pF, no connection to the macro) hold the step near
+       3 ns through the power-up and 0.5 ns through the writes, TMAX the hold's; options,
+       breakpoints and ramp shapes had each moved or cured single points only (doc/failures.md)
+     - short cases (tests/cases/powerup_cut.tcl, about 30 s a run); ``vssa_lift`` at ten points,
+       ``retention`` at 14
+     - met: vssa_lift runs through at all ten points, 0.0625 to 0.1258 V (2026-12-25, extracted array); retention runs through at 14 points, unsettled below 85 C (N7)
+   * - N7
+     - (extracted array) the retention bench drops RET_N before the ramp from 0.9 to 0.7 V, which
+       pulls VSSA to about -0.12 V (tt 0 C); below 85 C it ends unsettled (1.0 to 4.1 mV/us), and
+       at ss 0 C it meets the 1 mV/us slope bound with VSSA at -0.112 V, far under its lift: the
+       slope check alone does not prove settling
+     - moderate (the row's point, ff 85 C, settles at 0.110 V; the other points feed the
+       datasheet's curve only)
+     - none yet: the bench's sequence (ramp, then RET_N) and a level check beside the slope are
+       the next step
+     - ``retention`` at 14 points (2026-12-25)
+     - open (signoff/pending, datasheet_retention_curve)
    * - M1
      - (model) the model's macro leakage output (``I_MACRO_A``) counts the array side only: with the
        periphery in the leak bench's DC sweep its flip-flops and output latches settle mid-rail

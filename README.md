@@ -56,15 +56,15 @@ macro.
 | wm_mean, wm_sigma, goal | mean - 4 sigma >= 100 mV at 0.9 V | worst mean 0.2847 V (ss 0 C), worst sigma 22.7 mV: 0.194 V | bitcell schematic, same | met |
 | i_retention | <= 600 pA a bit, ff 0.7 V 85 C | 299.1 pA (checkerboard; VSSA 0.110 V, settled: slope -0.07 mV/us) | extracted array | met (target 450 pA) |
 | e_read | <= 2 pJ, tt 1.2 V | 1.956 pJ (control and registers 0.895, sense and output 0.590, array 0.326, decoder 0.145 pJ; `signoff sim signoff/sram16x16.toml energy --corner tt`, 2026-12-25, this tree; the CI run above, before the register and control change, gave 2.387 pJ) | extracted array | met (plan target 1.6 pJ: pending) |
-| model_access | <= 10 %, tt (plan target 5 % at every corner) | 1.94 % at tt (model 1.783 ns, transistors 1.8183 ns); ss 1.54, ff 1.90, sf 1.68, fs 0.10 % (`make model`: `signoff sim signoff/sram16x16.toml model --corner C`, 2026-12-24 22:48, commit c9e6a93) | model against extracted array | met |
+| model_access | <= 10 %, tt (plan target 5 % at every corner) | 0.441 % at tt (model 1.892 ns, transistors 1.8837 ns; `signoff sim signoff/sram16x16.toml model --corner tt`, 2026-12-25, this netlist; e_read model 1.998 pJ); the other corners on the netlist before the register and control change: ss 1.54, ff 1.90, sf 1.68, fs 0.10 % (2026-12-24) | model against extracted array | met |
 | words_tt (own, R1) | 512 bits | 512 | extracted array | met |
 | toggle_hold_tt, _corners (own, F1) | 192 bits | tt, ff 1.32 V, ss 0.9 V: 192 each | extracted array | met |
 | short_clk_high_tt, _ss (own, F6) | 96 bits | 96 at tt (access 1.852 ns) and ss 0.9 V (5.999 ns against 1 ns of CLK high) (`signoff sim ... shortclk`, 2026-12-25) | extracted array | met |
 | write_1to0_read_tt (own, F7) | 48 bits | 48 | extracted array | met |
-| write_1to0_read_mc, write_1to0_margin0_mc (own, F7) | every sample right; '0' margin >= 40 mV | 20 samples each at ff, fs 1.32 V and ss 0.9 V: all right, least margin 260.5 mV (ss) | column: cell schematics, extracted loads | met |
+| write_1to0_read_mc, write_1to0_margin0_mc (own, F7) | every sample right; '0' margin >= 40 mV | 20 samples each at ff, fs 1.32 V and ss 0.9 V: all right, least margin 258.9 mV (ss) (`signoff sim ... w1r0_col`, 2026-12-25) | column: cell schematics, extracted loads | met |
 | idle_wordlines_tt, _corners (own, R2) | <= 0.1 V | 1.46 mV (tt), 0.81 mV (ss), 1.87 mV (ff) (`signoff sim ... w1r0`, 2026-12-25; 48 bits at each) | extracted array | met |
 | read_margin_ss, read_margin_ff (own) | >= 0 after the 40 mV offset budget, every sample | least 213.2 mV (ss 85 C), 216.8 (ss 0 C), 309.2 (ff), 10 samples each | column: schematic | met |
-| vssa_lift_min, vssa_lift_max (own, A1, A2) | 0.05 V <= lift <= 0.15 V | tt 85 C 0.083 / 0.092, ff 0.082 to 0.109, fs 0.063 to 0.095 V; ngspice stops in the power-up at tt 0 C, ss and sf | extracted array | pending (all ten points met on the schematic: doc/notes-footer.md) |
+| vssa_lift_min, vssa_lift_max (own, A1, A2) | 0.05 V <= lift <= 0.15 V | all ten points (five corners, 0 and 85 C, three patterns): lowest 0.0625 V (fs 0 C), highest 0.1258 V (ss 0 C), drift at most 2.8 mV (`signoff sim ... vssa_lift --at vdd=0.7 --at temp=T`, 2026-12-25, with the bench's power-up step pacers, doc/failures.md N4) | extracted array | met |
 | vssa_bounce (own, A4) | <= 30 mV, ff 1.32 V 0 C | 17.7 mV | extracted array | met |
 | retention_round_trip_tt, _ff (own, A3) | 256 bits | tt 1.2 V 256, ff 1.32 V 85 C 256 (`signoff sim signoff/sram16x16.toml rettrip --corner C`, 2026-12-25; 11.4 and 11.3 CPU-minutes; largest step in the clocked windows 0.181 and 0.175 ns, in the hold 10 ns); at tt VSSA stays at -0.091 V through the 3 us hold (no lift builds at 27 C within it), so only the ff row reads back from the lifted state | extracted array | met |
 | rbl_half (array configuration) | <= 1.5 ns | tt 0.280, ss 0.932, ff 0.212, sf 0.748, fs 0.209 ns | extracted array | met; DRC 0, LVS match, planted layout fault caught: SIGNOFF PASS |

@@ -165,7 +165,7 @@ CSV's first line).
 | goal wm_mean - 4 wm_sigma | worst mean less 4 x worst sigma | >= 0.1 V | 0.194 V | CI | schematic (bitcell) | met |
 | i_retention | leakage a bit, read port included, worst stored pattern, ff 0.7 V 85 C | <= 600 pA | 299.1 pA (checkerboard; VSSA 0.110 V); sweeps: 299.1 pA | CI; sweeps `retention_ff` | extracted (array, precharge, write drivers) | met (target 450 pA) |
 | e_read | read energy a 16-bit word, tt 1.2 V | <= 2 pJ | 1.956 pJ (control and registers 0.895, sense and output 0.590, array 0.326, decoder 0.145 pJ) | `signoff sim signoff/sram16x16.toml energy --corner tt`, 2026-12-25 | extracted | met (plan target 1.6 pJ: pending) |
-| model_access | model's read access against the extracted macro's, tt | <= 10 % | 1.94 % (model 1.783 ns, transistors 1.8183 ns), on the netlist before the register and control change; tables remade on this netlist (model/params, 2026-12-25) | `signoff sim signoff/sram16x16.toml model --corner tt`, 2026-12-24 | model against extracted | met |
+| model_access | model's read access against the extracted macro's, tt | <= 10 % | 0.441 % (model 1.892 ns, transistors 1.8837 ns) | `signoff sim signoff/sram16x16.toml model --corner tt`, 2026-12-25 | model against extracted | met |
 
 ### The project's own rows (not locked), for reference
 
@@ -178,7 +178,7 @@ CSV's first line).
 | write_1to0_read_mc, write_1to0_margin0_mc | every sample right; '0' margin >= 40 mV | 20 samples at ff, fs 1.32 V and ss 0.9 V: all right, least margin 260.5 mV | schematic column, extracted line loads |
 | idle_wordlines_tt, _corners | <= 0.1 V | 1.46 mV (tt), 0.81 mV (ss), 1.87 mV (ff) (`signoff sim ... w1r0`, 2026-12-25) | extracted |
 | read_margin_ss, _ff | >= 0 after the 40 mV offset budget | least 213.2 mV (ss 85 C), 216.8 mV (ss 0 C), 309.2 mV (ff) | schematic column |
-| vssa_lift_min, _max | 0.05 V <= lift <= 0.15 V | extracted: 0.063 to 0.109 V where it ran; stops in the power-up at tt 0 C, ss and sf (pending); schematic: 0.055 to 0.129 V at every point | extracted / schematic |
+| vssa_lift_min, _max | 0.05 V <= lift <= 0.15 V | extracted: 0.0625 V (fs 0 C) to 0.1258 V (ss 0 C) at all ten points (vssa_lift, 2026-12-25); schematic: 0.055 to 0.129 V | extracted / schematic |
 | vssa_bounce | <= 30 mV, ff 1.32 V 0 C | 17.7 mV | extracted |
 | retention_round_trip_tt, _ff | 256 bits | 256 at tt 1.2 V and ff 1.32 V 85 C (rettrip, 2026-12-25) | extracted |
 | rbl_half (array) | <= 1.5 ns | tt 0.280, ss 0.932, ff 0.212, sf 0.748, fs 0.209 ns | extracted |

@@ -368,6 +368,7 @@ and the fix. All runs are on the schematic unless an entry says extracted.
   the same instant; xmu 0.45 runs through, but stops the ss 0.8 V deck at 110.6 ns (power-up);
   chgtol 1e-15 runs through (1.33 times the CPU time to 515 ns) and through the tt 0.9 V stop
   (cut at 665 ns), but also stops ss 0.8 V at 110.6 ns, where the predecoders settle after the
-  ramp at 0.2 V a 0.48 ns step (still TMAX-bound). Not kept yet: a tolerance for the whole
-  configuration changes every figure and needs every row rerun; the row stays pending with
-  these runs.
+  ramp at 0.2 V a 0.48 ns step (still TMAX-bound). Full runs of copies of the tt, ff and fs 0.9 V
+  decks with chgtol 1e-15 read 512 each (about 25 CPU-minutes a run against 16.5). Not kept yet:
+  a tolerance for the whole configuration changes every figure and needs every row rerun; the
+  row stays pending with these runs.
