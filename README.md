@@ -63,7 +63,7 @@ macro.
 | write_1to0_read_tt (own, F7) | 48 bits | 48 | extracted array | met |
 | write_1to0_read_mc, write_1to0_margin0_mc (own, F7) | every sample right; '0' margin >= 40 mV | 20 samples each at ff, fs 1.32 V and ss 0.9 V: all right, least margin 258.9 mV (ss) (`signoff sim ... w1r0_col`, 2026-12-25) | column: cell schematics, extracted loads | met |
 | idle_wordlines_tt, _corners (own, R2) | <= 0.1 V | 1.46 mV (tt), 0.81 mV (ss), 1.87 mV (ff) (`signoff sim ... w1r0`, 2026-12-25; 48 bits at each) | extracted array | met |
-| read_margin_ss, read_margin_ff (own) | >= 0 after the 40 mV offset budget, every sample | least 213.2 mV (ss 85 C), 216.8 (ss 0 C), 309.2 (ff), 10 samples each | column: schematic | met |
+| read_margin_ss, read_margin_ff (own) | >= 0 after the 40 mV offset budget, every sample | least 213.3 mV (ss 85 C), 215.1 (ss 0 C), 313.3 (ff), 10 samples each (`signoff sim ... read_margin`, 2026-12-25) | column: schematic | met |
 | vssa_lift_min, vssa_lift_max (own, A1, A2) | 0.05 V <= lift <= 0.15 V | all ten points (five corners, 0 and 85 C, three patterns): lowest 0.0625 V (fs 0 C), highest 0.1258 V (ss 0 C), drift at most 2.8 mV (`signoff sim ... vssa_lift --at vdd=0.7 --at temp=T`, 2026-12-25, with the bench's power-up step pacers, doc/failures.md N4) | extracted array | met |
 | vssa_bounce (own, A4) | <= 30 mV, ff 1.32 V 0 C | 17.7 mV | extracted array | met |
 | retention_round_trip_tt, _ff (own, A3) | 256 bits | tt 1.2 V 256, ff 1.32 V 85 C 256 (`signoff sim signoff/sram16x16.toml rettrip --corner C`, 2026-12-25; 11.4 and 11.3 CPU-minutes; largest step in the clocked windows 0.181 and 0.175 ns, in the hold 10 ns); at tt VSSA stays at -0.091 V through the 3 us hold (no lift builds at 27 C within it), so only the ff row reads back from the lifted state | extracted array | met |

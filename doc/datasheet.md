@@ -177,7 +177,7 @@ CSV's first line).
 | write_1to0_read_tt | 48 bits | 48 (`signoff sim ... w1r0`, 2026-12-25) | extracted |
 | write_1to0_read_mc, write_1to0_margin0_mc | every sample right; '0' margin >= 40 mV | 20 samples at ff, fs 1.32 V and ss 0.9 V: all right, least margin 260.5 mV | schematic column, extracted line loads |
 | idle_wordlines_tt, _corners | <= 0.1 V | 1.46 mV (tt), 0.81 mV (ss), 1.87 mV (ff) (`signoff sim ... w1r0`, 2026-12-25) | extracted |
-| read_margin_ss, _ff | >= 0 after the 40 mV offset budget | least 213.2 mV (ss 85 C), 216.8 mV (ss 0 C), 309.2 mV (ff) | schematic column |
+| read_margin_ss, _ff | >= 0 after the 40 mV offset budget | least 213.3 mV (ss 85 C), 215.1 mV (ss 0 C), 313.3 mV (ff) (read_margin, 2026-12-25) | schematic column |
 | vssa_lift_min, _max | 0.05 V <= lift <= 0.15 V | extracted: 0.0625 V (fs 0 C) to 0.1258 V (ss 0 C) at all ten points (vssa_lift, 2026-12-25); schematic: 0.055 to 0.129 V | extracted / schematic |
 | vssa_bounce | <= 30 mV, ff 1.32 V 0 C | 17.7 mV | extracted |
 | retention_round_trip_tt, _ff | 256 bits | 256 at tt 1.2 V and ff 1.32 V 85 C (rettrip, 2026-12-25) | extracted |
