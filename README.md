@@ -73,7 +73,7 @@ macro.
 Block figures: bitcell 3.39 x 3.60 um (12.20 um2, 1.7 % over the plan's 12 um2), array with ties
 and footer 70.2 x 59.4 um (doc/layout.md); detector trip 0.50 V at ss 0.9 V 0 C, k = 0.75 +/- 0.05
 (doc/notes-read.md); lift 0.055 to 0.129 V over every corner, temperature and pattern on the
-schematic (doc/notes-footer.md). The crossings (`make crossings`) were not run in this step.
+schematic (doc/notes-footer.md). The crossings (`make crossings`, 2026-12-25) ran once: 22 runs, each to its end and within its budget (doc/crossings.md); the wire-load crossings do not reach the extracted array (pending).
 
 CI time: the run above took 99 minutes on 8 cores (sign-off 96 minutes, 60 of them waiting for the round trips' time-out, now 20 minutes); its CPU time was not printed (it ended at SIGNOFF FAIL on function_tt, since mended, and on the rows now pending). The budget is 200 CPU-minutes: not met (signoff/pending, ci_cpu_budget).
 
