@@ -75,7 +75,7 @@ and footer 70.2 x 59.4 um (doc/layout.md); detector trip 0.50 V at ss 0.9 V 0 C,
 (doc/notes-read.md); lift 0.055 to 0.129 V over every corner, temperature and pattern on the
 schematic (doc/notes-footer.md). The crossings (`make crossings`, 2026-12-25) ran once: 22 runs, each to its end and within its budget (doc/crossings.md); the wire-load crossings do not reach the extracted array (pending).
 
-CI time: the run above took 99 minutes on 8 cores (sign-off 96 minutes, 60 of them waiting for the round trips' time-out, now 20 minutes); its CPU time was not printed (it ended at SIGNOFF FAIL on function_tt, since mended, and on the rows now pending). The budget is 200 CPU-minutes: not met (signoff/pending, ci_cpu_budget).
+CI time: the clean-clone run of 2026-12-25 from 05:49 (`.ci/run`, 8 cores) took 59 minutes for make test and printed 370.1 CPU-minutes; the budget is 200 CPU-minutes: not met (signoff/pending, ci_cpu_budget). That run ended at SIGNOFF FAIL on the planted fault replica_read_device_long alone (not caught on this netlist; now a listed miss in signoff/pending); its 28 spec rows gave the figures named above (27 met, pattern_0v9 open).
 
 ## Ports and timing
 
@@ -147,7 +147,7 @@ clamps are diodes), so no stability or start-up row exists.
   `doc/sweeps/`, `doc/img/`).
 - `tests/faults/`: the planted faults, patches that `signoff` applies to a copy (a layout fault in
   signoff/array.toml; two circuit faults in signoff/sram16x16.toml: the replica cell's read device
-  typed five times too long, caught by the model's agreement row (12.1 % against 10 % at tt: the model bench run on a patched copy, model against extracted array); the bitcell's read gate on the
+  typed five times too long, caught by the model's agreement row on the netlist before the read-energy changes (12.1 % against 10 % at tt: the model bench run on a patched copy, model against extracted array); on this netlist not caught: the model's block read bench reads wrong at 1.32 V and gives no figure (a listed miss, signoff/pending); the bitcell's read gate on the
   write wordline, caught by read_margin_ff).
 - `signoff/`: the two configurations (`sram16x16.toml`, kind models; `array.toml`, kind analog),
   equal copies of the locked limits, and the pending list.
