@@ -372,3 +372,11 @@ and the fix. All runs are on the schematic unless an entry says extracted.
   decks with chgtol 1e-15 read 512 each (about 25 CPU-minutes a run against 16.5). Not kept yet:
   a tolerance for the whole configuration changes every figure and needs every row rerun; the
   row stays pending with these runs.
+- **The planted replica fault no longer moves the model's figure (faults, replica_read_device_long,
+  CI run of 2026-12-25 from 05:49).** Seen: with the replica's MR typed five times long, the
+  model's block read bench (benches/model_read.sp, schematic cells) ran at 0.9 to 1.2 V but read
+  wrong at 1.32 V ('Q0 does not fall after the CLK rise at 5.013e-08 s', read 3), so the model
+  bench stopped without a figure and signoff saw no pass-to-fail of model_access. On the netlist
+  before the read-energy changes the same patch gave 12.1 % at tt. Cause not traced (the slower
+  replica's SAE against the smaller sense and output latch at the highest supply is the first
+  suspect). Not mended in this step: the fault stays as it is, a listed miss in signoff/pending.
