@@ -75,7 +75,7 @@ and footer 70.2 x 59.4 um (doc/layout.md); detector trip 0.50 V at ss 0.9 V 0 C,
 (doc/notes-read.md); lift 0.055 to 0.129 V over every corner, temperature and pattern on the
 schematic (doc/notes-footer.md). The crossings (`make crossings`, 2026-12-25) ran once: 22 runs, each to its end and within its budget (doc/crossings.md); the wire-load crossings do not reach the extracted array (pending).
 
-CI time: the clean-clone run of 2026-12-25 from 05:49 (`.ci/run`, 8 cores) took 59 minutes for make test and printed 370.1 CPU-minutes; the budget is 200 CPU-minutes: not met (signoff/pending, ci_cpu_budget). That run ended at SIGNOFF FAIL on the planted fault replica_read_device_long alone (not caught on this netlist; now a listed miss in signoff/pending); its 28 spec rows gave the figures named above (27 met, pattern_0v9 open).
+CI time: the clean-clone run of 2026-12-25 from 06:56 (`.ci/run`, 8 cores, on the commit before this line) took 68 minutes for make test and printed 361.3 CPU-minutes; the budget is 200 CPU-minutes: not met (signoff/pending, ci_cpu_budget). It ended SIGNOFF OPEN: 27 of 28 spec rows met (pattern_0v9 open) and the planted fault replica_read_device_long a listed miss (signoff/pending); an earlier run the same day (from 05:49, 370.1 CPU-minutes) ended FAIL on that fault before it was listed.
 
 ## Ports and timing
 
