@@ -388,7 +388,7 @@ test known-schedule-times "sample times: 0.2 ns before the next rise, t0 + (n + 
 
 test one-table-of-builders "one table serves every schedule, rettrip included" -body {
     lsort [dict keys $readback::BUILDERS]
-} -result {checker rettrip shortclk w1r0 words}
+} -result {checker listed rettrip shortclk w1r0 words}
 
 test signoff-dir "without FILE the script reads \$SIGNOFF_DIR/q.txt" -body {
     lassign [macro_wave [readback::checks w1r0 {} $T0 $TCYC]] t cols
@@ -495,6 +495,90 @@ test line-ends "CRLF and CR line ends and blank lines read as LF (Python's unive
 test inf-sample "an inf sample reads as no level (Python's nan), not as a crash" -body {
     readback::value_at {0.0 1.0} {Inf 0.0} 0.5
 } -result -Inf
+
+# --- listed: a schedule that carries its expectations (tests/cases/schedule20.sp) -----------
+
+# A wave of ncyc cycles (t0 150 ns, 20 ns cycle, 1.2 V): reads {{n word} ...} drive v(exp_rd) and
+# v(exp_word) from the CLK rise of cycle n to the next, Q shows the word from 5 ns after its rise (a
+# flipped bit with -flip {n bit}); v(exp_bits) is nb; -drop NAME leaves a column out; the wave
+# ends at -tend (default: the end of the last cycle).
+proc listed_wave {path reads nb args} {
+    set o [dict merge [dict create -flip {} -drop {} -ncyc 6 -tend {} -word {}] $args]
+    set t0 150e-9
+    set tcyc 20e-9
+    set vdd 1.2
+    set ncyc [dict get $o -ncyc]
+    set tend [expr {[dict get $o -tend] eq "" ? $t0 + $ncyc * $tcyc : [dict get $o -tend]}]
+    set rd {}
+    set wd {}
+    set q [lrepeat 16 {}]
+    set times {}
+    set word 0
+    for {set n 0} {$n < $ncyc} {incr n} {
+        set isrd 0
+        set w 0
+        foreach r $reads { if {[lindex $r 0] == $n} { set isrd 1; set w [lindex $r 1] } }
+        set ta [expr {$t0 + $n * $tcyc + 0.05e-9}]
+        set tq [expr {$t0 + $n * $tcyc + 5e-9}]
+        foreach tt [list $ta $tq] { if {$tt > 0.1e-9} { lappend times [expr {$tt - 0.1e-9}] $tt } }
+        lappend rd $ta $isrd
+        lappend wd $ta [expr {[dict get $o -word] ne "" && $isrd ? [dict get $o -word] : $w}]
+        if {$isrd} {
+            set word $w
+            if {[lindex [dict get $o -flip] 0] == $n} { set word [expr {$word ^ (1 << [lindex [dict get $o -flip] 1])}] }
+            for {set b 0} {$b < 16} {incr b} { lset q $b [concat [lindex $q $b] $tq [expr {(($word >> $b) & 1) * $vdd}]] }
+        }
+    }
+    set times [lsort -real -unique [concat 0.0 $times $tend]]
+    set times [lmap tt $times { if {$tt > $tend} continue; set tt }]
+    # a step signal: the value of the last point at or before tt
+    set stepval {{pts tt} { set v 0; foreach {a y} $pts { if {$a <= $tt} { set v $y } }; set v }}
+    set n [llength $times]
+    set cols [dict create v(vdd) [lrepeat $n $vdd] v(t0_ns) [lrepeat $n 150.0] v(tcyc_ns) [lrepeat $n 20.0] \
+        v(exp_rd) [lmap tt $times { apply $stepval $rd $tt }] \
+        v(exp_word) [lmap tt $times { apply $stepval $wd $tt }] v(exp_bits) [lrepeat $n $nb]]
+    for {set b 0} {$b < 16} {incr b} { dict set cols v(q$b) [lmap tt $times { apply $stepval [lindex $q $b] $tt }] }
+    foreach d [dict get $o -drop] { dict unset cols $d }
+    write_wave $path $times $cols %.12e
+}
+
+test listed-known-answer "two listed reads (cycles 2 and 4) read right: 32 bits, cycles named" -body {
+    listed_wave $WAVE {{2 0x1234} {4 0xBEEF}} 32
+    lassign [run listed $WAVE] code out
+    set checks [readback::listed_reads [readback::read_wrdata $WAVE] 150e-9 20e-9]
+    list $code [figures $out bits_ok] [lmap c $checks { format "%s %04X" [lindex $c 2] [lindex $c 1] }]
+} -result {0 32 {{cycle 2 1234} {cycle 4 BEEF}}}
+
+test listed-wrong-bit "a flipped bit in the second read counts 31 and is named" -body {
+    listed_wave $WAVE {{2 0x1234} {4 0xBEEF}} 32 -flip {4 3}
+    lassign [run listed $WAVE] code out
+    list $code [figures $out bits_ok] [misslines $out]
+} -result {0 31 {{# miss: cycle 4 bit 3 wanted 1 read 0}}}
+
+test listed-words-swapped "expectations in the other order than Q shows: every differing bit is a miss" -body {
+    listed_wave $WAVE {{2 0x1234} {4 0xBEEF}} 32
+    set cols [readback::read_wrdata $WAVE]
+    set checks [readback::listed_reads $cols 150e-9 20e-9]
+    set swapped [list [lreplace [lindex $checks 0] 1 1 0xBEEF] [lreplace [lindex $checks 1] 1 1 0x1234]]
+    lindex [readback::count_bits $cols $swapped] 0
+} -result [expr {32 - 2 * [llength [lsearch -all [split [format %016b [expr {0x1234 ^ 0xBEEF}]] {}] 1]]}]
+
+test listed-run-stopped-short "a run that ends before its last listed read fails: exit 1, bits_ok = -1" -body {
+    listed_wave $WAVE {{2 0x1234} {4 0xBEEF}} 32 -tend [expr {150e-9 + 4.5 * 20e-9}]
+    lassign [run listed $WAVE] code out
+    list $code [figures $out bits_ok] [string match "*holds 1 of its 2 reads*" $out]
+} -result {1 -1 1}
+
+test listed-garbled-expectations "exp_bits not a multiple of 16, a word over 16 bits, a missing column: each fails" -body {
+    set res {}
+    listed_wave $WAVE {{2 0x1234} {4 0xBEEF}} 40
+    lappend res [lindex [run listed $WAVE] 0] [figures [lindex [run listed $WAVE] 1] bits_ok]
+    listed_wave $WAVE {{2 0x1234}} 16 -word 70000
+    lappend res [lindex [run listed $WAVE] 0]
+    listed_wave $WAVE {{2 0x1234}} 16 -drop v(exp_word)
+    lappend res [lindex [run listed $WAVE] 0]
+    set res
+} -result {1 -1 1 1}
 
 file delete -force $TMP
 set failed $::tcltest::numTests(Failed)

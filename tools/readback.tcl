@@ -4,7 +4,7 @@
 # A bench deck writes its waveforms with ngspice's `wrdata` (wr_singlescale, wr_vecnames) to
 # `q.txt` in its run folder; this script reads them and prints the figures as `name = value`:
 #
-#     tclsh tools/readback.tcl SCHEDULE [FILE]   SCHEDULE: checker | words | shortclk | w1r0 | rettrip
+#     tclsh tools/readback.tcl SCHEDULE [FILE]   SCHEDULE: checker | words | shortclk | w1r0 | rettrip | listed
 #     tclsh tools/readback.tcl access [FILE]     read access from CLK rise, worst bit and edge
 #
 # FILE defaults to $SIGNOFF_DIR/q.txt (./q.txt without SIGNOFF_DIR). The schedule of each bench
@@ -19,7 +19,7 @@ namespace eval readback {
     variable NS 1e-9
     # Q is sampled this long before the next CLK rise
     variable EARLY [expr {0.2 * 1e-9}]
-    variable USAGE "usage: tclsh tools/readback.tcl SCHEDULE \[FILE\]   SCHEDULE: checker | words | shortclk | w1r0 | rettrip
+    variable USAGE "usage: tclsh tools/readback.tcl SCHEDULE \[FILE\]   SCHEDULE: checker | words | shortclk | w1r0 | rettrip | listed
        tclsh tools/readback.tcl access \[FILE\]     read access from CLK rise, worst bit and edge
 FILE defaults to \$SIGNOFF_DIR/q.txt."
     # a field is what Python's str.split() leaves between its whitespace characters
@@ -211,6 +211,38 @@ proc readback::first_read_cycle {cols} {
     expr {entier($rd0)}
 }
 
+# A schedule that carries its expectations (tests/cases/schedule20.sp, tests/cases/gen_schedule.tcl):
+# bench-only columns v(exp_rd) (above 0.5 in a read cycle), v(exp_word) (the word it must read, as
+# a number) and v(exp_bits) (16 x the reads). Every cycle whose sample point lies inside the run is
+# looked at; a run that holds fewer reads than v(exp_bits) says, or a word that is no whole number
+# of 0..65535, fails.
+proc readback::listed_reads {cols t0 tcyc} {
+    variable EARLY
+    variable NBITS
+    set t [column $cols time]
+    set rd [column $cols v(exp_rd)]
+    set w [column $cols v(exp_word)]
+    set nb [lindex [column $cols v(exp_bits)] 0]
+    if {!($nb > 0) || $nb != floor($nb) || fmod($nb, $NBITS) != 0} {
+        fail "v(exp_bits) $nb is not a positive multiple of $NBITS"
+    }
+    set want [expr {entier($nb) / $NBITS}]
+    set tend [lindex $t end]
+    set checks {}
+    for {set n 0} {$t0 + ($n + 1) * $tcyc - $EARLY <= $tend} {incr n} {
+        set when [expr {$t0 + ($n + 1) * $tcyc - $EARLY}]
+        if {!([value_at $t $rd $when] > 0.5)} { continue }
+        set x [value_at $t $w $when]
+        set word [expr {round($x)}]
+        if {abs($x - $word) > 0.01 || $word < 0 || $word > 0xFFFF} {
+            fail [format "cycle %d: expected word %s is no 16-bit number" $n $x]
+        }
+        lappend checks [list $when $word "cycle $n"]
+    }
+    if {[llength $checks] != $want} { fail "the run holds [llength $checks] of its $want reads" }
+    return $checks
+}
+
 # The one table of check builders: schedule -> lambda (columns, t0, tcyc) -> checks.
 namespace eval readback {
     variable BUILDERS [dict create \
@@ -224,6 +256,7 @@ namespace eval readback {
             # F7: row 5 written 1 -> 0 (cycle 3), read in cycle 4; 0 -> 1 (5), read (6); 1 -> 0 (7), read (8)
             reads_at {{4 0x0000} {6 0xFFFF} {8 0x0000}} $t0 $tcyc
         } ::readback} \
+        listed {{cols t0 tcyc} { listed_reads $cols $t0 $tcyc } ::readback} \
         rettrip {{cols t0 tcyc} {
             # addresses 0..15 holding the checkerboard, from the deck's first read cycle on
             set rd0 [first_read_cycle $cols]

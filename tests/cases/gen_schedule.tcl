@@ -1,0 +1,176 @@
+# gen_schedule.tcl: writes tests/cases/schedule20.sp, a whole-macro schedule of sram16x16 that no step
+# setting was chosen on (the step control's check on other schedules, doc/failures.md S1).
+#
+#   tclsh tests/cases/gen_schedule.tcl [-seed N] [-o FILE]
+#
+# A fixed-seed order of writes and reads over all 16 addresses with distinct words, a 20 ns cycle
+# at every supply: cycles 0 and 1 idle; cycles 2..17 write the 16 addresses in a seeded order, each
+# a different seeded word; cycles 18..65 a seeded mix (32 reads, every address at least once, 12 writes
+# of a word that no address holds then, 4 idle cycles). Inputs change at the CLK fall before their
+# cycle. The deck writes its expectations beside Q as three bench-only columns of q.txt (sources
+# on no circuit node), each from the CLK rise of its cycle: v(exp_rd) 1 V in a read cycle, v(exp_word) the word it must read (as a
+# number of volts), v(exp_bits) 16 x the reads; tools/readback.tcl `listed` counts bits_ok.
+set seed 20261225
+set out tests/cases/schedule20.sp
+foreach {k v} $argv {
+    switch -- $k {
+        -seed { set seed $v }
+        -o { set out $v }
+        default { puts stderr "usage: tclsh tests/cases/gen_schedule.tcl \[-seed N\] \[-o FILE\]"; exit 2 }
+    }
+}
+if {![string is entier -strict $seed] || $seed < 0} { puts stderr "gen_schedule: seed '$seed' is not a whole number >= 0"; exit 2 }
+
+# Park and Miller's minimal standard generator (16807 x mod 2^31 - 1): the same order on every
+# machine, from the seed alone.
+set state [expr {$seed % 2147483646 + 1}]
+proc rnd {n} {
+    global state
+    set state [expr {(16807 * $state) % 2147483647}]
+    expr {$state % $n}
+}
+
+set NCYC 66
+# ops: list per cycle {kind addr word}, kind idle | write | read
+set ops {}
+lappend ops {idle 0 0} {idle 0 0}
+set mem [dict create]
+proc fresh_word {} {
+    global mem
+    while 1 {
+        set w [expr {[rnd 65536]}]
+        if {$w ni [dict values $mem]} { return $w }
+    }
+}
+# cycles 2..17: the 16 addresses in a seeded order (Fisher-Yates), a different word each
+proc shuffle {l} {
+    for {set i [expr {[llength $l] - 1}]} {$i > 0} {incr i -1} {
+        set j [rnd [expr {$i + 1}]]
+        set t [lindex $l $i]
+        lset l $i [lindex $l $j]
+        lset l $j $t
+    }
+    return $l
+}
+foreach a [shuffle {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}] {
+    set w [fresh_word]
+    dict set mem $a $w
+    lappend ops [list write $a $w]
+}
+# cycles 18..65: 48 operations in a seeded order: every address read once (a seeded order), 16
+# more reads of seeded addresses, 12 writes of a word that no address holds then, 4 idle cycles
+set kinds [shuffle [concat [lrepeat 32 read] [lrepeat 12 write] [lrepeat 4 idle]]]
+set once [shuffle {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}]
+set rleft 32
+foreach k $kinds {
+    switch $k {
+        read {
+            # an address not read yet, by a coin, or whenever the reads left are no more than them
+            if {[llength $once] > 0 && ([rnd 2] == 0 || [llength $once] >= $rleft)} {
+                set a [lindex $once 0]
+                set once [lrange $once 1 end]
+            } else {
+                set a [rnd 16]
+            }
+            lappend ops [list read $a [dict get $mem $a]]
+            incr rleft -1
+        }
+        write {
+            set a [rnd 16]
+            set w [fresh_word]
+            dict set mem $a $w
+            lappend ops [list write $a $w]
+        }
+        idle { lappend ops [list idle [rnd 16] 0] }
+    }
+}
+if {[llength $once] > 0} { puts stderr "gen_schedule: addresses [join $once {, }] are never read"; exit 1 }
+if {[llength $ops] != $NCYC} { puts stderr "gen_schedule: [llength $ops] cycles, not $NCYC"; exit 1 }
+
+# pwl of a level per cycle: value v(n) from t0 + (n + at) tcyc on (inputs: at = -0.5, the CLK fall
+# before cycle n; expectations: at = 0, the CLK rise of cycle n, so that they hold at its sample point
+# 0.2 ns before the next rise)
+proc pwl {name node levels {at -0.5}} {
+    set pts {0 0}
+    set prev 0
+    set n 0
+    foreach v $levels {
+        if {$v ne $prev} {
+            lappend pts "{t0+[expr {$n + $at}]*tcyc}" $prev "{t0+[expr {$n + $at}]*tcyc+tr}" $v
+            set prev $v
+        }
+        incr n
+    }
+    set line "$name $node 0 pwl([join $pts { }])"
+    # fold long source lines
+    set words [split $line " "]
+    set lines {}
+    set cur ""
+    foreach w $words {
+        if {[string length $cur] + [string length $w] > 96} {
+            lappend lines $cur
+            set cur "+ $w"
+        } else {
+            set cur [expr {$cur eq "" ? $w : "$cur $w"}]
+        }
+    }
+    lappend lines $cur
+    join $lines \n
+}
+
+set vdd {{vdd}}
+set ce [lmap o $ops { expr {[lindex $o 0] eq "idle" ? 0 : $vdd} }]
+set we [lmap o $ops { expr {[lindex $o 0] eq "write" ? $vdd : 0} }]
+set nreads 0
+foreach o $ops { if {[lindex $o 0] eq "read"} { incr nreads } }
+
+set f [open $out w]
+puts $f "schedule20: a seeded order of writes and reads over all 16 addresses, distinct words, 20 ns cycle"
+puts $f "* GENERATED by tests/cases/gen_schedule.tcl -seed $seed: edit the generator, not this file."
+puts $f "* A schedule that no step setting was chosen on (doc/failures.md S1): cycles 0 and 1 idle, 2..17"
+puts $f "* write the 16 addresses in a seeded order, 18..65 a seeded mix of reads, writes and idle cycles."
+puts $f "* Q is sampled 0.2 ns before each next CLK rise; bits_ok (tools/readback.tcl listed) counts the"
+puts $f "* [expr {16 * $nreads}] bits of its $nreads reads; a run that stops short reads -1."
+puts $f ".include cells/array.sp"
+puts $f ".include cells/sram16x16.sp"
+puts $f ".include benches/macro_harness.sp"
+puts $f "* the schedule's own cycle at every supply (the last .param of a name holds: it replaces the"
+puts $f "* harness's supply-set cycle)"
+puts $f ".param tcyc=20n"
+puts $f "VDD vdd 0 pwl(0 0 100n {vdd})"
+puts $f "VDDA vdda 0 pwl(0 0 100n {vdd})"
+puts $f "VDRV vdrv 0 pwl(0 0 100n {vdd})"
+puts $f "VCLK s_clk 0 pulse(0 {vdd} {t0} {tr} {tr} {tcyc/2-tr} {tcyc})"
+puts $f "VRET s_ret 0 0"
+puts $f "* op by cycle: [join [lmap o $ops { string index [lindex $o 0] 0 }] {}]"
+puts $f [pwl VCE s_ce $ce]
+puts $f [pwl VWE s_we $we]
+for {set b 0} {$b < 4} {incr b} {
+    puts $f [pwl VA$b s_a$b [lmap o $ops { expr {([lindex $o 1] >> $b) & 1 ? $vdd : 0} }]]
+}
+for {set b 0} {$b < 16} {incr b} {
+    puts $f [pwl VD$b s_d$b [lmap o $ops { expr {[lindex $o 0] eq "write" && ([lindex $o 2] >> $b) & 1 ? $vdd : 0} }]]
+}
+puts $f "* expectations (bench-only columns of q.txt, on no circuit node)"
+puts $f [pwl VXRD exp_rd [lmap o $ops { expr {[lindex $o 0] eq "read" ? 1 : 0} }] 0]
+puts $f [pwl VXW exp_word [lmap o $ops { expr {[lindex $o 0] eq "read" ? [lindex $o 2] : 0} }] 0]
+puts $f "VXB exp_bits 0 [expr {16 * $nreads}]"
+puts $f "RXRD exp_rd 0 1meg"
+puts $f "RXW exp_word 0 1meg"
+puts $f "RXB exp_bits 0 1meg"
+set qv {}
+for {set b 0} {$b < 16} {incr b} { lappend qv "v(Q$b)" }
+set cols "v(vdd) v(t0_ns) v(tcyc_ns) v(exp_rd) v(exp_word) v(exp_bits) [join $qv { }]"
+puts $f ".save $cols"
+puts $f ".tran 50p {t0+$NCYC*tcyc} 0 {tcyc/50}"
+puts $f ".control"
+puts $f "set num_threads=1"
+puts $f "set wr_singlescale"
+puts $f "set wr_vecnames"
+puts $f "run"
+puts $f "wrdata q.txt $cols"
+puts $f "* bits_ok is counted from q.txt by tools/readback.tcl listed (the bench's post script)"
+puts $f ".endc"
+puts $f ".end"
+close $f
+puts "gen_schedule: wrote $out ($nreads reads, seed $seed)"
