@@ -13,13 +13,22 @@
 #      command from the configuration -> t_access_ns;
 #   4. access_error_pct = |model - transistors| / transistors x 100, beside both times.
 # With MODEL_TABLE_ONLY=1 in the environment it stops after step 1 (make model-table).
-# Exits 1 when a simulation fails or a figure is missing.
+# Exits 1 when a simulation fails, an input is missing, cut short or garbled, or a figure is
+# missing: signoff counts that as an error of the row (a check that could not run).
+# A block read that goes wrong in step 1 (tools/model_params.tcl: an edge or a Q that does not
+# move, a wrong bit) is the circuit's measured failure, not an error: the bench prints which read
+# went wrong and access_error_pct = 999 (a value no bound passes), runs no later step, and exits 0,
+# so that the row fails on its figure. signoff judges a planted [[fault]] caught only when an item
+# goes from pass to fail; a bench that exits non-zero makes the item an error, which is no catch.
+# With MODEL_TABLE_ONLY=1 a wrong read has no table to give and exits 1.
 
 source [file join [file dirname [info script]] model_params.tcl]
 
 namespace eval modelbench {
     variable CONFIG signoff/sram16x16.toml
     variable CORNERS {tt ss ff sf fs}
+    # the figure printed when a block read goes wrong: no bound of the model_access row passes it
+    variable WRONG_READ_PCT 999
 }
 
 # The `post` command of bench NAME in a signoff configuration: the value of `post = "..."` in
@@ -134,7 +143,7 @@ proc modelbench::main {} {
     # 2. the model's access in Icarus with that table
     set pdir [params_dir $dir $corner $table]
     set out [model_access $dir $pdir $corner $vdd]
-    set tm [figure $out t_access_model_ns]
+    figure $out t_access_model_ns
 
     # 3. the transistors' whole-macro access at the same corner
     set t0 [clock milliseconds]
@@ -142,23 +151,50 @@ proc modelbench::main {} {
     puts [format "model: whole-macro access bench (%.0f s)" [expr {([clock milliseconds] - $t0) / 1000.0}]]
 
     # 4. the figures
+    puts [join [report $reads $vdd $out $tt] \n]
+}
+
+# The figure lines of step 4: the block terms at the corner's supply (where the table has that
+# point), the model's figures from its access bench's output (model_out), both access times and
+# access_error_pct. A figure missing from model_out is an error.
+proc modelbench::report {reads vdd model_out trans} {
+    set lines {}
     if {[dict exists $reads $vdd]} {
         set r [dict get $reads $vdd]
         foreach term {t_reg t_dec t_bl t_sq_rise t_sq_fall t_access_rise t_access_fall} {
-            puts [format "%s_block_ns = %.4f" $term [expr {[dict get $r $term] * 1e9}]]
+            lappend lines [format "%s_block_ns = %.4f" $term [expr {[dict get $r $term] * 1e9}]]
         }
-        puts [format "e_read_block_pj = %.4f" [expr {[dict get $r e_read] * 1e12}]]
+        lappend lines [format "e_read_block_pj = %.4f" [expr {[dict get $r e_read] * 1e12}]]
     }
-    foreach name {t_access_model_rise_ns t_access_model_fall_ns e_read_model_pj} { puts "$name = [figure $out $name]" }
-    puts "t_access_model_ns = $tm"
-    puts "t_access_ns = $tt"
-    puts [format "access_error_pct = %.3f" [error_pct $tm $tt]]
+    set tm [figure $model_out t_access_model_ns]
+    foreach name {t_access_model_rise_ns t_access_model_fall_ns e_read_model_pj} { lappend lines "$name = [figure $model_out $name]" }
+    lappend lines "t_access_model_ns = $tm" "t_access_ns = $trans"
+    lappend lines [format "access_error_pct = %.3f" [error_pct $tm $trans]]
+    return $lines
+}
+
+# What the bench prints last and its exit code, from main's outcome (catch code, result, options):
+# {exit lines}. Done: 0 and nothing more. A block read gone wrong (error code {MODEL WRONG_READ}):
+# which read, and the failing figure, exit 0; with the table alone asked (table_only), exit 1, since
+# no table can be written. Anything else: exit 1 with the reason, and no figure.
+proc modelbench::verdict {code result opts table_only} {
+    variable WRONG_READ_PCT
+    if {$code == 0} { return [list 0 {}] }
+    if {$code == 1 && [model::is_wrong_read $opts]} {
+        if {$table_only} { return [list 1 [list "model_bench: failed: no table: $result"]] }
+        return [list 0 [list "model: a block read went wrong, so the model has no table and the access is not compared: $result" \
+            "access_error_pct = $WRONG_READ_PCT"]]
+    }
+    return [list 1 [list "model_bench: failed: $result"]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "model_bench.tcl"} {
-    if {[catch {modelbench::main} msg]} {
+    set code [catch {modelbench::main} msg opts]
+    set only [expr {[info exists ::env(MODEL_TABLE_ONLY)] && $::env(MODEL_TABLE_ONLY) eq "1"}]
+    lassign [modelbench::verdict $code $msg $opts $only] status lines
+    foreach line $lines { puts $line }
+    if {$status} {
         puts stderr "model_bench: $msg"
-        puts "model_bench: failed: $msg"
         exit 1
     }
 }

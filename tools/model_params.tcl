@@ -9,8 +9,12 @@
 # extracted wire capacitance read from the netlist's array) and times the read terms from its
 # waveforms; then benches/model_leak.sp (retention leakage, DC) over supply and temperature. It
 # writes model/params-style SystemVerilog (function p_<corner>) and prints `name = value` lines.
-# Any simulation that fails, a waveform that is missing or garbled, or a figure that is not
-# found stops it with an error (exit 1).
+# Any simulation that fails, a waveform that is missing, garbled or cut short, or a figure that is
+# not found stops it with an error (exit 1). A read that goes wrong on a whole waveform (an edge of
+# the read path or a Q that does not move within its cycle, the path's edges out of order, a Q on
+# the wrong side of VDD/2 at the cycle's end) is the circuit's failure, not the script's: it is
+# thrown with the error code {MODEL WRONG_READ}, and tools/model_bench.tcl prints it as a failing
+# figure.
 #
 # The measurement procedures are tested by tests/test_model_params.tcl.
 
@@ -120,11 +124,41 @@ proc model::integral {t y t0 t1} {
     return $sum
 }
 
+# Linear interpolation of y at time tx (inside the run).
+proc model::value_at {t y tx} {
+    set n [llength $t]
+    if {$tx < [lindex $t 0] || $tx > [lindex $t end]} { error "time $tx s is outside the run" }
+    for {set k 1} {$k < $n} {incr k} {
+        set tb [lindex $t $k]
+        if {$tb < $tx} { continue }
+        set ta [lindex $t [expr {$k - 1}]]
+        set ya [lindex $y [expr {$k - 1}]]
+        set yb [lindex $y $k]
+        if {$tb == $ta} { return $yb }
+        return [expr {$ya + ($yb - $ya) * ($tx - $ta) / double($tb - $ta)}]
+    }
+    return [lindex $y end]
+}
+
 # ---- the read terms from the read bench's waveforms -------------------------------------------
+
+# A read that went wrong: the circuit's failure on a whole waveform, told apart from a missing or
+# garbled input (a plain error) by its error code.
+proc model::wrong_read {msg} {
+    return -code error -errorcode {MODEL WRONG_READ} $msg
+}
+
+proc model::is_wrong_read {opts} {
+    return [expr {[dict exists $opts -errorcode] && [lrange [dict get $opts -errorcode] 0 1] eq {MODEL WRONG_READ}}]
+}
 
 # One read: CLK rise of cycle n (near t0 + n tcyc), the read register, the row's RWL, SAE, and
 # every Q crossing VDD/2 in the read's direction within the cycle. Returns a dict of times (s):
 # clk rd rwl sae q (the last Q) qbit (its number), and each term (s).
+# Errors: a missing column, a bad time base, no CLK rise where the schedule puts it, or a run that
+# ends before the read's cycle does are the input's (plain errors); on a whole waveform, an edge of
+# the read path or a Q that does not move within the cycle, edges out of order, or a Q that ends
+# the cycle on the wrong side of VDD/2 (a wrong bit) are a read gone wrong (model::wrong_read).
 proc model::one_read {cols n rwl dir} {
     variable NBITS
     set t [column $cols time]
@@ -137,16 +171,31 @@ proc model::one_read {cols n rwl dir} {
     set tclk [crossing $t [column $cols v(clk)] $h rise [expr {$guess - 1e-9}] [expr {$guess + 1e-9}]]
     if {$tclk eq ""} { error "no CLK rise near [format %.4g $guess] s (read $n)" }
     set end [expr {$tclk + $tcyc}]
+    if {[lindex $t end] < $end} {
+        error "the run ends at [format %.4g [lindex $t end]] s, before read $n's cycle does ([format %.4g $end] s)"
+    }
+    # every column first: a missing one is the input's error, whatever the read did
+    set ys [dict create]
+    foreach name [list v(xdut.xctrl.rd) v(xdut.$rwl) v(xdut.sae)] { dict set ys $name [column $cols $name] }
+    for {set i 0} {$i < $NBITS} {incr i} { dict set ys v(q$i) [column $cols v(q$i)] }
+    set idd [column $cols i(vdd)]
+    set idda [column $cols i(vdda)]
     set r [dict create clk $tclk]
     foreach {key name} [list rd v(xdut.xctrl.rd) rwl v(xdut.$rwl) sae v(xdut.sae)] {
-        set tx [crossing $t [column $cols $name] $h rise $tclk $end]
-        if {$tx eq ""} { error "$name does not rise after the CLK rise at [format %.4g $tclk] s (read $n)" }
+        set tx [crossing $t [dict get $ys $name] $h rise $tclk $end]
+        if {$tx eq ""} { wrong_read "$name does not rise after the CLK rise at [format %.4g $tclk] s (read $n)" }
         dict set r $key $tx
     }
     set worst ""
     for {set i 0} {$i < $NBITS} {incr i} {
-        set tq [crossing $t [column $cols v(q$i)] $h $dir $tclk $end]
-        if {$tq eq ""} { error "Q$i does not [expr {$dir eq "rise" ? "rise" : "fall"}] after the CLK rise at [format %.4g $tclk] s (read $n)" }
+        set y [dict get $ys v(q$i)]
+        set tq [crossing $t $y $h $dir $tclk $end]
+        if {$tq eq ""} { wrong_read "Q$i does not $dir after the CLK rise at [format %.4g $tclk] s (read $n)" }
+        # the bit read: Q at the end of the cycle, on the read's side of VDD/2
+        set qend [value_at $t $y $end]
+        if {($dir eq "rise" && !($qend > $h)) || ($dir eq "fall" && !($qend < $h))} {
+            wrong_read [format "Q%d ends the cycle of read %d at %.3f V, the wrong side of VDD/2 (it should %s; the CLK rise at %.4g s)" $i $n $qend $dir $tclk]
+        }
         if {$worst eq "" || $tq > $worst} {
             set worst $tq
             dict set r qbit $i
@@ -155,12 +204,12 @@ proc model::one_read {cols n rwl dir} {
     dict set r q $worst
     foreach {term a b} {t_reg clk rd t_dec rd rwl t_bl rwl sae t_sq sae q t_access clk q} {
         set d [expr {[dict get $r $b] - [dict get $r $a]}]
-        if {$d <= 0} { error "read $n: $b comes before $a ([format %.4g $d] s)" }
+        if {$d <= 0} { wrong_read "read $n: $b comes before $a ([format %.4g $d] s)" }
         dict set r $term $d
     }
     # energy of the read cycle from the macro's supply pins (VDD, VDDA), CLK rise to CLK rise
     set p {}
-    foreach a [column $cols i(vdd)] b [column $cols i(vdda)] { lappend p [expr {-($a + $b) * $vdd}] }
+    foreach a $idd b $idda { lappend p [expr {-($a + $b) * $vdd}] }
     dict set r e_read [integral $t $p $tclk $end]
     return $r
 }
@@ -420,13 +469,31 @@ proc model::svh {corner process temp reads leak} {
 
 # ---- the whole procedure ---------------------------------------------------------------------
 
+# The read terms of one supply point from its read bench's waveforms (path): {1 terms}, or {0 why}
+# where the read went wrong (printed on log); a missing, cut or garbled waveform is an error.
+proc model::read_point {v path log} {
+    if {[catch {read_terms [read_wrdata $path]} terms opts]} {
+        if {![is_wrong_read $opts]} { return -options $opts $terms }
+        puts $log "model: read bench at $v V read wrong: $terms (waveforms $path)"
+        return [list 0 $terms]
+    }
+    return [list 1 $terms]
+}
+
+# The wrong reads of the supply points (a list of 'at V: why'), thrown together; none: nothing.
+proc model::wrong_reads {wrong} {
+    if {[llength $wrong]} { wrong_read "the block read bench read wrong [join $wrong {; }]" }
+}
+
 proc model::env {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set (run through signoff)" }
     return $::env($name)
 }
 
 # Runs the block benches of the corner in dir and returns {reads leak caps}: reads a dict
-# vdd -> terms, leak the leakage table, caps the line loads.
+# vdd -> terms, leak the leakage table, caps the line loads. Where a read goes wrong at a supply
+# point (model::wrong_read), the other points still run and each wrong one is printed; then the
+# wrong reads are thrown together (error code {MODEL WRONG_READ}) and the leak bench is not run.
 proc model::measure {dir header_path netlist_path {log stdout}} {
     variable VPOINTS
     set f [open $header_path r]
@@ -447,6 +514,7 @@ proc model::measure {dir header_path netlist_path {log stdout}} {
     dict for {n c} $caps { lappend extra ".param c_[string tolower $n]=[format %.5g $c]" }
     puts $log "model: extracted line loads (fF): [join [lmap {n c} $caps {format %s=%.2f $n [expr {$c * 1e15}]}] {, }]"
     set reads [dict create]
+    set wrong {}
     foreach v $VPOINTS {
         set d [file join $dir model_read_v[pname $v]]
         set t0 [clock milliseconds]
@@ -464,7 +532,13 @@ proc model::measure {dir header_path netlist_path {log stdout}} {
         if {[llength $tried]} {
             puts $log "model: read bench at $v V: ngspice stopped early with a step limit of tcyc/[join $tried {, tcyc/}] (logs run_tcyc*.log in $d); the point was made with tcyc/$div"
         }
-        set terms [read_terms [read_wrdata [file join $d read.txt]]]
+        # a read gone wrong at this point is kept and the other points run on (each is printed);
+        # anything else stops the measure here
+        lassign [read_point $v [file join $d read.txt] $log] right terms
+        if {!$right} {
+            lappend wrong "at $v V: $terms"
+            continue
+        }
         dict set reads $v $terms
         puts $log [format "model: read bench at %s V (%.0f s): t_reg %.4f, t_dec %.4f, t_bl %.4f, t_sq rise %.4f / fall %.4f ns; access rise %.4f / fall %.4f ns; e_read %.4f pJ" \
             $v [expr {([clock milliseconds] - $t0) / 1000.0}] \
@@ -473,6 +547,8 @@ proc model::measure {dir header_path netlist_path {log stdout}} {
             [expr {[dict get $terms t_access_rise] * 1e9}] [expr {[dict get $terms t_access_fall] * 1e9}] \
             [expr {[dict get $terms e_read] * 1e12}]]
     }
+    # no table without every point's read: the leak bench is not run
+    wrong_reads $wrong
     set d [file join $dir model_leak]
     set t0 [clock milliseconds]
     run_deck $d [compose benches/model_leak.sp $header $cells 0.7]
