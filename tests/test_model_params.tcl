@@ -1,8 +1,10 @@
 # Tests of the model's measurement code (tools/model_params.tcl, tools/model_bench.tcl):
 #   tclsh tests/test_model_params.tcl        (make check runs it; exit 1 on any failure)
 # Known answers are built here as piecewise-linear waveforms written in ngspice's wrdata form
-# (every breakpoint a row, so linear interpolation is exact); garbled and short inputs are the
-# files tests/cases/model_*.
+# (every breakpoint a row, so linear interpolation is exact), and typed in as the read logs
+# tests/cases/model_read_*.txt (a good one, reads gone wrong, garbled and short ones) and the
+# model's access log tests/cases/model_bench_access*.log. A read gone wrong must give the failing
+# figure (exit 0); a missing, cut or garbled input must give an error (exit 1) and no figure.
 package require tcltest 2
 namespace import ::tcltest::*
 configure {*}$argv
@@ -144,24 +146,125 @@ test read-1.3 {the terms add up to each read's access (rise: t_reg + t_dec + t_b
     near [expr {[dict get $r t_reg] + [dict get $r t_dec] + [dict get $r t_bl] + [dict get $r t_sq]}] [dict get $r t_access]
 } -result 1
 
-test read-2.1 {a Q bit that never rises fails the read} -setup {
+# the outcome of reading a waveform file: {ok terms}, {wrong why} (a read gone wrong) or {error why}
+proc read_outcome {path} {
+    set code [catch {model::read_terms [model::read_wrdata $path]} r opts]
+    if {!$code} { return [list ok $r] }
+    return [list [expr {[model::is_wrong_read $opts] ? "wrong" : "error"}] $r]
+}
+
+test read-2.1 {a Q bit that never rises is a read gone wrong} -setup {
     set q [lreplace [flat 16 2.0] 7 7 30.0]
     read_wave [file join $tmp read_late.txt] [list 0.2 0.8 1.5 $q] [list 0.25 0.9 1.6 [flat 16 1.9]]
 } -body {
-    model::read_terms [model::read_wrdata [file join $tmp read_late.txt]]
-} -returnCodes error -match glob -result {Q7 does not rise*}
+    read_outcome [file join $tmp read_late.txt]
+} -match glob -result {wrong {Q7 does not rise*(read 2)}}
 
-test read-2.2 {a missing Q column is an error} -setup {
+test read-2.2 {a missing Q column is an error of the input, not a wrong read} -setup {
     read_wave [file join $tmp read_noq.txt] [list 0.2 0.8 1.5 [flat 16 2.0]] [list 0.25 0.9 1.6 [flat 16 1.9]] 1e-3 0.5e-3 v(q12)
 } -body {
-    model::read_terms [model::read_wrdata [file join $tmp read_noq.txt]]
-} -returnCodes error -result {no column v(q12)}
+    read_outcome [file join $tmp read_noq.txt]
+} -result {error {no column v(q12)}}
 
-test read-2.3 {SAE before RWL (a swapped edge) is an error, not a negative term} -setup {
+test read-2.3 {SAE before RWL (a swapped edge) is a read gone wrong, not a negative term} -setup {
     read_wave [file join $tmp read_swap.txt] [list 0.2 1.6 1.5 [flat 16 2.0]] [list 0.25 0.9 1.6 [flat 16 1.9]]
 } -body {
-    model::read_terms [model::read_wrdata [file join $tmp read_swap.txt]]
-} -returnCodes error -match glob -result {read 2: sae comes before rwl*}
+    read_outcome [file join $tmp read_swap.txt]
+} -match glob -result {wrong {read 2: sae comes before rwl*}}
+
+test value-1.1 {the value between samples is interpolated; outside the run is an error} -body {
+    list [model::value_at {0 1 3} {0 2 0} 2.5] [catch {model::value_at {0 1} {0 1} 1.5}]
+} -result {0.5 1}
+
+# ---- the typed-in read logs (tests/cases/model_read_*.txt): 1.2 V, t0 20 ns, tcyc 10 ns ----------
+# good: read 2 (CLK rise 40 ns, row 14, Q rise) rd 0.30, rwl14 1.00, sae 1.90, Q at 2.40 but Q12 at
+# 2.55 ns; read 3 (50 ns, row 15, Q fall) rd 0.32, rwl15 1.05, sae 1.85, Q at 2.30 but Q3 at 2.45 ns;
+# VDD draws 1 mA, VDDA 0.25 mA throughout: e_read = 1.25 mA x 1.2 V x 10 ns = 15 pJ. q_stuck: Q0
+# rises in read 2 and never falls (the replica fault's symptom); wrong_bit: Q7 falls in read 3 at
+# 2.30 ns and is back at 1.2 V by 3.0 ns; no_sae: SAE does not fire in read 2; cut: the good log
+# ending at 54.95 ns, inside read 3; garbled_q: the good log with Q5 = '1.2O' in one row.
+test case-1.1 {known-good log: the known terms, worst bits 12 (rise) and 3 (fall), 15 pJ} -body {
+    terms_ns [file join $cases model_read_good.txt]
+} -result {0.3200 0.7300 0.9000 0.6500 0.6000 2.5500 2.4500 12 3 15.0000}
+
+test case-1.2 {a Q that does not fall is a read gone wrong} -body {
+    read_outcome [file join $cases model_read_q_stuck.txt]
+} -result {wrong {Q0 does not fall after the CLK rise at 5e-08 s (read 3)}}
+
+test case-1.3 {a Q that falls and comes back (a wrong bit at the cycle's end) is a read gone wrong} -body {
+    read_outcome [file join $cases model_read_wrong_bit.txt]
+} -match glob -result {wrong {Q7 ends the cycle of read 3 at 1.200 V, the wrong side of VDD/2*}}
+
+test case-1.4 {SAE that does not fire is a read gone wrong} -body {
+    read_outcome [file join $cases model_read_no_sae.txt]
+} -result {wrong {v(xdut.sae) does not rise after the CLK rise at 4e-08 s (read 2)}}
+
+test case-2.1 {a log cut inside a read is an error, not a wrong read} -body {
+    read_outcome [file join $cases model_read_cut.txt]
+} -result {error {the run ends at 5.495e-08 s, before read 3's cycle does (6e-08 s)}}
+
+test case-2.2 {a garbled Q value is an error, not a wrong read} -body {
+    read_outcome [file join $cases model_read_garbled_q.txt]
+} -match glob -result {error {*'1.2O' is not a number}}
+
+# ---- from the supply points' reads to what the model bench prints -------------------------------
+# The bench's end: model::read_point on each point's log, model::wrong_reads over the points, then
+# modelbench::verdict on the outcome ({exit lines}).
+proc bench_outcome {paths {table_only 0}} {
+    set log [open [file join $::tmp points.log] w]
+    set code [catch {
+        set wrong {}
+        set reads [dict create]
+        foreach {v path} $paths {
+            lassign [model::read_point $v $path $log] right terms
+            if {$right} { dict set reads $v $terms } else { lappend wrong "at $v V: $terms" }
+        }
+        model::wrong_reads $wrong
+        set reads
+    } r opts]
+    close $log
+    return [modelbench::verdict $code $r $opts $table_only]
+}
+
+test bench-1.1 {every point right: exit 0, nothing more printed by the verdict} -body {
+    bench_outcome [list 1.2 [file join $cases model_read_good.txt] 1.32 [file join $cases model_read_good.txt]]
+} -result {0 {}}
+
+test bench-1.2 {a wrong read at one point: which one, and the failing figure 999, exit 0} -body {
+    lassign [bench_outcome [list 1.2 [file join $cases model_read_good.txt] 1.32 [file join $cases model_read_q_stuck.txt]]] code lines
+    set f [open [file join $tmp points.log]]
+    set printed [read $f]
+    close $f
+    set figs [model::figures [join $lines \n]]
+    list $code [llength $lines] [string match "*at 1.32 V: Q0 does not fall after the CLK rise at 5e-08 s (read 3)*" [lindex $lines 0]] \
+        [string match "*at 1.2 V*" [lindex $lines 0]] $figs [expr {[dict get $figs access_error_pct] > 10}] \
+        [regexp {read bench at 1.32 V read wrong: Q0 does not fall} $printed]
+} -result {0 2 1 0 {access_error_pct 999} 1 1}
+
+test bench-1.3 {wrong reads at two points are both named} -body {
+    lassign [bench_outcome [list 1.2 [file join $cases model_read_wrong_bit.txt] 1.32 [file join $cases model_read_q_stuck.txt]]] code lines
+    list $code [regexp {at 1.2 V: Q7 ends the cycle.*; at 1.32 V: Q0 does not fall} [lindex $lines 0]] [lindex $lines end]
+} -result {0 1 {access_error_pct = 999}}
+
+test bench-1.4 {the table alone asked: a wrong read has no table to give, exit 1, no figure} -body {
+    lassign [bench_outcome [list 1.32 [file join $cases model_read_q_stuck.txt]] 1] code lines
+    list $code [llength $lines] [string match "model_bench: failed: no table: *Q0 does not fall*" [lindex $lines 0]]
+} -result {1 1 1}
+
+test bench-2.1 {a garbled read log: exit 1, the reason, no figure} -body {
+    lassign [bench_outcome [list 1.2 [file join $cases model_read_good.txt] 1.32 [file join $cases model_read_garbled_q.txt]]] code lines
+    list $code [llength $lines] [string match "model_bench: failed: *'1.2O' is not a number" [lindex $lines 0]]
+} -result {1 1 1}
+
+test bench-2.2 {a log cut short, or missing, is an error even after a wrong read at another point} -body {
+    set a [bench_outcome [list 1.2 [file join $cases model_read_q_stuck.txt] 1.32 [file join $cases model_read_cut.txt]]]
+    set b [bench_outcome [list 1.2 [file join $cases model_read_good.txt] 1.32 [file join $cases model_no_such_read.txt]]]
+    list [lindex $a 0] [string match "*the run ends at*" [lindex $a 1 0]] [lindex $b 0] [string match "*no waveform file*" [lindex $b 1 0]]
+} -result {1 1 1 1}
+
+test bench-2.3 {any other failure of the bench (a simulation that stopped): exit 1 with the reason} -body {
+    modelbench::verdict 1 {read bench at 1.32 V: ngspice exited with an error} {-code 1 -errorcode NONE} 0
+} -result {1 {{model_bench: failed: read bench at 1.32 V: ngspice exited with an error}}}
 
 test wrdata-1.1 {a garbled number fails} -body {
     model::read_wrdata [file join $cases model_read_garbled.txt]
@@ -284,6 +387,29 @@ test error-1.2 {a factor of 2 is 100 %, not 50 %} -body {
 test error-1.3 {a missing or non-positive time fails} -body {
     modelbench::error_pct "" 2.0
 } -returnCodes error -match glob -result {access times must be positive*}
+
+test report-1.1 {known figures: the good log's block terms at 1.2 V, the typed-in Icarus log, 1.8837 ns on transistors} -body {
+    set reads [dict create 1.2 [model::read_terms [model::read_wrdata [file join $cases model_read_good.txt]]]]
+    set f [open [file join $cases model_bench_access.log]]
+    set out [read $f]
+    close $f
+    set figs [model::figures [join [modelbench::report $reads 1.2 $out 1.8837] \n]]
+    lmap k {t_bl_block_ns t_access_rise_block_ns e_read_block_pj t_access_model_ns t_access_ns access_error_pct} { dict get $figs $k }
+} -result {0.9000 2.5500 15.0000 1.8920 1.8837 0.441}
+
+test report-1.2 {no block terms where the table has no point at the corner's supply} -body {
+    set f [open [file join $cases model_bench_access.log]]
+    set out [read $f]
+    close $f
+    modelbench::report [dict create] 0.95 $out 1.8837
+} -result {{t_access_model_rise_ns = 1.8921} {t_access_model_fall_ns = 1.8146} {e_read_model_pj = 1.9980} {t_access_model_ns = 1.8920} {t_access_ns = 1.8837} {access_error_pct = 0.441}}
+
+test report-2.1 {a garbled model log fails, with no figure} -body {
+    set f [open [file join $cases model_bench_access_garbled.log]]
+    set out [read $f]
+    close $f
+    modelbench::report [dict create] 1.2 $out 1.8837
+} -returnCodes error -result {figure t_access_model_ns = '1.8g20' is not a number}
 
 test post-1.1 {the access bench's post command is read from the configuration} -body {
     set f [open [file join $cases model_config.toml]]
