@@ -48,6 +48,7 @@ check:
 	tclsh tests/test_readback.tcl
 	tclsh tests/test_rules.tcl
 	tclsh tests/test_model_params.tcl
+	tclsh tests/test_robust.tcl
 	$(MAKE) model-tb
 	tclsh tests/test_plot.tcl
 
@@ -58,6 +59,14 @@ test: netlists
 
 clean:
 	rm -rf build
+
+# Step robustness (outside CI, about 6 CPU-hours): pattern and access at tt, ss 0.9 V and ff 0.9 V
+# with the configuration's step control and with TMAX halved, TMAX doubled and reltol 5e-4 beside it;
+# build/robust/summary.md, recorded in doc/robust.md (tools/robust.tcl; ROBUST=NAME... runs part).
+ROBUST ?=
+.PHONY: robust
+robust: netlists layout
+	tclsh tools/robust.tcl -j 4 $(ROBUST)
 
 # Crossings (outside CI): each block's shortest bench at the crossings of crossings/crossings.toml;
 # the table goes to build/crossings/summary.md and is recorded in doc/crossings.md.

@@ -7,7 +7,7 @@ energy: read energy a 16-bit word of sram16x16, split by block group, typical co
 * move in every read). e_*_pj: each pin's energy over reads 3..6 (cycles 5..8, CLK rise to CLK
 * rise) divided by four; e_read_pj is their sum, what one VDD pin feeding all of them would draw.
 * Time base as every whole-macro bench (benches/macro_harness.sp): t0 = 150 ns, the cycle set by
-* the supply (10 ns at 1.2 V), TMAX tcyc/50. The bench drivers and Q loads run from their own
+* the supply (10 ns at 1.2 V), TMAX tcyc/tmaxdiv (50). The bench drivers and Q loads run from their own
 * supply vdrv; VREF comes from kref x VDD through the host's 1 kOhm.
 * Known answer, checked in every run: CKREF (100 fF) charged to {vdd} once a cycle from its own
 * source through 10 kOhm and discharged through it, metered by the same code over the same window:
@@ -16,7 +16,7 @@ energy: read energy a 16-bit word of sram16x16, split by block group, typical co
 * or a pin that gave no energy fails the figure (e_read_pj = 1e9).
 .include cells/array.sp
 .include benches/sram16x16_split.sp
-.param t0=150n tr=100p kref=0.75 tcyc={vdd > 1.05 ? 10n : (vdd > 0.85 ? 16n : 24n)}
+.param t0=150n tr=100p kref=0.75 tmaxdiv=50 tcyc={vdd > 1.05 ? 10n : (vdd > 0.85 ? 16n : 24n)}
 .param cref=100f
 VT0 t0_ns 0 {t0/1n}
 VTC tcyc_ns 0 {tcyc/1n}
@@ -123,7 +123,7 @@ CKREF n_ref 0 {cref}
 VCREF cref_ff 0 {cref/1f}
 .save v(vddc) v(t0_ns) v(tcyc_ns) v(cref_ff) i(VDDC) i(VDDD) i(VDDS) i(VDDW) i(VDDA) i(VREFE) v(s_ref)
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
-.tran 10p {t0+9*tcyc} 0 {tcyc/50}
+.tran 10p {t0+9*tcyc} 0 {tcyc/tmaxdiv}
 .control
 set num_threads=1
 run

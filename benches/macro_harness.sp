@@ -15,6 +15,8 @@
 * took 0.26 ns steps across the replica detector's trip and then stopped ('timestep too small')
 * at the next step (pattern, fs 1.32 V, 351.4 ns; tt 1.2 V, 421.8 ns; doc/failures.md N2).
 .param t0=150n tr=100p tcyc={vdd > 1.05 ? 10n : (vdd > 0.85 ? 16n : 24n)}
+* TMAX of every whole-macro transient: tcyc/tmaxdiv (make robust runs tmaxdiv 25 and 100 beside it)
+.param tmaxdiv=50
 VT0 t0_ns 0 {t0/1n}
 VTC tcyc_ns 0 {tcyc/1n}
 XBCLK CLK s_clk vdrv 0 sg13g2_buf_4
@@ -41,8 +43,10 @@ XBD12 D12 s_d12 vdrv 0 sg13g2_buf_1
 XBD13 D13 s_d13 vdrv 0 sg13g2_buf_1
 XBD14 D14 s_d14 vdrv 0 sg13g2_buf_1
 XBD15 D15 s_d15 vdrv 0 sg13g2_buf_1
-* sense reference: 0.75 x VDD (it follows the supply ramps) through the host's 1 kOhm
-BREF vref_s 0 V = 0.75*V(vdd)
+* sense reference: kref x VDD (it follows the supply ramps) through the host's 1 kOhm; kref 0.75 as
+* the plan sets it (runs at 0.72 and 0.78 move it with --at kref=...)
+.param kref=0.75
+BREF vref_s 0 V = kref*V(vdd)
 RREF vref_s VREF 1k
 XDUT CLK CE WE RET A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VREF vdd vdda 0 sram16x16
 * output loads

@@ -41,7 +41,7 @@ XDB14 s_d14 s_dd vdrv 0 sg13g2_buf_1
 XDB15 s_d15 s_dd vdrv 0 sg13g2_buf_1
 .save v(xdut.wwl5) v(xdut.rwl5) v(vdd) v(t0_ns) v(tcyc_ns) v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
 + v(Q12) v(Q13) v(Q14) v(Q15)
-.tran 10p {t0+12*tcyc} 0 {tcyc/50}
+.tran 10p {t0+12*tcyc} 0 {tcyc/tmaxdiv}
 .control
 set num_threads=1
 set wr_singlescale

@@ -40,7 +40,7 @@ XDG14 s_d14 s_a2 s_ph vdrv 0 sg13g2_xnor2_1
 XDG15 s_d15 s_a3 s_ph vdrv 0 sg13g2_xnor2_1
 .save v(vdd) v(t0_ns) v(tcyc_ns) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11)
 + v(Q12) v(Q13) v(Q14) v(Q15)
-.tran 50p {t0+66*tcyc} 0 {tcyc/50}
+.tran 50p {t0+66*tcyc} 0 {tcyc/tmaxdiv}
 .control
 set num_threads=1
 set wr_singlescale

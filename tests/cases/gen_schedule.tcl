@@ -162,7 +162,7 @@ set qv {}
 for {set b 0} {$b < 16} {incr b} { lappend qv "v(Q$b)" }
 set cols "v(vdd) v(t0_ns) v(tcyc_ns) v(exp_rd) v(exp_word) v(exp_bits) [join $qv { }]"
 puts $f ".save $cols"
-puts $f ".tran 50p {t0+$NCYC*tcyc} 0 {tcyc/50}"
+puts $f ".tran 50p {t0+$NCYC*tcyc} 0 {tcyc/tmaxdiv}"
 puts $f ".control"
 puts $f "set num_threads=1"
 puts $f "set wr_singlescale"
