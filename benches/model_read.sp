@@ -147,9 +147,7 @@ VD14 s_d14 0 0
 VD15 s_d15 0 0
 .save v(vdd) v(t0_ns) v(tcyc_ns) v(CLK) v(xdut.xctrl.rd) v(xdut.rwl14) v(xdut.rwl15) v(xdut.sae) i(VDD) i(VDDA)
 + v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15)
-* the step at most tcyc/50, as every whole-macro bench (doc/failures.md N2); where ngspice still stops ('timestep too
-* small') the script runs the point again with tmaxdiv 80, then 37, and says so
-.param tmaxdiv=50
+* the step at most tcyc/tmaxdiv, as every whole-macro bench (benches/macro_harness.sp; doc/failures.md, step control)
 .tran 10p {t0+4*tcyc+1n} 0 {tcyc/tmaxdiv}
 .control
 set num_threads=1

@@ -518,20 +518,9 @@ proc model::measure {dir header_path netlist_path {log stdout}} {
     foreach v $VPOINTS {
         set d [file join $dir model_read_v[pname $v]]
         set t0 [clock milliseconds]
-        # a run that ngspice stops early ('timestep too small') is made again with a smaller step
-        # limit; the stopped run's log is kept beside it (run_tcycN.log) and the retry is printed
-        set tried {}
-        foreach div {50 80 37} {
-            set code [catch {run_deck $d [compose benches/model_read.sp $header $cells $v [concat $extra [list ".param tmaxdiv=$div"]]]} msg]
-            if {!$code} { break }
-            file rename -force [file join $d run.log] [file join $d run_tcyc$div.log]
-            lappend tried $div
-            if {![string match -nocase "*timestep too small*" $msg]} { break }
-        }
+        # one run at the configuration's step control; a stop ('timestep too small') is an error
+        set code [catch {run_deck $d [compose benches/model_read.sp $header $cells $v $extra]} msg]
         if {$code} { error "read bench at $v V: $msg (logs in $d)" }
-        if {[llength $tried]} {
-            puts $log "model: read bench at $v V: ngspice stopped early with a step limit of tcyc/[join $tried {, tcyc/}] (logs run_tcyc*.log in $d); the point was made with tcyc/$div"
-        }
         # a read gone wrong at this point is kept and the other points run on (each is printed);
         # anything else stops the measure here
         lassign [read_point $v [file join $d read.txt] $log] right terms
