@@ -3,7 +3,7 @@ Design review table of sram16x16
 
 Every finding of the plan's design review (F1 to F7), of the second review of the plan (R1 to
 R3), of the first cut (N1 to N3), of the review of the change after the first landing (A1 to
-A5), of the step that added the model (N4, M1) and of the retention round trip and the power-up pacers (N5 to N7), with its failing case, its severity, the fix in the design (or the reason for none) and the
+A5), of the step that added the model (N4, M1) of the retention round trip and the power-up pacers (N5 to N7) and of the review of the landed design (B1 to B5), with its failing case, its severity, the fix in the design (or the reason for none) and the
 test or run that covers it. "Status" says what has been run, at which corners and on which netlist;
 until the array is extracted every figure here is from the schematic (estimated wire loads).
 Figures name their run in ``README.md`` and the notes in ``doc/``.
@@ -192,3 +192,45 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
        array's netlist and layout
      - ``tools/gen_array.tcl`` (NREP), ``layout/array.tcl``; array LVS
      - NREP replica columns in the generator and the layout (NREP = 1; 3 checked in DRC and LVS); footer drawn inside the array
+   * - B1
+     - SAE fires without a read: CLK stopped high for microseconds lets the off replica read
+       devices droop RBLR to the detector's trip (about 2 us at ff 1.32 V 85 C), and RET lowered
+       while CLK is high fires SAE at once; the sense latches re-decide and Q flips
+     - high
+     - SAE armed by the read itself (ctrl: B1_FIX)
+     - ``hold_q`` (rows B1_ROWS)
+     - B1_STATUS
+   * - B2
+     - the read-energy row is met on a half-ones word (0xAAAA / 0x5555, one address bit moving);
+       0xFFFF after 0x0000 with every address bit moving is about 2.3 pJ against 2 pJ
+     - high
+     - open: the worst word's read as the row's figure, then the energy designed for it
+     - ``energy`` (row ``e_read`` on today's half-ones schedule)
+     - open (signoff/pending ``b2_energy_worst_word``)
+   * - B3
+     - the macro's retention current is not measured: the retention bench holds the array,
+       precharge and write drivers, with bench buffers for the decoder and the control
+     - high
+     - open: the whole macro in retention at ff 0.7 V 85 C, both supply pins metered
+     - ``retention`` (array side only)
+     - open (signoff/pending ``b3_macro_retention``)
+   * - B4
+     - the model agrees by construction (table and row at the same points) and its delays ignore
+       temperature (ss 0.9 V: 6.28 ns at 0 C, 5.49 ns at 85 C)
+     - moderate
+     - open: delay tables in temperature; the model against the transistors off its table
+     - ``model`` (row ``model_access`` at tt only)
+     - open (signoff/pending ``b4_model_off_table``)
+   * - B5
+     - whole-macro runs stop with 'timestep too small' on schedules outside the committed benches
+       (a 20 ns schedule at tt 1.2 V, ss 0.9 V; the pattern at tt, ff and fs 0.9 V): at trtol 7
+       and chgtol 1e-14 C the error control does not see nodes of a few fC, so a TMAX step
+       crosses a regenerative event (registers resolving after the ramp, SAE's edge)
+     - critical
+     - one configuration-wide step control chosen on short cases: trap, KLU, trtol 1, TMAX
+       tcyc/50 (reason and cost in ``signoff/sram16x16.toml`` and doc/failures.md, "Step control")
+     - the short cases (doc/failures.md); every whole-macro bench at its corners in CI; the
+       seeded schedule ``tests/cases/schedule20.sp`` and the pattern at further points
+       (doc/robust.md); ``make robust`` (TMAX halved and doubled, reltol 5e-4)
+     - B5_STATUS
+

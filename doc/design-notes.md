@@ -100,3 +100,29 @@ mV; a row's read peaks near 1.3 mA and 26 um hold the bounce to 17.7 mV at ff 1.
 (`footer_bounce`, extracted array), and the clamp, not the switch, sets the lift. Retention:
 299.1 pA a bit at ff 0.7 V 85 C on the extracted array (checkerboard, the worst pattern; 596.8 pA
 in the first cut).
+
+## Simulation: the step control (kit and tool notes learned here)
+
+The whole configuration runs trapezoidal integration with KLU and trtol 1 (`signoff/sram16x16.toml`;
+the record of cases, options, results and CPU is doc/failures.md, "Step control"). What the
+project learned about ngspice on this kit's PSP netlists, each from a run named there:
+
+- ngspice's truncation tolerance of a charge state is reltol x max(|q|, chgtol) / step, times
+  trtol. The periphery's nodes hold about 1 fC (a few fF at 1 V), under the default chgtol of
+  1e-14 C, and trtol's default of 7 widens the tolerance again: the error estimate then never
+  limits the step on them, TMAX does, and one TMAX step can carry a latch's regeneration whole.
+  Newton does not recover from the point that step lands on ('timestep too small').
+- The registers of a macro that powers up with its clock idle sit at their balanced midpoint
+  through the supply ramp and resolve later from numerical noise (cells/dff.sp's slave at about
+  VDD/2 until 95 ns at ss 0.9 V): a regenerative event at a time no bench edge marks. Where the
+  run stops depends on TMAX; with trtol 1 the ss 0.9 V power-up runs at TMAX up to 0.4 ns and
+  stops at 0.64 ns.
+- Under trap the bench sources' currents flip sign at every step while their voltages are
+  constant (the rule rings undamped on stiff nodes); a figure that reads a source's current
+  (energy) averages over whole cycles, never a single step.
+- Device evaluation is most of a whole-macro run's CPU (86 % in a profile of the pattern run):
+  CPU follows the accepted and rejected time points, so TMAX-bound idle time costs as much as an
+  edge; trtol 1 costs about 1.65 times the default per simulated ns on the pattern (ff 0.9 V),
+  chgtol 1e-15 on top of it twice that again.
+- Gear (BDF2) damps a latch's growing mode at large steps, so a latch can sit at its metastable
+  point until the step collapses (N2): not used for the macro.

@@ -293,6 +293,45 @@ and the fix. All runs are on the schematic unless an entry says extracted.
   race of tens of ps that a 100 ps step can jump; two samples were no test of it. Fix: back to
   50 ps, as in the CI run before, where all 30 runs held.
 
+## Step control (review B5)
+
+The record of the configuration's step control, chosen in `signoff/sram16x16.toml` ([spice]).
+Short cases are copies of `signoff sim` run decks cut by `tests/cases/step_cut.tcl` (one change
+at a time, the rest as the run deck; CPU from /usr/bin/time, one thread, 2026-12-25; the first
+block's runs shared the machine with others, so their CPU is rough). Trap unless named.
+
+- **Power-up case (pattern deck, ss 0.9 V 0 C, cut to 200 ns, extracted array).** The supply
+  ramps to 100 ns with CLK low and CE low; the address registers' slave latches (cells/dff.sp:
+  CKA idles low until the first CE cycle, so the slave holds whatever the ramp left) come up at
+  their balanced midpoint (AR0..AR3 at 0.35 to 0.41 V with VDD at 0.80 to 0.85 V, 88 to 94 ns) and
+  resolve about 95 ns in from numerical noise. With trtol 1 and TMAX 0.64 ns the last accepted
+  step (TMAX) moved the predecoder's xpa.an from 0.52 to 0.58 V and no later step converged
+  (94.77 ns; waveform dump of every node from 88 ns). Results:
+
+  | TMAX | default | trtol 1 | chgtol 1e-15 | trtol 1 + chgtol 1e-15 | others |
+  |---|---|---|---|---|---|
+  | 0.32 ns (tcyc/50) | ends (90 s, 711 points) | | | | |
+  | 0.4 ns | stops 184.7 ns (104 s) | ends (95 s) | ends (96 s) | ends (173 s) | trtol 2 ends (94 s); gear + trtol 1 ends (128 s) |
+  | 0.64 ns | | stops 94.77 ns | stops 94.91 ns | ends (208 s, 1150 points) | |
+  | 0.8 ns | stops 87.5 ns | stops 94.2 ns | stops 94.2 ns | ends (191 s) | chgtol 1e-16 stops 94.6 ns; gear + trtol 1 stops 94.8 ns |
+
+  The ss 0.8 V deck (tcyc 24 ns) cut at 370 ns with trtol 1 and TMAX 0.96 ns (twice tcyc/50)
+  stopped at 108 ns, in the same power-up.
+- **Read case (pattern deck, ff 0.9 V 85 C, cut to 515 ns).** Default: stops at 504.5 ns in a
+  read (SAE 0.008 to 0.543 V in one TMAX step; 6 CPU-minutes to the stop). trtol 1: ends
+  (603.6 CPU-s, 3961 points). trtol 1 + chgtol 1e-15: ends (1192.8 CPU-s, 7785 points: 1.98 times
+  trtol 1). tt 0.9 V cut at 670 ns (default stops at 655.5 ns): trtol 1 ends (925.7 CPU-s).
+- **Choice: trap, KLU, trtol 1, TMAX tcyc/50.** The cause is one: with trtol 7 and chgtol 1e-14 C
+  the local truncation error of a node holding a few fC is under the tolerance whatever it does,
+  so a TMAX step lands across a regenerative event (a latch resolving, SAE's edge) and Newton
+  cannot follow it from there. trtol 1 (the estimate taken at its face value) carried every stop
+  at the time base's TMAX at about 1.65 times the default's CPU per simulated ns; chgtol 1e-15 on
+  top also carried the power-up at twice TMAX, but at twice trtol 1's CPU on the read case (about
+  3.3 times the default), more than CI's time allows for nine pattern runs. The power-up stop at
+  twice TMAX stays a known margin of this choice: `make robust` runs TMAX doubled and records it.
+  Gear is not taken (it damps a latch's growing mode at large steps; N2).
+- **Retired with it:** the model bench's retries at other step limits (tcyc/80, tcyc/37).
+
 ## Layout of the array
 
 - **Duplicate devices on a rerun of the layout script.** Magic reloaded the .mag files left by the
