@@ -76,10 +76,10 @@ test judge-access-missing "a figure missing is an error" -body {
     robust::judge access {t_access_ns 6.0} {t_access_ns 6.0 hold_bits_ok 192}
 } -returnCodes error -match glob -result "*lack hold_bits_ok*"
 
-test runs-list "24 runs: 2 benches x 3 points x 4 variants, ff at 0.9 V" -body {
+test runs-list "24 runs: 2 benches x 3 points x 4 variants, each pinned in supply and temperature" -body {
     set r [robust::runs]
     list [llength $r] [dict get [lindex $r 8] name] [dict get [lindex $r 9] at] [dict get [lindex $r 10] at]
-} -result {24 pattern_ff_0.9V_chosen {vdd 0.9 tmaxdiv 100} {vdd 0.9 tmaxdiv 25}}
+} -result {24 pattern_ff_0.9V_chosen {vdd 0.9 temp 85 tmaxdiv 100} {vdd 0.9 temp 85 tmaxdiv 25}}
 
 set failed [expr {$::tcltest::numTests(Failed)}]
 cleanupTests

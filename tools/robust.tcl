@@ -3,7 +3,7 @@
 #
 #   tclsh tools/robust.tcl [-n] [-j N] [run|collect|all] [NAME ...]
 #
-# Runs pattern and access at tt (1.2 V), ss (0.9 V) and ff at 0.9 V, each with the configuration's
+# Runs pattern and access at tt (1.2 V, 27 C), ss (0.9 V, 0 C) and ff (0.9 V, 85 C), each with the configuration's
 # step control as it stands (`chosen`) and three variants beside it: TMAX halved (--at tmaxdiv=100),
 # TMAX doubled (--at tmaxdiv=25) and reltol 5e-4 (a copy of the configuration, written here to
 # build/robust/reltol.toml, whose [spice] options line gains reltol=5e-4; nothing else differs).
@@ -19,7 +19,9 @@
 namespace eval robust {
     variable CONFIG signoff/sram16x16.toml
     variable BUILD build/robust
-    variable POINTS {tt {} ss {} ff {vdd 0.9}}
+    # every point pinned in supply and temperature: `signoff sim` runs every point of a bench's
+    # rows at the corner along any dimension that --at leaves open
+    variable POINTS {tt {vdd 1.2 temp 27} ss {vdd 0.9 temp 0} ff {vdd 0.9 temp 85}}
     variable BENCHES {pattern access}
     # variant -> {--at additions} {configuration}
     variable VARIANTS {
@@ -43,8 +45,7 @@ proc robust::runs {} {
             foreach {variant spec} $VARIANTS {
                 lassign $spec extra cfg
                 set all [dict merge $at $extra]
-                set tag $corner
-                if {[dict exists $at vdd]} { append tag _[dict get $at vdd]V }
+                set tag ${corner}_[dict get $at vdd]V
                 lappend out [dict create name ${bench}_${tag}_$variant bench $bench corner $corner \
                     at $all variant $variant point $tag config $cfg]
             }

@@ -104,6 +104,8 @@ Retention: CE low for one CLK rise, RET high, CLK stopped, VDD = VDDA ramped to 
     make bench BENCH=access CORNER=ss AT=vdd=0.9,temp=85    # one bench at one corner
     make layout     # the array in Magic (build/layout/array.gds) and its LVS netlist
     make crossings  # each block's shortest bench at the crossings (outside CI; doc/crossings.md)
+    make robust     # pattern and access with TMAX halved, doubled and reltol 5e-4 beside the
+                    # configuration's step control (outside CI; doc/robust.md)
     make model      # the real-number model's parameter tables (model/params/), one `model` bench a corner
     make model-tb   # the model's lint (Verilator) and self-checking bench (Icarus); part of make check
     make sweeps     # the datasheet's sweeps (outside CI), recorded in doc/sweeps/, failures too
