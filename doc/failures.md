@@ -331,6 +331,19 @@ block's runs shared the machine with others, so their CPU is rough). Trap unless
   twice TMAX stays a known margin of this choice: `make robust` runs TMAX doubled and records it.
   Gear is not taken (it damps a latch's growing mode at large steps; N2).
 - **Retired with it:** the model bench's retries at other step limits (tcyc/80, tcyc/37).
+- **Figures moved with the step control.** The whole-macro access at tt 1.2 V 27 C read 1.8837 ns
+  with trtol 7 (`signoff sim ... access --corner tt`, 2026-12-25, before the change) and 1.7029 ns
+  with trtol 1 (the model bench's whole-macro access run, same netlist, 2026-12-25): 10 % from
+  the step control alone, about one TMAX step (0.2 ns) at the output edge. Every timing figure
+  of the configuration is rerun under the new control (CI); `make robust` checks that the access
+  no longer moves by more than 1 % with TMAX and reltol.
+- **The planted replica fault is caught again.** Under trtol 1 the model's block read bench reads
+  right at every supply with the replica's MR five times long (with trtol 7 it read wrong at
+  1.32 V and gave no figure), and model_access reads 14.922 % against its bound of 10 % (model
+  1.957 ns, transistors 1.7029 ns; `signoff sim signoff/sram16x16.toml model --corner tt` on a
+  copy with tests/faults/replica_read_device_long.patch applied, 2026-12-25). The model bench
+  now also prints a failing figure (999 %) when a block read goes wrong, so a wrong read is a
+  failing row, never a missing figure.
 
 ## Layout of the array
 
