@@ -9,7 +9,8 @@
 *                     WLEN_W at the end of a write (F7) and after WLEN_R at the end of a read
 *   WLEN_R, WLEN_W    read and write wordline enables
 *   WREN              write drivers on; rises with the write register, falls last
-*   SAE               sense enable: the replica bitline has fallen past the detector's trip
+*   SAE               sense enable: armed by the read register (latched until precharge or RET),
+*                     fired when the replica bitline has fallen past the detector's trip
 *   CKA, CKD          gated clocks: address registers only when CE, data registers only on writes (F5)
 *   RET_N             the array source switch's gate (footer): high in operation, low in retention
 * Budget: CLK rise to ROWEN about 0.5 ns at ss 0.9 V (register + predecode allowance); SAE ends RWL.
@@ -70,17 +71,26 @@ XPB PRE_N pre VDD VSS sg13g2_buf_2
 *     mismatch allows more (benches/read_margin.sp, doc/notes-read.md)
 XMDP det RBLR VDD VDD sg13_lv_pmos w=2u l=0.13u  $ pull-up: strong, so det rises fast once RBLR is past the trip and the trip sits near VDD - |Vtp|
 XMDN det RBLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ pull-down: narrow (highest Vt), only holds det low while RBLR is precharged; P/N 2/0.15 lifts the DC trip
-* SAE = det and pre (precharge off) and not RET, in two stages (the first cut's inv_1, nor2_1,
-* buf_8 took 0.87 ns at ss 0.9 V 0 C). pre gates out the supply ramp: RBLR lags VDD while it is
-* precharged, and with a trip near VDD - |Vtp| the detector alone fired SAE during power-up.
-* (pre and not RET is settled before RBLR falls, so the critical path stays det -> nand2_2 -> inv_8;
-* a nand3_1 there cost 0.45 ns at ss 0.9 V 0 C). SAE carries 17 latches (about 10 fF each) and
-* switches in every read; an inv_4 would save about 25 fJ a read at tt 1.2 V for 22 ps of access
-* at ss, but with it the pattern bench stopped ('timestep too small', doc/failures.md) at tt 1.2 V
-* in the SAE edge of a read, so the driver stays inv_8
-XSG saeen pre ret_n VDD VSS sg13g2_and2_1
-XSN sae_n det saeen VDD VSS sg13g2_nand2_2
-XSB SAE sae_n VDD VSS sg13g2_inv_8
+* SAE = det and arm, in two stages. arm is a set-reset latch set by the read register and
+* cleared by precharge (pre low) or RET (review B1): the replica bitline floats whenever
+* precharge is off, so with CLK stopped high (or RET falling while CLK is high) its leakage
+* droops it past the trip within microseconds at ff 1.32 V 85 C; armed by CLK's phase alone (the
+* first cut's det and pre and not RET) SAE then fired in a cycle with no read and the latches
+* re-decided on drooped bitlines. Armed by the read, SAE fires only in a read; it stays high to
+* the next precharge as before, so Q holds through a clock stopped in either phase and RET's fall.
+* arm settles within a gate of the read register, long before RBLR reaches the trip, so the
+* critical path stays det -> nand2_2 -> inv_8 (a nand3_1 there cost 0.45 ns at ss 0.9 V 0 C).
+* pre gates out the supply ramp: RBLR lags VDD while it is precharged, and with a trip near
+* VDD - |Vtp| the detector alone fired SAE during power-up; pre low also clears arm there.
+* SAE carries 17 latches (about 10 fF each) and switches in every read; an inv_4 would save
+* about 25 fJ a read at tt 1.2 V for 22 ps of access at ss, but with it the pattern bench stopped
+* ('timestep too small', doc/failures.md) at tt 1.2 V in the SAE edge of a read, so the driver
+* stays inv_8
+XSG saeen pre ret_n VDD VSS sg13g2_and2_1   $ clear input, active low: precharge on or RET
+XSR armb rd arm VDD VSS sg13g2_nor2_1       $ latch, set side: rd high sets it; minimum size, off the critical path
+XSC arm armb saeen VDD VSS sg13g2_nor2b_1   $ latch, clear side: arm = saeen and not armb (clear dominates); minimum size, it loads only nand2_2 and nor2_1
+XSN sae_n det arm VDD VSS sg13g2_nand2_2    $ det on the input nearest the output (A); x2 drives inv_8's 2 um-class input in one stage
+XSB SAE sae_n VDD VSS sg13g2_inv_8          $ 17 sense latches, about 170 fF plus wire
 * --- array source switch: RET_N drives the footer's 40 um gate (about 60 fF); it only moves at
 *     retention entry and exit, so a small inverter suffices
 XRNB RET_N RET VDD VSS sg13g2_inv_2
