@@ -252,7 +252,32 @@ XOL14 o14 ob14 q14 vdd 0 outlatch
 XOL15 o15 ob15 q15 vdd 0 outlatch
 XOL16 o16 ob16 q16 vdd 0 outlatch
 
-* --- times for the .control
+* --- times for the .control block (ns): each case's window (ws .. we) and its data write (tw)
+VW1 ws_idle 0 {(tc3+9.5n)/1n}
+VW2 we_idle 0 {(tc5-1n)/1n}
+VW3 tw_idle 0 {(tc2+1n)/1n}
+VW4 ws_ret 0 {(tc5+9.5n)/1n}
+VW5 we_ret 0 {(tc7-1n)/1n}
+VW6 tw_ret 0 {(tc2+1n)/1n}
+VW7 ws_read 0 {(tc9+9.5n)/1n}
+VW8 we_read 0 {(tc10-1n)/1n}
+VW9 tw_read 0 {(tc8+1n)/1n}
+VW10 ws_write 0 {(tc10-1n)/1n}
+VW11 we_write 0 {(tc11-1n)/1n}
+VW12 tw_write 0 {(tc8+1n)/1n}
+VW13 ws_low 0 {(tc11+9.5n)/1n}
+VW14 we_low 0 {(tc12-1n)/1n}
+VW15 tw_low 0 {(tc10+1n)/1n}
+VW16 t_retf 0 {tretf/1n}
+VW17 t_end 0 {tend/1n}
+
+.save v(vdd) v(CLK) v(RET) v(SAE) v(RBLR) v(PRE_N) v(xctrl.det) v(VSSA) v(VREF)
++ v(D1) v(D2) v(D3) v(D4) v(Q1) v(Q2) v(Q3) v(Q4) v(RBL1) v(RBL2) v(RBL3) v(RBL4)
++ v(OUT3) v(OUTB3)
++ v(ws_idle) v(we_idle) v(tw_idle) v(ws_ret) v(we_ret) v(tw_ret) v(ws_read) v(we_read) v(tw_read)
++ v(ws_write) v(we_write) v(tw_write) v(ws_low) v(we_low) v(tw_low) v(t_retf) v(t_end)
+.tran 50p {tend} 0 {tcyc/2}
+.control
 set num_threads=1
 run
 let vd = v(vdd)[length(v(vdd))-1]
