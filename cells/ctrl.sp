@@ -78,7 +78,7 @@ XMDN det RBLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ pull-down: narrow (highest
 * first cut's det and pre and not RET) SAE then fired in a cycle with no read and the latches
 * re-decided on drooped bitlines. Armed by the read, SAE fires only in a read; it stays high to
 * the next precharge as before, so Q holds through a clock stopped in either phase and RET's fall.
-* arm settles within a gate of the read register, long before RBLR reaches the trip, so the
+* arm settles two gates after the read register, long before RBLR reaches the trip, so the
 * critical path stays det -> nand2_2 -> inv_8 (a nand3_1 there cost 0.45 ns at ss 0.9 V 0 C).
 * pre gates out the supply ramp: RBLR lags VDD while it is precharged, and with a trip near
 * VDD - |Vtp| the detector alone fired SAE during power-up; pre low also clears arm there.
@@ -87,8 +87,8 @@ XMDN det RBLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ pull-down: narrow (highest
 * ('timestep too small', doc/failures.md) at tt 1.2 V in the SAE edge of a read, so the driver
 * stays inv_8
 XSG saeen pre ret_n VDD VSS sg13g2_and2_1   $ clear input, active low: precharge on or RET
-XSR armb rd arm VDD VSS sg13g2_nor2_1       $ latch, set side: rd high sets it; minimum size, off the critical path
-XSC arm armb saeen VDD VSS sg13g2_nor2b_1   $ latch, clear side: arm = saeen and not armb (clear dominates); minimum size, it loads only nand2_2 and nor2_1
+XSR armb arm rd_n VDD VSS sg13g2_nor2b_1    $ latch, set side: armb = rd_n and not arm; on the register's Q_N, whose own output inverter keeps this load off rd (a nor2_1 on rd cost 15 ps of access at tt 1.2 V)
+XSC arm armb saeen VDD VSS sg13g2_nor2b_1   $ latch, clear side: arm = saeen and not armb (clear dominates); minimum size, it loads only nand2_2 and the set side
 XSN sae_n det arm VDD VSS sg13g2_nand2_2    $ det on the input nearest the output (A); x2 drives inv_8's 2 um-class input in one stage
 XSB SAE sae_n VDD VSS sg13g2_inv_8          $ 17 sense latches, about 170 fF plus wire
 * --- array source switch: RET_N drives the footer's 40 um gate (about 60 fF); it only moves at
