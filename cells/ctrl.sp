@@ -87,7 +87,7 @@ XMDN det RBLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ pull-down: narrow (highest
 * ('timestep too small', doc/failures.md) at tt 1.2 V in the SAE edge of a read, so the driver
 * stays inv_8
 XSG saeen pre ret_n VDD VSS sg13g2_and2_1   $ clear input, active low: precharge on or RET
-XSR armb arm rd_n VDD VSS sg13g2_nor2b_1    $ latch, set side: armb = rd_n and not arm; on the register's Q_N, whose own output inverter keeps this load off rd (a nor2_1 on rd cost 15 ps of access at tt 1.2 V)
+XSR armb arm rd_n VDD VSS sg13g2_nor2b_1    $ latch, set side: armb = rd_n and not arm; on the register's Q_N, whose own output inverter keeps this load off rd (a nor2_1 on rd cost 21 ps of access at tt 1.2 V, 47 ps at tt 0.9 V 0 C)
 XSC arm armb saeen VDD VSS sg13g2_nor2b_1   $ latch, clear side: arm = saeen and not armb (clear dominates); minimum size, it loads only nand2_2 and the set side
 XSN sae_n det arm VDD VSS sg13g2_nand2_2    $ det on the input nearest the output (A); x2 drives inv_8's 2 um-class input in one stage
 XSB SAE sae_n VDD VSS sg13g2_inv_8          $ 17 sense latches, about 170 fF plus wire

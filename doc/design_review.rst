@@ -3,7 +3,7 @@ Design review table of sram16x16
 
 Every finding of the plan's design review (F1 to F7), of the second review of the plan (R1 to
 R3), of the first cut (N1 to N3), of the review of the change after the first landing (A1 to
-A5), of the step that added the model (N4, M1) and of the retention round trip and the power-up pacers (N5 to N7), with its failing case, its severity, the fix in the design (or the reason for none) and the
+A5), of the step that added the model (N4, M1), of the retention round trip and the power-up pacers (N5 to N7) and of the review of the landed design (B1), with its failing case, its severity, the fix in the design (or the reason for none) and the
 test or run that covers it. "Status" says what has been run, at which corners and on which netlist;
 until the array is extracted every figure here is from the schematic (estimated wire loads).
 Figures name their run in ``README.md`` and the notes in ``doc/``.
@@ -192,3 +192,18 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
        array's netlist and layout
      - ``tools/gen_array.tcl`` (NREP), ``layout/array.tcl``; array LVS
      - NREP replica columns in the generator and the layout (NREP = 1; 3 checked in DRC and LVS); footer drawn inside the array
+   * - B1
+     - SAE fires in a cycle with no read: with CLK stopped high (idle or write cycle) or RET
+       lowered while CLK is high, the floating replica bitline leaks past the detector's trip
+       and the latches re-decide on drooped bitlines, so Q changes without a read
+     - high
+     - SAE = det and arm; arm is a set-reset latch set by the read register and cleared by
+       precharge or RET (``cells/ctrl.sp``), off the detector -> nand2_2 -> inv_8 path
+     - ``hold_q``: 10 us CLK-high stops after a read, in an idle and in a write cycle, a 10 us
+       CLK-low stop, RET lowered with CLK high (rows ``hold_q_clk_stop``, ``hold_q_ret_fall`` at
+       ff 1.32 V 85 C, tt, ss 0.9 V); ``access``, ``shortclk``
+     - before the fix 6 of 16 and 3 of 4 flips at ff 1.32 V 85 C; after it 0 and 0 at ff and tt
+       (2026-12-25, bitcells on their schematic); at ss 0.9 V the deck stops in the supply ramp with
+       the configuration's options and with trtol 1 (the first cut of the fix: 0 and 0 with trtol 1;
+       signoff/pending); access no slower (CLK to
+       SAE 4.1032 / 4.0966 ns before / after, ss 0.9 V 85 C, 20 ps step); doc/failures.md

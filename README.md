@@ -27,7 +27,8 @@ Tcl (`layout/array.tcl`); the benches are plain ngspice decks in `benches/`.
 ```
 
 Read: CLK rise -> registers -> CS[r] low -> RWL[r] high -> the replica bitline falls past the
-detector's trip (a static inverter, near VDD - |Vtp|) -> SAE (gated by the precharge state) -> 16
+detector's trip (a static inverter, near VDD - |Vtp|) -> SAE (armed by the read register, cleared
+by precharge or RET, so a cycle with no read never fires it) -> 16
 clocked latches compare RBL with VREF -> NAND set-reset output latches -> Q. SAE ends the
 wordline; precharge returns only when CLK is low and the row is released. Write: CLK rise ->
 WREN, CS[r] low, WWL[r] high until CLK falls; then CS high, WWL low, WREN low. Retention: RET

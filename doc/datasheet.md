@@ -98,7 +98,10 @@ PRE_N  _____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\__________  precharge (PRE_N low) off
   CLK-low time must cover it. The least CLK-low time and the least cycle are not measured; the
   cycles run are 16 ns at 0.9 and 1.0 V and 10 ns from 1.1 V (every access row met at them).
 - Q holds its word until the next read's output latches change it (row toggle_hold: every Q
-  toggles and holds through the latch reset).
+  toggles and holds through the latch reset), also through a clock stopped high or low and
+  through RET's fall with CLK high: only a read arms the sense latches (rows hold_q_clk_stop,
+  hold_q_ret_fall: stops of 10 us, no flip at ff 1.32 V 85 C and tt; at ss 0.9 V the bench
+  stops in its supply ramp; longer stops and the other corners were not run).
 
 ### Write (CE = 1, WE = 1 at CLK rise)
 
@@ -176,6 +179,7 @@ CSV's first line).
 | short_clk_high_tt, _ss | 96 bits with CLK high 1 ns | 96 at tt and ss 0.9 V (`signoff sim ... shortclk`, 2026-12-25) | extracted |
 | write_1to0_read_tt | 48 bits | 48 (`signoff sim ... w1r0`, 2026-12-25) | extracted |
 | write_1to0_read_mc, write_1to0_margin0_mc | every sample right; '0' margin >= 40 mV | 20 samples at ff, fs 1.32 V and ss 0.9 V: all right, least margin 260.5 mV | schematic column, extracted line loads |
+| hold_q_clk_stop, hold_q_ret_fall | 0 flips | 0 and 0 at ff 1.32 V 85 C and tt 1.2 V; at ss 0.9 V the bench stops in its supply ramp (`signoff sim ... hold_q`, 2026-12-25; signoff/pending) | schematic cells |
 | idle_wordlines_tt, _corners | <= 0.1 V | 1.46 mV (tt), 0.81 mV (ss), 1.87 mV (ff) (`signoff sim ... w1r0`, 2026-12-25) | extracted |
 | read_margin_ss, _ff | >= 0 after the 40 mV offset budget | least 213.3 mV (ss 85 C), 215.1 mV (ss 0 C), 313.3 mV (ff) (read_margin, 2026-12-25) | schematic column |
 | vssa_lift_min, _max | 0.05 V <= lift <= 0.15 V | extracted: 0.0625 V (fs 0 C) to 0.1258 V (ss 0 C) at all ten points (vssa_lift, 2026-12-25); schematic: 0.055 to 0.129 V | extracted / schematic |

@@ -33,18 +33,21 @@ CKA (CE) and CKD (CE and WE) through the kit's clock gate.
 ## One cycle (20 ns, CLK 50 % duty in every bench unless a bench says otherwise)
 
 Read (RD = 1 after CLK rise):
-1. CLK rise: PRE_N goes high (precharge off); CKA clocks the address registers; RD rises.
+1. CLK rise: PRE_N goes high (precharge off); CKA clocks the address registers; RD rises and
+   sets the SAE arm latch (cleared only by precharge or RET: review B1).
 2. ROWEN rises, delayed in `ctrl` past the register and predecode delay: CS[r] falls.
 3. WLEN_R rises a gate chain after ROWEN: RWL[r] rises; the cell and the replica cell of row r
    discharge RBL[c] (where Q = 1) and RBLR.
-4. RBLR falls past the detector's trip (a skewed inverter, trip well below VREF): SAE rises; the
-   16 latches resolve into OUT/OUTB, which set the output latches.
+4. RBLR falls past the detector's trip (a skewed inverter, trip well below VREF): SAE = det and
+   arm rises; the 16 latches resolve into OUT/OUTB, which set the output latches.
 5. SAE resets RD (asynchronous reset of its register): WLEN_R falls, RWL[r] falls; ROWEN falls
    a delay later, CS[r] rises.
 6. Precharge returns once CLK is low and ROWEN has been low for the delay (PRE_N =
-   not(CLK low and ROWEN low delayed and RET low)); RBLR rises, SAE falls, the latches reset
-   high, the output latches hold.
-A CLK fall before step 5 changes nothing (F6): the read is timed from RD, not from CLK.
+   not(CLK low and ROWEN low delayed and RET low)); the arm latch clears, RBLR rises, SAE falls,
+   the latches reset high, the output latches hold.
+A CLK fall before step 5 changes nothing (F6): the read is timed from RD, not from CLK. A cycle
+with no read never arms SAE, so RBLR drooping while precharge is off (CLK stopped high, RET
+falling with CLK high) never re-fires the latches (B1).
 
 Write (WR = 1 after CLK rise): WREN rises; ROWEN rises (CS[r] falls); WLEN_W rises a delay after
 ROWEN (WWL[r] rises). At CLK fall ROWEN falls first (CS[r] high while WWL and the drivers still

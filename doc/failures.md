@@ -380,3 +380,49 @@ and the fix. All runs are on the schematic unless an entry says extracted.
   before the read-energy changes the same patch gave 12.1 % at tt. Cause not traced (the slower
   replica's SAE against the smaller sense and output latch at the highest supply is the first
   suspect). Not mended in this step: the fault stays as it is, a listed miss in signoff/pending.
+
+## Stopped clock and retention exit (review of the landed design, B1)
+
+- **Q rewritten in a cycle with no read (hold_q, ff 1.32 V 85 C, bitcells on their schematic with
+  the real ctrl and row decoder).** Seen (`signoff sim signoff/sram16x16.toml hold_q --corner ff`,
+  2026-12-25, the ctrl before the fix): with the configuration's options the deck (its draft, the
+  same circuit and sources) stopped at 4.1 ns in the supply ramp ('timestep too small', node vref); with `trtol=1` added to the options
+  (a scratch copy, not committed) it ran (5.4 CPU-minutes): after a read, a 10 us CLK-high stop in
+  an idle cycle flipped 2 of 4 Q, one in a write cycle 4 of 4, and RET lowered with CLK high (CLK
+  high 3 us more) 3 of 4: q_flips_clk_stop = 6 of 16, q_flips_ret_fall = 3 of 4; SAE reached
+  1.32 V inside the idle and write stops and 1.34 V after RET's fall, RBLR was at 0.010 V at the
+  end of the idle and write stops. The CLK-high stop after a read (SAE stays high to the next
+  precharge) and the 10 us CLK-low stop (precharge holds RBLR) flipped none. RBLR drooped only to
+  1.17 V in 4 us of RET (precharge and footer off), so RET's fall did not fire SAE at once; it
+  fired once RBLR passed the trip with RET low. Cause: SAE = det and pre and not RET was armed by
+  every CLK-high phase; with precharge off the replica bitline floats, its 16 off read devices
+  droop it past the detector's trip (0.80 V) about 2.3 us after the CLK rise (draft deck), SAE
+  fires and the 16 latches re-decide on drooped bitlines against VREF. Fix (cells/ctrl.sp): SAE = det and
+  arm; arm is a latch of two kit nor2b_1, set by the read register's Q_N and cleared by precharge
+  (pre low) or RET; the detector -> nand2_2 -> inv_8 path is unchanged. A first cut set the latch
+  from the register's Q through a nor2_1: its load on rd, which starts the row enable, cost 21 ps
+  of access at tt 1.2 V (1.8837 to 1.9049 ns), 47 ps at tt 0.9 V 0 C (4.2595 to 4.3061 ns) and
+  15 ps in shortclk at tt (1.8516 to 1.8665 ns); Q_N has its own output inverter in the kit's
+  dfrbp_1. With the fix (`signoff sim ... access --corner tt` and `--corner ss`, extracted array,
+  schematic periphery, 2026-12-25, before / after): tt 1.2 V 1.8837 / 1.8571 ns, tt 0.9 V 0 C
+  4.2595 / 4.2498 ns, 85 C 3.9891 / 3.9643 ns, ss 0.9 V 0 C 6.2814 / 6.1806 ns, 85 C 5.4883 /
+  5.5882 ns, hold_bits_ok 192 everywhere; shortclk at tt 96 / 96 bits, 1.8516 / 1.8566 ns. The
+  access bench's Q crossings fall inside one TMAX step (0.32 ns at 0.9 V), so its figure moves by
+  about 0.1 ns either way with any change of the step sequence: a copy of the ss 85 C deck cut
+  after the second read, with a 20 ps step and SAE saved (not committed; 14 CPU-minutes each),
+  gives CLK to SAE 4.1032 / 4.0966 ns, to RBLR at VDD/2 3.2197 / 3.2115 ns, to Q0 4.9618 /
+  4.9555 ns: the SAE edge is no slower. hold_q with the fix: 0 and 0 flips at ff 1.32 V 85 C with
+  the configuration's options (4.1 CPU-minutes; with this ctrl the deck runs through the ramp
+  there: the stop moved, N2's cause stays open) and with `trtol=1` (first cut of the fix), at tt
+  1.2 V with the configuration's options. At ss 0.9 V 0 C the first cut ran through with
+  `trtol=1` (0 and 0), but with this ctrl the deck stops in the supply ramp ('timestep too small',
+  node vref) at 18.9 ns with the configuration's options and at 11.5 ns with `trtol=1`: open
+  (signoff/pending), with TMAX tcyc/2 over the ramp as the first suspect. SAE stays under 4.1 mV
+  in every stop that ran.
+- **The first draft of hold_q counted right reads as flips.** Its check took a '0' as read only
+  when D measured at least 0 V, and D settles at -0.15 mV; a min or max `meas` over a window
+  outside the transient printed 0 rather than failing. Fix: the flip check takes the min and max
+  of Q over the saved points of each window, D at or above -0.1 V as a '0', and counts a case as
+  a flip when D is not found, the window holds fewer than two points or lies past the end of the
+  transient. The draft's step pacer was dropped with it (TMAX tcyc/2 in the stops; the
+  configuration's step control in the cycles).
