@@ -417,7 +417,9 @@ and the fix. All runs are on the schematic unless an entry says extracted.
   1.2 V with the configuration's options. At ss 0.9 V 0 C the first cut ran through with
   `trtol=1` (0 and 0), but with this ctrl the deck stops in the supply ramp ('timestep too small',
   node vref) at 18.9 ns with the configuration's options and at 11.5 ns with `trtol=1`: open
-  (signoff/pending), with TMAX tcyc/2 over the ramp as the first suspect. SAE stays under 4.1 mV
+  (signoff/pending), with TMAX tcyc/2 over the ramp as the first suspect; a scratch copy with the
+  macro benches' 100 ns ramp stopped at 56.4 ns, still in the ramp (node xbclk.net1): moved, not
+  cured. SAE stays under 4.1 mV
   in every stop that ran.
 - **The first draft of hold_q counted right reads as flips.** Its check took a '0' as read only
   when D measured at least 0 V, and D settles at -0.15 mV; a min or max `meas` over a window
