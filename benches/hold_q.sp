@@ -276,7 +276,11 @@ VW17 t_end 0 {tend/1n}
 + v(OUT3) v(OUTB3)
 + v(ws_idle) v(we_idle) v(tw_idle) v(ws_ret) v(we_ret) v(tw_ret) v(ws_read) v(we_read) v(tw_read)
 + v(ws_write) v(we_write) v(tw_write) v(ws_low) v(we_low) v(tw_low) v(t_retf) v(t_end)
-.tran 50p {tend} 0 {tcyc/2}
+* TMAX tcyc/50, the time base of every bench that clocks the macro's blocks (benches/macro_harness.sp):
+* with tcyc/2 (10 ns) the ss 0.9 V 0 C run stopped in its 20 ns supply ramp (11.5 ns, 'timestep too
+* small', node vref; doc/failures.md, step control), and a 300 ns cut of it ran through at 2 ns and 0.4 ns
+.param tmaxdiv=50
+.tran 50p {tend} 0 {tcyc/tmaxdiv}
 .control
 set num_threads=1
 run

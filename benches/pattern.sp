@@ -12,9 +12,9 @@ VDDA vdda 0 pwl(0 0 100n {vdd})
 VDRV vdrv 0 pwl(0 0 100n {vdd})
 * cycle n starts at CLK rise t0 + n tcyc; inputs change at the CLK fall before it
 VCLK s_clk 0 pulse(0 {vdd} {t0} {tr} {tr} {tcyc/2-tr} {tcyc})
-* CE falls a quarter cycle after the last CLK fall (any time before the next rise is legal): with
-* CE falling together with CLK, ngspice stopped at tt 1.2 V in the last cycle (805.7 ns; N2)
-VCE s_ce 0 pwl(0 0 {t0+1.5*tcyc} 0 {t0+1.5*tcyc+tr} {vdd} {t0+65.75*tcyc} {vdd} {t0+65.75*tcyc+tr} 0)
+* CE, as every input, changes at a CLK fall (a quarter cycle later only while the step control of
+* N2 stopped there; with trtol 1 the CLK-fall edge reads 512 at tt 1.2 V: doc/failures.md, step control)
+VCE s_ce 0 pwl(0 0 {t0+1.5*tcyc} 0 {t0+1.5*tcyc+tr} {vdd} {t0+65.5*tcyc} {vdd} {t0+65.5*tcyc+tr} 0)
 VWE s_we 0 pulse(0 {vdd} {t0+1.5*tcyc} {tr} {tr} {16*tcyc-tr} {32*tcyc})
 VRET s_ret 0 0
 * address = (n - 2) mod 16 in cycles 2..65

@@ -152,9 +152,10 @@ proc robust::run_all {runs jobs dry} {
             set cmd [concat [list /usr/bin/time -f "cpu_s %U %S" -o $BUILD/$name.time] [command $r]]
             puts "robust: $cmd"
             if {$dry} { continue }
-            set ch [open "|$cmd >& $BUILD/$name.log" r]
+            set ch [open |[concat $cmd [list 2>@1]] r]
+            set lf [open $BUILD/$name.log w]
             fconfigure $ch -blocking 0
-            fileevent $ch readable [list robust::finished $ch $name]
+            fileevent $ch readable [list robust::finished $ch $lf $name]
             incr running
         }
         if {$running} {
@@ -164,11 +165,12 @@ proc robust::run_all {runs jobs dry} {
     }
 }
 
-proc robust::finished {ch name} {
-    read $ch
+proc robust::finished {ch lf name} {
+    puts -nonewline $lf [read $ch]
     if {![eof $ch]} { return }
     fconfigure $ch -blocking 1
     catch {close $ch}
+    close $lf
     puts "robust: $name ended"
     incr ::robust::done
 }
