@@ -9,17 +9,17 @@ function automatic real p_fs(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.4816; 33: return 0.3637; 34: return 0.276; 35: return 0.228; 36: return 0.1864;
+    32: return 0.4696; 33: return 0.3393; 34: return 0.2614; 35: return 0.2117; 36: return 0.1716;
     // t_dec
-    64: return 1.454; 65: return 1.027; 66: return 0.7578; 67: return 0.6282; 68: return 0.5099;
+    64: return 1.155; 65: return 0.8395; 66: return 0.6527; 67: return 0.5351; 68: return 0.4416;
     // t_bl
-    96: return 1.508; 97: return 1.074; 98: return 0.8386; 99: return 0.6672; 100: return 0.5341;
+    96: return 1.478; 97: return 1.046; 98: return 0.8001; 99: return 0.6443; 100: return 0.5242;
     // t_sq_rise
-    128: return 0.7409; 129: return 0.5039; 130: return 0.3687; 131: return 0.3205; 132: return 0.2468;
+    128: return 0.6628; 129: return 0.4701; 130: return 0.3614; 131: return 0.2881; 132: return 0.2323;
     // t_sq_fall
-    160: return 0.6605; 161: return 0.4645; 162: return 0.3401; 163: return 0.2511; 164: return 0.2182;
+    160: return 0.5487; 161: return 0.3986; 162: return 0.3036; 163: return 0.2467; 164: return 0.1994;
     // e_read
-    192: return 1.081; 193: return 1.358; 194: return 1.656; 195: return 1.987; 196: return 2.451;
+    192: return 1.098; 193: return 1.371; 194: return 1.672; 195: return 2.007; 196: return 2.449;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;

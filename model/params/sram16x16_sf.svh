@@ -9,17 +9,17 @@ function automatic real p_sf(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.4558; 33: return 0.3166; 34: return 0.249; 35: return 0.2146; 36: return 0.1784;
+    32: return 0.4351; 33: return 0.3167; 34: return 0.2464; 35: return 0.2011; 36: return 0.1651;
     // t_dec
-    64: return 1.409; 65: return 1.033; 66: return 0.7959; 67: return 0.6249; 68: return 0.5079;
+    64: return 1.172; 65: return 0.8419; 66: return 0.6508; 67: return 0.5289; 68: return 0.4355;
     // t_bl
-    96: return 1.848; 97: return 1.203; 98: return 0.8764; 99: return 0.6986; 100: return 0.5592;
+    96: return 1.744; 97: return 1.18; 98: return 0.8705; 99: return 0.6856; 100: return 0.5471;
     // t_sq_rise
-    128: return 0.6548; 129: return 0.5087; 130: return 0.4636; 131: return 0.3163; 132: return 0.2503;
+    128: return 0.6965; 129: return 0.4893; 130: return 0.3699; 131: return 0.2955; 132: return 0.2377;
     // t_sq_fall
-    160: return 0.7247; 161: return 0.3684; 162: return 0.342; 163: return 0.2655; 164: return 0.2119;
+    160: return 0.5643; 161: return 0.3993; 162: return 0.3084; 163: return 0.2508; 164: return 0.2037;
     // e_read
-    192: return 1.078; 193: return 1.351; 194: return 1.639; 195: return 1.977; 196: return 2.433;
+    192: return 1.092; 193: return 1.364; 194: return 1.664; 195: return 1.999; 196: return 2.439;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;

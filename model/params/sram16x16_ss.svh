@@ -9,17 +9,17 @@ function automatic real p_ss(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.6037; 33: return 0.4382; 34: return 0.3336; 35: return 0.276; 36: return 0.214;
+    32: return 0.631; 33: return 0.4313; 34: return 0.3214; 35: return 0.2548; 36: return 0.2039;
     // t_dec
-    64: return 2.111; 65: return 1.351; 66: return 0.9639; 67: return 0.7878; 68: return 0.6181;
+    64: return 1.581; 65: return 1.084; 66: return 0.8075; 67: return 0.646; 68: return 0.5218;
     // t_bl
-    96: return 2.491; 97: return 1.606; 98: return 1.115; 99: return 0.9022; 100: return 0.6749;
+    96: return 2.441; 97: return 1.561; 98: return 1.107; 99: return 0.8491; 100: return 0.6612;
     // t_sq_rise
-    128: return 1.054; 129: return 0.6381; 130: return 0.4992; 131: return 0.3634; 132: return 0.2984;
+    128: return 0.9817; 129: return 0.6386; 130: return 0.4724; 131: return 0.3643; 132: return 0.2861;
     // t_sq_fall
-    160: return 0.8317; 161: return 0.5549; 162: return 0.3843; 163: return 0.3186; 164: return 0.2707;
+    160: return 0.7634; 161: return 0.5255; 162: return 0.3872; 163: return 0.3064; 164: return 0.2436;
     // e_read
-    192: return 1.063; 193: return 1.307; 194: return 1.589; 195: return 1.913; 196: return 2.348;
+    192: return 1.065; 193: return 1.331; 194: return 1.626; 195: return 1.951; 196: return 2.381;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;

@@ -9,17 +9,17 @@ function automatic real p_tt(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.4438; 33: return 0.318; 34: return 0.2636; 35: return 0.2221; 36: return 0.1844;
+    32: return 0.4356; 33: return 0.3223; 34: return 0.2529; 35: return 0.2081; 36: return 0.1709;
     // t_dec
-    64: return 1.423; 65: return 1.023; 66: return 0.7565; 67: return 0.632; 68: return 0.5153;
+    64: return 1.124; 65: return 0.8283; 66: return 0.6515; 67: return 0.5364; 68: return 0.4467;
     // t_bl
-    96: return 1.621; 97: return 1.114; 98: return 0.8669; 99: return 0.6978; 100: return 0.5535;
+    96: return 1.532; 97: return 1.085; 98: return 0.8257; 99: return 0.665; 100: return 0.5411;
     // t_sq_rise
-    128: return 0.6238; 129: return 0.5749; 130: return 0.3999; 131: return 0.3402; 132: return 0.2556;
+    128: return 0.6573; 129: return 0.4703; 130: return 0.3634; 131: return 0.2951; 132: return 0.2388;
     // t_sq_fall
-    160: return 0.6201; 161: return 0.4674; 162: return 0.3613; 163: return 0.2627; 164: return 0.2154;
+    160: return 0.5284; 161: return 0.3932; 162: return 0.3065; 163: return 0.2526; 164: return 0.2063;
     // e_read
-    192: return 1.087; 193: return 1.351; 194: return 1.659; 195: return 1.998; 196: return 2.452;
+    192: return 1.098; 193: return 1.372; 194: return 1.674; 195: return 2.008; 196: return 2.45;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;
