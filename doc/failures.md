@@ -337,6 +337,10 @@ block's runs shared the machine with others, so their CPU is rough). Trap unless
   the step control alone, about one TMAX step (0.2 ns) at the output edge. Every timing figure
   of the configuration is rerun under the new control (CI); `make robust` checks that the access
   no longer moves by more than 1 % with TMAX and reltol.
+  The block terms of the model's table moved more: at tt 0.9 V the decoder term read 1.423 ns
+  with trtol 7 and 1.124 ns with trtol 1 (t_bl 1.621 and 1.532 ns; `make model`, 2026-12-25,
+  model/params/ before and after, with the armed SAE of B1 in the second); the decoder's path
+  does not pass the B1 change, so its 21 % is the step control's.
 - **The planted replica fault is caught again.** Under trtol 1 the model's block read bench reads
   right at every supply with the replica's MR five times long (with trtol 7 it read wrong at
   1.32 V and gave no figure), and model_access reads 14.922 % against its bound of 10 % (model
