@@ -276,10 +276,11 @@ VW17 t_end 0 {tend/1n}
 + v(OUT3) v(OUTB3)
 + v(ws_idle) v(we_idle) v(tw_idle) v(ws_ret) v(we_ret) v(tw_ret) v(ws_read) v(we_read) v(tw_read)
 + v(ws_write) v(we_write) v(tw_write) v(ws_low) v(we_low) v(tw_low) v(t_retf) v(t_end)
-* TMAX tcyc/50, the time base of every bench that clocks the macro's blocks (benches/macro_harness.sp):
-* with tcyc/2 (10 ns) the ss 0.9 V 0 C run stopped in its 20 ns supply ramp (11.5 ns, 'timestep too
-* small', node vref; doc/failures.md, step control), and a 300 ns cut of it ran through at 2 ns and 0.4 ns
-.param tmaxdiv=50
+* TMAX tcyc/10 (2 ns): with tcyc/2 (10 ns) the ss 0.9 V 0 C run stopped in its 20 ns supply ramp
+* (11.5 ns, 'timestep too small', node vref); with tcyc/50, the whole-macro time base, the four
+* 10 us stops take 25,000 steps each and a run did not end in 20 minutes; at tcyc/10 every corner
+* ends in about 11 CPU-minutes (doc/failures.md, step control)
+.param tmaxdiv=10
 .tran 50p {tend} 0 {tcyc/tmaxdiv}
 .control
 set num_threads=1

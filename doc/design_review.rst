@@ -203,9 +203,8 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
        CLK-low stop, RET lowered with CLK high (rows ``hold_q_clk_stop``, ``hold_q_ret_fall`` at
        ff 1.32 V 85 C, tt, ss 0.9 V); ``access``, ``shortclk``
      - before the fix 6 of 16 and 3 of 4 flips at ff 1.32 V 85 C; after it 0 and 0 at ff and tt
-       (2026-12-25, bitcells on their schematic); at ss 0.9 V the deck stops in the supply ramp with
-       the configuration's options and with trtol 1 (the first cut of the fix: 0 and 0 with trtol 1;
-       signoff/pending); access no slower (CLK to
+       (2026-12-25, bitcells on their schematic, trtol 7); under trtol 1 with TMAX tcyc/10, 0 and 0
+       at ff 1.32 V 85 C, tt 1.2 V and ss 0.9 V 0 C (2026-12-25); access no slower (CLK to
        SAE 4.1032 / 4.0966 ns before / after, ss 0.9 V 85 C, 20 ps step); doc/failures.md
    * - B2
      - the read-energy row is met on a half-ones word (0xAAAA / 0x5555, one address bit moving);

@@ -476,7 +476,10 @@ block's runs shared the machine with others, so their CPU is rough). Trap unless
   (signoff/pending), with TMAX tcyc/2 over the ramp as the first suspect; a scratch copy with the
   macro benches' 100 ns ramp stopped at 56.4 ns, still in the ramp (node xbclk.net1): moved, not
   cured. SAE stays under 4.1 mV
-  in every stop that ran.
+  in every stop that ran. Mended with the step control of B5: under trtol 1 with the deck's TMAX
+  at tcyc/10 (2 ns; tcyc/2 stopped in the ramp, tcyc/50 did not end in 20 minutes) hold_q reads
+  0 and 0 flips at ff 1.32 V 85 C, tt 1.2 V and ss 0.9 V 0 C (`signoff sim ... hold_q --corner C
+  --at tmaxdiv=10`, 2026-12-25, after the merge of this fix; 11.0 to 11.1 CPU-minutes each).
 - **The first draft of hold_q counted right reads as flips.** Its check took a '0' as read only
   when D measured at least 0 V, and D settles at -0.15 mV; a min or max `meas` over a window
   outside the transient printed 0 rather than failing. Fix: the flip check takes the min and max
