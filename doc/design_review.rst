@@ -238,5 +238,9 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
      - the short cases (doc/failures.md); every whole-macro bench at its corners in CI; the
        seeded schedule ``tests/cases/schedule20.sp`` and the pattern at further points
        (doc/robust.md); ``make robust`` (TMAX halved and doubled, reltol 5e-4)
-     - B5_STATUS
+     - every short case ends at the time base's TMAX; the pattern reads 512 of 512 at tt, ff and fs
+       0.9 V, ss 0.9 V 85 C, ff 0.9 V 0 C, ss 0.8 V and at tt with VREF at 0.72 and 0.78 VDD, and the
+       seeded schedule 512 of 512 at tt 1.2 V, ss 0.9 V 0 C and ff 1.32 V 85 C (extracted array,
+       2026-12-25, doc/robust.md); at twice TMAX the ss 0.9 V power-up short case stops (94.8 ns;
+       doc/failures.md), ``make robust`` in doc/robust.md
 
