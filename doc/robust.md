@@ -31,3 +31,36 @@ Every run ended. With trtol 7 (the configuration before) the pattern stopped at 
 schedule at tt 1.2 V, tt with VREF at 0.72 VDD and ss 0.9 V (review B5). The pattern deck's CE
 edge, moved a quarter cycle late only because ngspice stopped at the CLK fall, is back at the CLK
 fall with every other input.
+
+## make robust: TMAX halved and doubled, reltol 5e-4
+
+`make robust` (tools/robust.tcl) runs pattern and access at tt 1.2 V 27 C, ss 0.9 V 0 C and ff
+0.9 V 85 C with the configuration's step control (`chosen`) and with TMAX halved (`--at
+tmaxdiv=100`), TMAX doubled (`--at tmaxdiv=25`) and reltol 5e-4 (a copy of the configuration).
+Runs of 2026-12-25 on the tree after the review's B1 change (commit 8d67e9f and the hold_q and
+docs commits after it: the same cells and decks; the pattern's CE still a quarter cycle after
+the last CLK fall), four to five at once while other runs shared the machine; extracted array.
+Verdicts against `chosen` at the same point (pattern: 512 of 512; access: within 1 %, the same
+hold bits).
+
+| run | figure | CPU min | against chosen |
+|---|---|---|---|
+| access tt 1.2 V, chosen | 1.7010 ns, 192 hold bits | 5.2 | - |
+| access tt 1.2 V, TMAX halved | 1.7010 ns, 192 | 6.4 | pass (+0.00 %) |
+| access tt 1.2 V, TMAX doubled | 1.6994 ns, 192 | 4.6 | pass (-0.09 %) |
+| access tt 1.2 V, reltol 5e-4 | 1.6936 ns, 192 | 6.7 | pass (-0.44 %) |
+| access ss 0.9 V, chosen | 5.6232 ns, 192 | 5.0 | - |
+| access ss 0.9 V, TMAX halved | 5.6089 ns, 192 | 5.8 | pass (-0.25 %) |
+| access ss 0.9 V, TMAX doubled | 5.6079 ns, 192 | 4.7 | pass (-0.27 %) |
+| access ss 0.9 V, reltol 5e-4 | 5.5964 ns, 192 | 6.5 | pass (-0.48 %) |
+| access ff 0.9 V, chosen | 2.5728 ns, 192 | 4.5 | - |
+| access ff 0.9 V, TMAX halved | 2.5741 ns, 192 | 5.4 | pass (+0.05 %) |
+| access ff 0.9 V, TMAX doubled | 2.5747 ns, 192 | 3.9 | pass (+0.07 %) |
+| access ff 0.9 V, reltol 5e-4 | 2.5606 ns, 192 | 5.5 | pass (-0.47 %) |
+| pattern ss 0.9 V, TMAX doubled | 512 of 512 | 27.6 | pass |
+| pattern ff 0.9 V, TMAX doubled | 512 of 512 | 24.8 | pass |
+
+The ss 0.9 V power-up that stopped the short case at twice TMAX (94.8 ns, doc/failures.md, on the
+netlist before B1's change of ctrl) ran through in the whole run at twice TMAX on this netlist; the
+margin is not shown to hold in general (the stop's cause, registers resolving from their
+power-up midpoint, is still in the circuit).
