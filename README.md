@@ -37,7 +37,7 @@ block contract is in `doc/design-notes.md`.
 
 ## Results
 
-Figures from the CI run of 2026-12-24 on a clean clone of this tree's sign-off configuration
+Figures from the CI run of 2026-12-25 from 14:21 on a clean clone (commit 6b20428, the step control of trtol 1 and the armed SAE of review B1) of this tree's sign-off configuration
 (`bash .ci/run`: `signoff run` on signoff/array.toml and signoff/sram16x16.toml; each run's
 deck, log and figures under build/signoff/), except where a line names another run. **Netlist**:
 every whole-macro and array bench simulates the **extracted array** (Magic, capacitance only,
@@ -48,26 +48,27 @@ macro.
 
 | row | limit | figure | netlist | status |
 |---|---|---|---|---|
-| function_tt | 512 bits, tt 1.2 V | 512 (`ngspice -b` on a copy of the CI deck with CE falling a quarter cycle after the last CLK fall, as now committed; the CI deck before that stopped at 805.7 ns) | extracted array | met |
-| function_corners | 512 bits, every corner, own supply | ff 512, fs 512, ss 512, sf 512, tt 512 (with the committed deck: `signoff sim ... pattern --corner C --at vdd=V` runs of each, and the tt copy above) | extracted array | met |
-| pattern_0v9 | 512 bits at 0.9 V, every corner | ss 512, sf 512; tt, ff and fs stop with 'timestep too small' in a read (655.5, 504.5, 1113.7 ns) on this netlist (`signoff sim signoff/sram16x16.toml pattern`, 2026-12-25; the netlist before the read-energy changes read 512 at all five, CI run of 2026-12-24; doc/failures.md) | extracted array | pending |
-| pattern_0v8_ss (stretch) | 512 bits, ss 0.8 V | ngspice stops at 357.8 ns ('timestep too small', a write cycle; same run as pattern_0v9) | extracted array | unmet (stretch, gates nothing) |
-| t_access | <= 8 ns, ss 0.9 V, 0 and 85 C | 6.281 ns (0 C), 5.488 ns (85 C) (`signoff sim signoff/sram16x16.toml access`, 2026-12-25, this tree; tt 1.884 ns, ff 1.301 ns) | extracted array | met (plan target 6 ns: 0.28 ns over at 0 C) |
+| function_tt | 512 bits, tt 1.2 V | 512 | extracted array | met |
+| function_corners | 512 bits, every corner, own supply | tt 512, ss 512, ff 512, sf 512, fs 512 | extracted array | met |
+| pattern_0v9 | 512 bits at 0.9 V at tt, ff, fs (ss, sf in function_corners) | tt 512, ff 512, fs 512 (with trtol 7 tt, ff and fs stopped with 'timestep too small'; doc/failures.md, step control; more 0.9 V points in doc/robust.md) | extracted array | met |
+| pattern_0v8_ss (stretch) | 512 bits, ss 0.8 V | 512 | extracted array | met |
+| t_access | <= 8 ns, ss 0.9 V, 0 and 85 C | 5.6232 ns (0 C), 4.986 ns (85 C); tt 1.2 V 1.701 ns, ff 1.32 V 1.197 ns (the access bench's own points) | extracted array | met (plan target 6 ns: met) |
 | hsnm_mean, hsnm_sigma, goal | mean - 4 sigma >= 50 mV at 0.7 V, VSSA at its bound 0.15 V | worst mean 0.2100 V (fs 85 C), worst sigma 10.0 mV (sf 0 C): 0.170 V | bitcell schematic, 5 corners x 0/85 C x 50 samples | met |
-| wm_mean, wm_sigma, goal | mean - 4 sigma >= 100 mV at 0.9 V | worst mean 0.2847 V (ss 0 C), worst sigma 22.7 mV: 0.194 V | bitcell schematic, same | met |
-| i_retention | <= 600 pA a bit, ff 0.7 V 85 C | 299.1 pA (checkerboard; VSSA 0.110 V, settled: slope -0.07 mV/us) | extracted array | met (target 450 pA) |
-| e_read | <= 2 pJ, tt 1.2 V | 1.956 pJ (control and registers 0.895, sense and output 0.590, array 0.326, decoder 0.145 pJ; `signoff sim signoff/sram16x16.toml energy --corner tt`, 2026-12-25, this tree; the CI run above, before the register and control change, gave 2.387 pJ) | extracted array | met (plan target 1.6 pJ: pending) |
-| model_access | <= 10 %, tt (plan target 5 % at every corner) | 0.441 % at tt (model 1.892 ns, transistors 1.8837 ns; `signoff sim signoff/sram16x16.toml model --corner tt`, 2026-12-25, this netlist; e_read model 1.998 pJ); the other corners on the netlist before the register and control change: ss 1.54, ff 1.90, sf 1.68, fs 0.10 % (2026-12-24) | model against extracted array | met |
+| wm_mean, wm_sigma, goal | mean - 4 sigma >= 100 mV at 0.9 V | worst mean 0.2847 V (ss 0 C), worst sigma 22.8 mV (ff 85 C): 0.194 V | bitcell schematic, same | met |
+| i_retention | <= 600 pA a bit, ff 0.7 V 85 C | 299.2 pA (checkerboard, the worst pattern) | extracted array | met (target 450 pA) |
+| e_read | <= 2 pJ, tt 1.2 V | 1.982 pJ (control and registers 0.938, sense and output 0.572, array 0.327, decoder 0.145 pJ) | extracted array | met (plan target 1.6 pJ: pending) |
+| model_access | <= 10 %, tt (plan target 5 % at every corner) | 0.235 % at tt (model 1.705 ns, transistors 1.701 ns); `make model` at the other corners, 2026-12-25 on the same netlist: ss 0.21, ff 0.426, sf 0.052, fs 0.344 % | model against extracted array | met |
 | words_tt (own, R1) | 512 bits | 512 | extracted array | met |
 | toggle_hold_tt, _corners (own, F1) | 192 bits | tt, ff 1.32 V, ss 0.9 V: 192 each | extracted array | met |
-| short_clk_high_tt, _ss (own, F6) | 96 bits | 96 at tt (access 1.852 ns) and ss 0.9 V (5.999 ns against 1 ns of CLK high) (`signoff sim ... shortclk`, 2026-12-25) | extracted array | met |
+| short_clk_high_tt, _ss (own, F6) | 96 bits | 96 at tt (access 1.702 ns) and ss 0.9 V (5.616 ns against 1 ns of CLK high) | extracted array | met |
 | write_1to0_read_tt (own, F7) | 48 bits | 48 | extracted array | met |
-| write_1to0_read_mc, write_1to0_margin0_mc (own, F7) | every sample right; '0' margin >= 40 mV | 20 samples each at ff, fs 1.32 V and ss 0.9 V: all right, least margin 258.9 mV (ss) (`signoff sim ... w1r0_col`, 2026-12-25) | column: cell schematics, extracted loads | met |
-| idle_wordlines_tt, _corners (own, R2) | <= 0.1 V | 1.46 mV (tt), 0.81 mV (ss), 1.87 mV (ff) (`signoff sim ... w1r0`, 2026-12-25; 48 bits at each) | extracted array | met |
-| read_margin_ss, read_margin_ff (own) | >= 0 after the 40 mV offset budget, every sample | least 213.3 mV (ss 85 C), 215.1 (ss 0 C), 313.3 (ff), 10 samples each (`signoff sim ... read_margin`, 2026-12-25) | column: schematic | met |
-| vssa_lift_min, vssa_lift_max (own, A1, A2) | 0.05 V <= lift <= 0.15 V | all ten points (five corners, 0 and 85 C, three patterns): lowest 0.0625 V (fs 0 C), highest 0.1258 V (ss 0 C), drift at most 2.8 mV (`signoff sim ... vssa_lift --at vdd=0.7 --at temp=T`, 2026-12-25, with the bench's power-up step pacers, doc/failures.md N4) | extracted array | met |
+| hold_q_clk_stop, hold_q_ret_fall (own, B1) | 0 flips | 0 and 0 at ff 1.32 V 85 C, tt 1.2 V and ss 0.9 V 0 C (before the armed SAE: 6 of 16 and 3 of 4 at ff; doc/failures.md) | column: cell schematics, real ctrl and row decoder | met |
+| write_1to0_read_mc, write_1to0_margin0_mc (own, F7) | every sample right; '0' margin >= 40 mV | 20 samples each at ff, fs 1.32 V and ss 0.9 V: all right, least margin 260.65 mV (ss) | column: cell schematics, extracted loads | met |
+| idle_wordlines_tt, _corners (own, R2) | <= 0.1 V | 1.71 mV (tt), 0.99 mV (ss), 2.45 mV (ff); 48 bits at each | extracted array | met |
+| read_margin_ss, read_margin_ff (own) | >= 0 after the 40 mV offset budget, every sample | least 212.98 mV (ss 85 C), 306.91 mV (ff), 10 samples each | column: schematic | met |
+| vssa_lift_min, vssa_lift_max (own, A1, A2) | 0.05 V <= lift <= 0.15 V | all ten points (five corners, 0 and 85 C, three patterns): lowest 0.0625 V (fs 0 C), highest 0.1269 V (ss 0 C) (with the bench's power-up step pacers, doc/failures.md N4) | extracted array | met |
 | vssa_bounce (own, A4) | <= 30 mV, ff 1.32 V 0 C | 17.7 mV | extracted array | met |
-| retention_round_trip_tt, _ff (own, A3) | 256 bits | tt 1.2 V 256, ff 1.32 V 85 C 256 (`signoff sim signoff/sram16x16.toml rettrip --corner C`, 2026-12-25; 11.4 and 11.3 CPU-minutes; largest step in the clocked windows 0.181 and 0.175 ns, in the hold 10 ns); at tt VSSA stays at -0.091 V through the 3 us hold (no lift builds at 27 C within it), so only the ff row reads back from the lifted state | extracted array | met |
+| retention_round_trip_tt, _ff (own, A3) | 256 bits | tt 1.2 V 256, ff 1.32 V 85 C 256 (with the bench's step pacer); at tt VSSA stays below VSS through the 3 us hold, so only the ff row reads back from the lifted state | extracted array | met |
 | rbl_half (array configuration) | <= 1.5 ns | tt 0.280, ss 0.932, ff 0.212, sf 0.748, fs 0.209 ns | extracted array | met; DRC 0, LVS match, planted layout fault caught: SIGNOFF PASS |
 | LU.b, wide-metal spacing (array configuration) | kit bounds | LU 13.74 um (bound 20), Metal1 0.36 um (0.22), Metal2 0.50 um (0.24) | drawn array | met |
 
@@ -76,7 +77,7 @@ and footer 70.2 x 59.4 um (doc/layout.md); detector trip 0.50 V at ss 0.9 V 0 C,
 (doc/notes-read.md); lift 0.055 to 0.129 V over every corner, temperature and pattern on the
 schematic (doc/notes-footer.md). The crossings (`make crossings`, 2026-12-25) ran once: 22 runs, each to its end and within its budget (doc/crossings.md); the wire-load crossings do not reach the extracted array (pending).
 
-CI time: the clean-clone run of 2026-12-25 from 06:56 (`.ci/run`, 8 cores, on the commit before this line) took 68 minutes for make test and printed 361.3 CPU-minutes; the budget is 200 CPU-minutes: not met (signoff/pending, ci_cpu_budget). It ended SIGNOFF OPEN: 27 of 28 spec rows met (pattern_0v9 open) and the planted fault replica_read_device_long a listed miss (signoff/pending); an earlier run the same day (from 05:49, 370.1 CPU-minutes) ended FAIL on that fault before it was listed.
+CI time: the clean-clone run of 2026-12-25 from 14:21 (`.ci/run`, 8 cores, commit 6b20428; the commits after it change docs and the pending list only) took 103 minutes for make test and printed 694.6 CPU-minutes, with the step control of trtol 1 (about 1.7 times the CPU of a whole-macro run with trtol 7) and the hold_q bench; the limits are 60 minutes and 200 CPU-minutes: neither is met (signoff/pending, ci_time). It ended SIGNOFF PASS on both configurations: every spec row met (30 of 30 items), both planted faults caught.
 
 ## Ports and timing
 

@@ -3,7 +3,7 @@
 16 words x 16 bits, synchronous, one port, on IHP SG13G2 (sg13_lv devices only). First cut: every
 figure names the run that made it and whether it is **extracted** (the drawn array extracted by
 Magic, capacitance only, with the periphery on its schematic: the periphery is not drawn),
-**schematic** or **model**. The whole-macro figures come from `signoff sim` runs of 2026-12-25 on
+**schematic** or **model**. The rows' table below names its runs: most from the CI run of 2026-12-25 from 14:21 (commit 6b20428, step control trtol 1; with trtol 7 before it the access at tt 1.2 V read 10 % longer, doc/failures.md, step control; the text's figures outside the tables and the sweeps are from trtol 7). Other whole-macro figures come from `signoff sim` runs of 2026-12-25 on
 this netlist (with the input-register, control and sense changes of the read-energy work), named
 in each row; the recorded sweeps and plots (doc/sweeps) are from the netlist before those changes
 and are to be remade (`make sweeps` then `make datasheet`).
@@ -155,11 +155,11 @@ CSV's first line).
 
 | row | condition | limit | figure | run | netlist | status |
 |---|---|---|---|---|---|---|
-| function_tt | checkerboard and inverse, 16 words each, tt 1.2 V 27 C | 512 bits | 512 | `signoff sim ... pattern`, 2026-12-25 | extracted | met |
-| function_corners | as function_tt, each corner at its own supply and temperature | 512 bits | ff 512, fs 512, ss 512, sf 512, tt 512 | `signoff sim ... pattern`, 2026-12-25 | extracted | met |
-| pattern_0v9 | as function_tt at 0.9 V, every corner | 512 bits | ss, sf 512; tt, ff, fs: no figure, 'timestep too small' in a read (655.5, 504.5, 1113.7 ns) | `signoff sim ... pattern`, 2026-12-25 | extracted | **pending** (doc/failures.md) |
-| pattern_0v8_ss (stretch) | as function_tt, ss 0.8 V | 512 bits | no figure: ngspice stops at 357.8 ns ('timestep too small', a write cycle) | `signoff sim ... pattern`, 2026-12-25 | extracted | unmet (stretch, gates nothing) |
-| t_access | CLK rise to last Q, ss 0.9 V, 0 and 85 C | <= 8 ns | 6.281 ns (0 C), 5.488 ns (85 C); sweeps (netlist before the register and control change): 6.097 ns (0 C) | `signoff sim ... access`, 2026-12-25; sweeps `access_ss` | extracted | met (plan target 6 ns: over at 0 C) |
+| function_tt | checkerboard and inverse, 16 words each, tt 1.2 V 27 C | 512 bits | 512 | CI 2026-12-25 (14:21, commit 6b20428) | extracted | met |
+| function_corners | as function_tt, each corner at its own supply and temperature | 512 bits | ff 512, fs 512, ss 512, sf 512, tt 512 | CI 2026-12-25 (14:21, commit 6b20428) | extracted | met |
+| pattern_0v9 | as function_tt at 0.9 V, tt, ff, fs (ss, sf at 0.9 V in function_corners) | 512 bits | tt 512, ff 512, fs 512 | CI 2026-12-25 (14:21, commit 6b20428) | extracted | met |
+| pattern_0v8_ss (stretch) | as function_tt, ss 0.8 V | 512 bits | 512 | CI 2026-12-25 (14:21, commit 6b20428) | extracted | met (stretch) |
+| t_access | CLK rise to last Q, ss 0.9 V, 0 and 85 C | <= 8 ns | 5.6232 ns (0 C), 4.986 ns (85 C); sweeps (trtol 7, an older netlist): 6.097 ns (0 C) | CI 2026-12-25 (14:21, commit 6b20428); sweeps `access_ss` | extracted | met (plan target 6 ns: met) |
 | hsnm_mean | hold margin at 0.7 V, VSSA at its bound 0.15 V, 50 samples, every corner, 0 and 85 C | >= 0.05 V | worst 0.2100 V (fs 85 C) | CI | schematic (bitcell) | met |
 | hsnm_sigma | as hsnm_mean | <= 0.075 V | worst 0.0100 V (sf 0 C) | CI | schematic (bitcell) | met |
 | goal hsnm_mean - 4 hsnm_sigma | worst mean less 4 x worst sigma | >= 0.05 V | 0.170 V | CI | schematic (bitcell) | met |
@@ -167,8 +167,8 @@ CSV's first line).
 | wm_sigma | as wm_mean | <= 0.2 V | worst 0.0227 V; sweeps: 0.0224 V (ss 0 C) | CI; sweeps `wm_ss` | schematic (bitcell) | met |
 | goal wm_mean - 4 wm_sigma | worst mean less 4 x worst sigma | >= 0.1 V | 0.194 V | CI | schematic (bitcell) | met |
 | i_retention | leakage a bit, read port included, worst stored pattern, ff 0.7 V 85 C | <= 600 pA | 299.1 pA (checkerboard; VSSA 0.110 V); sweeps: 299.1 pA | CI; sweeps `retention_ff` | extracted (array, precharge, write drivers) | met (target 450 pA) |
-| e_read | read energy a 16-bit word, tt 1.2 V | <= 2 pJ | 1.956 pJ (control and registers 0.895, sense and output 0.590, array 0.326, decoder 0.145 pJ) | `signoff sim signoff/sram16x16.toml energy --corner tt`, 2026-12-25 | extracted | met (plan target 1.6 pJ: pending) |
-| model_access | model's read access against the extracted macro's, tt | <= 10 % | 0.441 % (model 1.892 ns, transistors 1.8837 ns) | `signoff sim signoff/sram16x16.toml model --corner tt`, 2026-12-25 | model against extracted | met |
+| e_read | read energy a 16-bit word, tt 1.2 V | <= 2 pJ | 1.982 pJ (control and registers 0.938, sense and output 0.572, array 0.327, decoder 0.145 pJ) | CI 2026-12-25 (14:21, commit 6b20428) | extracted | met (plan target 1.6 pJ: pending) |
+| model_access | model's read access against the extracted macro's, tt | <= 10 % | 0.235 % (model 1.705 ns, transistors 1.701 ns) | CI 2026-12-25 (14:21, commit 6b20428) | model against extracted | met |
 
 ### The project's own rows (not locked), for reference
 
@@ -176,12 +176,12 @@ CSV's first line).
 |---|---|---|---|
 | words_tt | 512 bits (distinct words) | 512 (`signoff sim ... words`, 2026-12-25) | extracted |
 | toggle_hold_tt, _corners | 192 bits | tt, ff 1.32 V, ss 0.9 V: 192 each (`signoff sim ... access`, 2026-12-25); sweeps: 192 at all 15 access points | extracted |
-| short_clk_high_tt, _ss | 96 bits with CLK high 1 ns | 96 at tt and ss 0.9 V (`signoff sim ... shortclk`, 2026-12-25) | extracted |
+| short_clk_high_tt, _ss | 96 bits with CLK high 1 ns | 96 at tt and ss 0.9 V (access 5.616 ns) (CI 2026-12-25 (14:21, commit 6b20428)) | extracted |
 | write_1to0_read_tt | 48 bits | 48 (`signoff sim ... w1r0`, 2026-12-25) | extracted |
 | write_1to0_read_mc, write_1to0_margin0_mc | every sample right; '0' margin >= 40 mV | 20 samples at ff, fs 1.32 V and ss 0.9 V: all right, least margin 260.5 mV | schematic column, extracted line loads |
-| hold_q_clk_stop, hold_q_ret_fall | 0 flips | 0 and 0 at ff 1.32 V 85 C and tt 1.2 V; at ss 0.9 V the bench stops in its supply ramp (`signoff sim ... hold_q`, 2026-12-25; signoff/pending) | schematic cells |
-| idle_wordlines_tt, _corners | <= 0.1 V | 1.46 mV (tt), 0.81 mV (ss), 1.87 mV (ff) (`signoff sim ... w1r0`, 2026-12-25) | extracted |
-| read_margin_ss, _ff | >= 0 after the 40 mV offset budget | least 213.3 mV (ss 85 C), 215.1 mV (ss 0 C), 313.3 mV (ff) (read_margin, 2026-12-25) | schematic column |
+| hold_q_clk_stop, hold_q_ret_fall | 0 flips | 0 and 0 at ff 1.32 V 85 C, tt 1.2 V and ss 0.9 V 0 C (CI 2026-12-25 (14:21, commit 6b20428)) | schematic column, real ctrl and row decoder |
+| idle_wordlines_tt, _corners | <= 0.1 V | 1.71 mV (tt), 0.99 mV (ss), 2.45 mV (ff) (CI 2026-12-25 (14:21, commit 6b20428)) | extracted |
+| read_margin_ss, _ff | >= 0 after the 40 mV offset budget | least 212.98 mV (ss 85 C), 306.91 mV (ff) (CI 2026-12-25 (14:21, commit 6b20428)) | schematic column |
 | vssa_lift_min, _max | 0.05 V <= lift <= 0.15 V | extracted: 0.0625 V (fs 0 C) to 0.1258 V (ss 0 C) at all ten points (vssa_lift, 2026-12-25); schematic: 0.055 to 0.129 V | extracted / schematic |
 | vssa_bounce | <= 30 mV, ff 1.32 V 0 C | 17.7 mV | extracted |
 | retention_round_trip_tt, _ff | 256 bits | 256 at tt 1.2 V and ff 1.32 V 85 C (rettrip, 2026-12-25) | extracted |
