@@ -59,6 +59,18 @@ hold bits).
 | access ff 0.9 V, reltol 5e-4 | 2.5606 ns, 192 | 5.5 | pass (-0.47 %) |
 | pattern ss 0.9 V, TMAX doubled | 512 of 512 | 27.6 | pass |
 | pattern ff 0.9 V, TMAX doubled | 512 of 512 | 24.8 | pass |
+| pattern tt 1.2 V, TMAX doubled | 512 of 512 | 30.0 | pass |
+| pattern tt 1.2 V, TMAX halved | 512 of 512 | 34.9 | pass |
+| pattern ss 0.9 V, TMAX halved | 512 of 512 | 32.8 | pass |
+| pattern ff 0.9 V, TMAX halved | 512 of 512 | 31.0 | pass |
+| pattern ss 0.9 V, reltol 5e-4 | 512 of 512 | 38.9 | pass |
+| pattern ff 0.9 V, reltol 5e-4 | 512 of 512 | 36.2 | pass |
+| pattern tt 1.2 V, reltol 5e-4 | not recorded: still running when this record was written | - | not run to its end |
+
+The pattern's `chosen` runs are the CI run's (2026-12-25 from 14:21, commit 6b20428): function_tt
+at tt 1.2 V, function_corners at ss 0.9 V and pattern_0v9 at ff 0.9 V, 512 of 512 each. The
+pattern runs at TMAX halved and reltol 5e-4 and at twice TMAX at tt ran on the tree after that
+run (the pattern's CE back at the CLK fall, as in CI), seven at once on 8 cores.
 
 The ss 0.9 V power-up that stopped the short case at twice TMAX (94.8 ns, doc/failures.md, on the
 netlist before B1's change of ctrl) ran through in the whole run at twice TMAX on this netlist; the
