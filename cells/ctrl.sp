@@ -83,9 +83,10 @@ XMDN det RBLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ pull-down: narrow (highest
 * pre gates out the supply ramp: RBLR lags VDD while it is precharged, and with a trip near
 * VDD - |Vtp| the detector alone fired SAE during power-up; pre low also clears arm there.
 * SAE carries 17 latches (about 10 fF each) and switches in every read; an inv_4 would save
-* about 25 fJ a read at tt 1.2 V for 22 ps of access at ss, but with it the pattern bench stopped
-* ('timestep too small', doc/failures.md) at tt 1.2 V in the SAE edge of a read, so the driver
-* stays inv_8
+* about 25 fJ a read at tt 1.2 V for 22 ps of access at ss; it was dropped when the pattern bench
+* stopped with it under the earlier step control (trtol 7; doc/failures.md), a reason that is not a
+* design one: the inv_4 has not been run under trtol 1 yet (signoff/pending, sae_driver_revisit),
+* so the driver stays inv_8 until it is
 XSG saeen pre ret_n VDD VSS sg13g2_and2_1   $ clear input, active low: precharge on or RET
 XSR armb arm rd_n VDD VSS sg13g2_nor2b_1    $ latch, set side: armb = rd_n and not arm; on the register's Q_N, whose own output inverter keeps this load off rd (a nor2_1 on rd cost 21 ps of access at tt 1.2 V, 47 ps at tt 0.9 V 0 C)
 XSC arm armb saeen VDD VSS sg13g2_nor2b_1   $ latch, clear side: arm = saeen and not armb (clear dominates); minimum size, it loads only nand2_2 and the set side
