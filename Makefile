@@ -39,7 +39,7 @@ layout:
 signoff: netlists layout model-table
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
-	  $(SIGNOFF) run $$c | tee build/signoff-$$(basename $$c .toml).log; \
+	  MODEL_JOBS=$(MODEL_JOBS) $(SIGNOFF) run $$c | tee build/signoff-$$(basename $$c .toml).log; \
 	  last=$$(tail -n 1 build/signoff-$$(basename $$c .toml).log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$c: $$last"; exit 1;; esac; \
 	done; echo "== signoff/pending"; cat signoff/pending
@@ -119,6 +119,12 @@ doc/img/write_margin.png: doc/sweeps/wm.csv tools/plot.tcl
 # printed side by side), copied to model/params/ (about 10 CPU-minutes a corner; MODEL_CORNERS=tt
 # for one).
 MODEL_CORNERS ?= tt ss ff sf fs
+# The model bench's runs side by side (tools/model_params.tcl, model::jobs): its five read benches
+# and leak bench, and beside them the whole-macro access (about 1 and 5 minutes a run, one ngspice
+# thread each). In the sign-off the `model` row then holds up to seven processes for its first
+# minute in one of signoff's slots; the table before the sign-off and the faults at its end have
+# the cores to themselves. MODEL_JOBS=1 runs them one after another.
+MODEL_JOBS ?= 6
 .PHONY: model model-tb model-table
 # The table at tt that signoff/sram16x16.toml's [[rebuilt]] holds equal to model/params/ (built
 # before `signoff run`, which compares it before running any bench).
@@ -128,7 +134,7 @@ MODEL_CORNERS ?= tt ss ff sf fs
 # the model bench's line 'model: table written to' (printed only when every block run gave its
 # figures) and a non-empty table are what must hold.
 model-table: netlists layout
-	-MODEL_TABLE_ONLY=1 $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model-table/tt
+	-MODEL_JOBS=$(MODEL_JOBS) MODEL_TABLE_ONLY=1 $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model-table/tt
 	@grep -q '^model: table written to' build/model-table/tt/spec/model/tt/command.log
 	@test -s build/model-table/tt/spec/model/tt/sram16x16_tt.svh
 model-tb:
@@ -140,6 +146,6 @@ model-tb:
 
 model: netlists layout
 	@set -e; for c in $(MODEL_CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) model --corner $$c --out build/model/$$c; \
+	  MODEL_JOBS=$(MODEL_JOBS) $(SIGNOFF) sim $(CONFIG) model --corner $$c --out build/model/$$c; \
 	  cp build/model/$$c/spec/model/$$c/sram16x16_$$c.svh model/params/; \
 	done

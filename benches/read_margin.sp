@@ -161,7 +161,9 @@ XOL15 o15 ob15 q15 vdd 0 outlatch
 + v(xctrl.det) v(xc15.q) v(xc15.x) v(VSSA)
 .control
 set num_threads=1
-tran 10p 180n 0 50p
+* TMAX tcyc/50 (0.4 ns at the bench's 20 ns cycle), the time base's rule of every whole-macro
+* bench (benches/macro_harness.sp); runs at 50 ps and 0.2 ns beside it: doc/failures.md
+tran 10p 180n 0 0.4n
 set wr_singlescale
 set wr_vecnames
 wrdata rm.txt v(CLK) v(SAE) v(RBL) v(RBLR) v(VREF) v(OUT) v(OUTB) v(RWL15) v(PRE_N) v(xctrl.det)
@@ -210,7 +212,8 @@ let margin0_mv = m0*1000 - vos4_mv
 if (q3 lt vh) or (m1 lt -0.5)
   let margin1_mv = -999
 end
-if (q6 gt vh) or (q6 lt 0) or (m0 lt -0.5)
+* q6 is -1 when its measure found nothing; a right '0' may sit a few nV under 0 V (trap's ringing)
+if (q6 gt vh) or (q6 lt -0.5) or (m0 lt -0.5)
   let margin0_mv = -999
 end
 let read_margin_mv = margin1_mv

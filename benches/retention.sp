@@ -3,7 +3,10 @@ retention: array leakage a bit in retention (RET_N low, footer off, lines floati
 * higher), then RET_N low and VDD = VDDA ramped to vdd; the lift of VSSA settles in a transient. i_bit_pa =
 * (I(VDDA) + I(write-driver VDD)) / 256 over the last tavg, worst of all-0, all-1, checkerboard; it fails if VSSA still moves.
 * Bench-only step pacers hold the step near 3 ns through the power-up and 0.5 ns through the writes, where
-* the run stopped on the extracted array (see the pacers below; doc/failures.md N4).
+* the run stopped on the extracted array (see the pacers below; doc/failures.md N4). Under the
+* configuration's trtol 1 the same power-up in vssa_lift still stops without them (tt, ss, sf and
+* fs at 0 C, sf at 85 C); this bench's ff 85 C runs through without them and its other points were
+* not cut again (doc/failures.md, step control), so they stay.
 .include cells/array.sp
 .param vw={max(0.9, vdd)} ev=0 od=0
 * supplies: VDDA (array + precharge), VDDW (write drivers), VDRV (bench drivers only);

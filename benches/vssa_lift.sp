@@ -1,11 +1,13 @@
 vssa_lift: lift of the array source (VSSA) in retention, the DC crossing of the array's leakage and the footer's current
 * Full array (16 x 17, footer inside) with 17 precharge and 16 write drivers; each pattern written from a supply ramp,
-* then RET_N low, lines floating, VDD = VDDA = vdd; a source on VSSA steps 20 mV to 0.30 V (ts each): its current, array
+* then RET_N low, lines floating, VDD = VDDA = vdd; a source on VSSA steps 20 mV to 0.18 V (ts each): its current, array
 * leakage minus switch and clamp, crosses zero at the lift. vssa_lift_v: highest, vssa_lift_low_v: lowest of the patterns;
 * a pattern with no crossing, or with a stored state lost, fails both (9 and -1). vssa_lift_drift_*_mv: how far the
 * crossing moved between 40-80 % and 80-100 % of its step (floating lines still settling).
 * Bench-only step pacers hold the step near 3 ns through the power-up and 0.5 ns through the writes, where
-* the run stopped on the extracted array (see the pacers below; doc/failures.md N4).
+* the run stopped on the extracted array (see the pacers below; doc/failures.md N4). Under the
+* configuration's trtol 1 the power-up still stops without them (tt, ss, sf and fs at 0 C, sf at
+* 85 C; doc/failures.md, step control), so they stay.
 .include cells/array.sp
 .param vw={max(0.9, vdd)} ev=0 od=0 ts=5u
 * supplies: VDDA (array + precharge), VDDW (write drivers), VDRV (bench drivers only);
@@ -175,8 +177,10 @@ XWD12 d12 wren wbl12 wblb12 vddw 0 wdrv
 XWD13 d13 wren wbl13 wblb13 vddw 0 wdrv
 XWD14 d14 wren wbl14 wblb14 vddw 0 wdrv
 XWD15 d15 wren wbl15 wblb15 vddw 0 wdrv
-* VSSA probe: 0 while the states are written and the supply settles (footer on, then off), then 15 steps
-* of 20 mV from 2 us, each held ts (10 ns edges); i(VSSAP) = array leakage - (footer + clamp) current
+* VSSA probe: 0 while the states are written and the supply settles (footer on, then off), then 9 steps
+* of 20 mV from 2 us, each held ts (10 ns edges); i(VSSAP) = array leakage - (footer + clamp) current.
+* 0.18 V is the last step: the rows' bound is 0.15 V, so a lift above 0.18 V fails as no crossing (9),
+* the same verdict as a figure; the steps to 0.30 V cost 39 % of the run and decided nothing
 VSSAP vssa 0 PWL(0 0 2u 0 {2u+10n} 0.02
 + {2u+1*ts} 0.02 {2u+1*ts+10n} 0.04
 + {2u+2*ts} 0.04 {2u+2*ts+10n} 0.06
@@ -185,18 +189,12 @@ VSSAP vssa 0 PWL(0 0 2u 0 {2u+10n} 0.02
 + {2u+5*ts} 0.10 {2u+5*ts+10n} 0.12
 + {2u+6*ts} 0.12 {2u+6*ts+10n} 0.14
 + {2u+7*ts} 0.14 {2u+7*ts+10n} 0.16
-+ {2u+8*ts} 0.16 {2u+8*ts+10n} 0.18
-+ {2u+9*ts} 0.18 {2u+9*ts+10n} 0.20
-+ {2u+10*ts} 0.20 {2u+10*ts+10n} 0.22
-+ {2u+11*ts} 0.22 {2u+11*ts+10n} 0.24
-+ {2u+12*ts} 0.24 {2u+12*ts+10n} 0.26
-+ {2u+13*ts} 0.26 {2u+13*ts+10n} 0.28
-+ {2u+14*ts} 0.28 {2u+14*ts+10n} 0.30)
++ {2u+8*ts} 0.16 {2u+8*ts+10n} 0.18)
 .save i(VSSAP) v(vssa) v(vdda) v(ret_n) v(wbl0) v(wblb0) v(rbl0) v(rbl1) v(xarr.xr0c0.q) v(xarr.xr0c1.q) v(xarr.xr1c0.q) v(xarr.xr1c1.q) v(xarr.xr7c8.q) v(xarr.xr8c8.q) v(xarr.xr15c14.q) v(xarr.xr15c15.q)
 .control
 set num_threads=1
 * step schedule: nst steps of dv, each held tsv (alterparam keeps the deck's PWL in step with it)
-let nst = 15
+let nst = 9
 let dv = 0.02
 let tsv = 5e-6
 alterparam ts = $&tsv

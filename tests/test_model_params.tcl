@@ -425,6 +425,70 @@ test post-1.2 {a bench without a post, or no such bench, fails} -body {
     list [catch {modelbench::bench_post $text hsnm} m1] $m1 [catch {modelbench::bench_post $text nosuch} m2] $m2
 } -result {1 {bench hsnm has no post command} 1 {no [[bench]] named nosuch}}
 
+
+# ---- block runs side by side (model::run_decks, model::jobs) ---------------------------------
+# A stand-in `ngspice` (a Tcl script first on PATH) copies its deck's first line to run.log, after
+# a pause read from the deck's second line; a deck whose first line says 'stop' logs a step-control
+# stop, one that says 'crash' exits 1. Each result must come back under its own key.
+set fakebin [file join $tmp fakebin]
+file mkdir $fakebin
+set f [open [file join $fakebin ngspice] w]
+puts $f {#!/usr/bin/env tclsh
+set f [open run.sp]
+set first [gets $f]
+set pause [gets $f]
+close $f
+after $pause
+puts $first
+if {$first eq "stop"} { puts "doAnalyses: TRAN:  Timestep too small; time = 1e-07" }
+if {$first eq "crash"} { exit 1 }}
+close $f
+file attributes [file join $fakebin ngspice] -permissions 0755
+
+proc fake_runs {jobs decks} {
+    set old $::env(PATH)
+    set ::env(PATH) "$::fakebin:$old"
+    set runs {}
+    set k 0
+    foreach {first pause} $decks {
+        lappend runs [list key$k [file join $::tmp runs d$k] "$first\n$pause"]
+        incr k
+    }
+    set code [catch {model::run_decks $runs $jobs} res]
+    set ::env(PATH) $old
+    if {$code} { error $res }
+    set out {}
+    dict for {key r} $res {
+        lassign $r c log
+        lappend out $key $c [string trim [lindex [split $log \n] 0]]
+    }
+    return $out
+}
+
+test jobs-1.1 {three decks, two at once, the slow one first: each log under its own key} -body {
+    fake_runs 2 {alpha 300 beta 0 gamma 100}
+} -result {key0 0 alpha key1 0 beta key2 0 gamma}
+
+test jobs-1.2 {a stop and a crash are errors of their own run only} -body {
+    set r [fake_runs 3 {stop 0 fine 0 crash 0}]
+    lassign $r k0 c0 m0 k1 c1 m1 k2 c2 m2
+    list $k0 $c0 [string match "*Timestep too small*" $m0] $k1 $c1 $m1 $k2 $c2 [string match "*exited with an error*" $m2]
+} -result {key0 1 1 key1 0 fine key2 1 1}
+
+test jobs-1.3 {MODEL_JOBS: unset is 1; a number is taken; garbled, zero or negative fail} -body {
+    set r {}
+    set had [info exists ::env(MODEL_JOBS)]
+    if {$had} { set keep $::env(MODEL_JOBS) }
+    unset -nocomplain ::env(MODEL_JOBS)
+    lappend r [model::jobs]
+    foreach v {6 x 0 -2 2.5} {
+        set ::env(MODEL_JOBS) $v
+        lappend r [catch {model::jobs} m]
+    }
+    if {$had} { set ::env(MODEL_JOBS) $keep } else { unset ::env(MODEL_JOBS) }
+    set r
+} -result {1 0 1 1 1 1}
+
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests
 if {$failed} { exit 1 }

@@ -98,10 +98,25 @@ proc modelbench::model_access {dir pdir corner vdd} {
     return $out
 }
 
-proc modelbench::transistor_access {dir header_text netlist vdd} {
-    variable CONFIG
+# The whole-macro access deck at the corner, started (model::start_deck); returns {dir pipe}.
+proc modelbench::start_access {dir header_text netlist vdd} {
     set adir [file join $dir access]
-    model::run_deck $adir [model::compose benches/access.sp $header_text $netlist $vdd]
+    return [list $adir [model::start_deck $adir [model::compose benches/access.sp $header_text $netlist $vdd]]]
+}
+
+# Stops a run of start_access that is no longer wanted (a step before it failed) and waits for it.
+proc modelbench::stop_run {run} {
+    lassign $run adir ch
+    foreach p [pid $ch] { catch {exec kill $p} }
+    catch {close $ch}
+}
+
+# Waits for the access run of start_access and measures it with the access bench's own `post`
+# command from the configuration; returns t_access_ns.
+proc modelbench::finish_access {run} {
+    variable CONFIG
+    lassign $run adir ch
+    model::finish_deck $adir $ch
     set f [open $CONFIG r]
     set post [bench_post [read $f] access]
     close $f
@@ -126,29 +141,41 @@ proc modelbench::main {} {
     set header [read $f]
     close $f
 
-    # 1. block benches -> the table
-    lassign [model::measure $dir $header_path $netlist] reads leak caps
-    set table [file join $dir sram16x16_$corner.svh]
-    set f [open $table w]
-    puts -nonewline $f [model::svh $corner [model::env SIGNOFF_PROCESS] [model::env SIGNOFF_TEMP] $reads $leak]
-    close $f
-    puts "model: table written to $table"
+    set table_only [expr {[info exists ::env(MODEL_TABLE_ONLY)] && $::env(MODEL_TABLE_ONLY) eq "1"}]
+    # with MODEL_JOBS above 1 the whole-macro access of step 3 runs beside the block benches of
+    # step 1 (it needs no table); a failure before step 3 stops it
+    set arun {}
+    if {!$table_only && [model::jobs] > 1} { set arun [start_access $dir $header $netlist $vdd] }
+    set t0 [clock milliseconds]
+    if {[catch {
+        # 1. block benches -> the table
+        lassign [model::measure $dir $header_path $netlist] reads leak caps
+        set table [file join $dir sram16x16_$corner.svh]
+        set f [open $table w]
+        puts -nonewline $f [model::svh $corner [model::env SIGNOFF_PROCESS] [model::env SIGNOFF_TEMP] $reads $leak]
+        close $f
+        puts "model: table written to $table"
+        if {!$table_only} {
+            # 2. the model's access in Icarus with that table
+            set pdir [params_dir $dir $corner $table]
+            set out [model_access $dir $pdir $corner $vdd]
+            figure $out t_access_model_ns
+        }
+    } res opts]} {
+        if {$arun ne ""} { stop_run $arun }
+        return -options $opts $res
+    }
     # `make model-table` wants the table alone (signoff's [[rebuilt]] compares it before any bench
     # runs); the model's access and the whole-macro access are then left to the `model` row's run
-    if {[info exists ::env(MODEL_TABLE_ONLY)] && $::env(MODEL_TABLE_ONLY) eq "1"} {
+    if {$table_only} {
         puts "model: MODEL_TABLE_ONLY=1: the table alone; no access figures (steps 2 to 4 not run)"
         return
     }
 
-    # 2. the model's access in Icarus with that table
-    set pdir [params_dir $dir $corner $table]
-    set out [model_access $dir $pdir $corner $vdd]
-    figure $out t_access_model_ns
-
     # 3. the transistors' whole-macro access at the same corner
-    set t0 [clock milliseconds]
-    set tt [transistor_access $dir $header $netlist $vdd]
-    puts [format "model: whole-macro access bench (%.0f s)" [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    if {$arun eq ""} { set arun [start_access $dir $header $netlist $vdd] }
+    set tt [finish_access $arun]
+    puts [format "model: whole-macro access bench (ended %.0f s after step 1 began)" [expr {([clock milliseconds] - $t0) / 1000.0}]]
 
     # 4. the figures
     puts [join [report $reads $vdd $out $tt] \n]

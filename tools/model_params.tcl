@@ -384,10 +384,26 @@ proc model::compose {deck_path header_text netlist_path vdd {extra {}}} {
     return [join $out \n]
 }
 
-# Runs ngspice on run.sp in dir; fails on a non-zero exit or an error in the log. Returns the log.
-proc model::ngspice {dir} {
-    set code [catch {exec ngspice -b run.sp >& [file join $dir run.log] << "" } msg]
+# ngspice on DIR/run.sp, started in DIR (its log DIR/run.log) and left running: returns the pipe
+# that model::finish_deck closes (opened for writing, so that ngspice's output can go to its log;
+# closing it ends ngspice's empty input). Several decks may run at once (model::run_decks).
+proc model::start_deck {dir text} {
+    file mkdir $dir
+    set f [open [file join $dir run.sp] w]
+    puts $f $text
+    close $f
     set cwd [pwd]
+    cd $dir
+    set code [catch {open "|ngspice -b run.sp >& run.log" w} ch opts]
+    cd $cwd
+    if {$code} { return -options $opts $ch }
+    return $ch
+}
+
+# Waits for the run behind the pipe CH (model::start_deck); fails on a non-zero exit or an error
+# in DIR/run.log. Returns the log.
+proc model::finish_deck {dir ch} {
+    set code [catch {close $ch} msg]
     set f [open [file join $dir run.log] r]
     set log [read $f]
     close $f
@@ -399,16 +415,39 @@ proc model::ngspice {dir} {
 }
 
 proc model::run_deck {dir text} {
-    file mkdir $dir
-    set f [open [file join $dir run.sp] w]
-    puts $f $text
-    close $f
-    set cwd [pwd]
-    cd $dir
-    set code [catch {ngspice .} res opts]
-    cd $cwd
-    if {$code} { return -options $opts $res }
-    return $res
+    return [finish_deck $dir [start_deck $dir $text]]
+}
+
+# How many block runs model::run_decks keeps going at once: MODEL_JOBS (a whole number from 1),
+# 1 when it is not set. One ngspice thread a run; the Makefile sets it where cores are free.
+proc model::jobs {} {
+    if {![info exists ::env(MODEL_JOBS)]} { return 1 }
+    set n $::env(MODEL_JOBS)
+    if {![string is integer -strict $n] || $n < 1} { error "MODEL_JOBS must be a whole number from 1, not '$n'" }
+    return $n
+}
+
+# Runs the decks of RUNS, a list of {key dir text}, at most JOBS at once, and returns a dict
+# key -> {code result}: code 0 with the log, or 1 with the error of that run. Every run started
+# is waited for, whatever the others did.
+proc model::run_decks {runs jobs} {
+    set out [dict create]
+    for {set i 0} {$i < [llength $runs]} {incr i $jobs} {
+        set started {}
+        foreach r [lrange $runs $i [expr {$i + $jobs - 1}]] {
+            lassign $r key dir text
+            if {[catch {start_deck $dir $text} ch]} {
+                dict set out $key [list 1 $ch]
+            } else {
+                lappend started $key $dir $ch
+            }
+        }
+        foreach {key dir ch} $started {
+            set code [catch {finish_deck $dir $ch} res]
+            dict set out $key [list $code $res]
+        }
+    }
+    return $out
 }
 
 # ---- the table file --------------------------------------------------------------------------
@@ -513,37 +552,46 @@ proc model::measure {dir header_path netlist_path {log stdout}} {
     set extra {}
     dict for {n c} $caps { lappend extra ".param c_[string tolower $n]=[format %.5g $c]" }
     puts $log "model: extracted line loads (fF): [join [lmap {n c} $caps {format %s=%.2f $n [expr {$c * 1e15}]}] {, }]"
+    # the read benches at every supply and the leak bench, MODEL_JOBS at once (model::jobs)
+    set runs {}
+    foreach v $VPOINTS {
+        lappend runs [list $v [file join $dir model_read_v[pname $v]] [compose benches/model_read.sp $header $cells $v $extra]]
+    }
+    set dleak [file join $dir model_leak]
+    lappend runs [list leak $dleak [compose benches/model_leak.sp $header $cells 0.7]]
+    set t0 [clock milliseconds]
+    set done [run_decks $runs [jobs]]
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set reads [dict create]
     set wrong {}
     foreach v $VPOINTS {
         set d [file join $dir model_read_v[pname $v]]
-        set t0 [clock milliseconds]
         # one run at the configuration's step control; a stop ('timestep too small') is an error
-        set code [catch {run_deck $d [compose benches/model_read.sp $header $cells $v $extra]} msg]
+        lassign [dict get $done $v] code msg
         if {$code} { error "read bench at $v V: $msg (logs in $d)" }
-        # a read gone wrong at this point is kept and the other points run on (each is printed);
-        # anything else stops the measure here
+        # a read gone wrong at this point is kept and the other points are read on (each is
+        # printed); anything else stops the measure here
         lassign [read_point $v [file join $d read.txt] $log] right terms
         if {!$right} {
             lappend wrong "at $v V: $terms"
             continue
         }
         dict set reads $v $terms
-        puts $log [format "model: read bench at %s V (%.0f s): t_reg %.4f, t_dec %.4f, t_bl %.4f, t_sq rise %.4f / fall %.4f ns; access rise %.4f / fall %.4f ns; e_read %.4f pJ" \
-            $v [expr {([clock milliseconds] - $t0) / 1000.0}] \
+        puts $log [format "model: read bench at %s V (runs of this step: %.0f s): t_reg %.4f, t_dec %.4f, t_bl %.4f, t_sq rise %.4f / fall %.4f ns; access rise %.4f / fall %.4f ns; e_read %.4f pJ" \
+            $v $secs \
             [expr {[dict get $terms t_reg] * 1e9}] [expr {[dict get $terms t_dec] * 1e9}] [expr {[dict get $terms t_bl] * 1e9}] \
             [expr {[dict get $terms t_sq_rise] * 1e9}] [expr {[dict get $terms t_sq_fall] * 1e9}] \
             [expr {[dict get $terms t_access_rise] * 1e9}] [expr {[dict get $terms t_access_fall] * 1e9}] \
             [expr {[dict get $terms e_read] * 1e12}]]
     }
-    # no table without every point's read: the leak bench is not run
+    # no table without every point's read: the leak bench's figures are not read then
     wrong_reads $wrong
-    set d [file join $dir model_leak]
-    set t0 [clock milliseconds]
-    run_deck $d [compose benches/model_leak.sp $header $cells 0.7]
+    set d $dleak
+    lassign [dict get $done leak] code msg
+    if {$code} { error "leak bench: $msg (logs in $d)" }
     set leak [leak_table [read_wrdata [file join $d leak.txt] v-sweep]]
-    puts $log [format "model: leak bench (%.0f s): i_bit %.2f pA at 0.7 V 85 C, %.2f pA at 0.7 V 0 C; array %.3f nA at 0.7 V 85 C" \
-        [expr {([clock milliseconds] - $t0) / 1000.0}] [lindex [dict get $leak 0.7,85] 0] [lindex [dict get $leak 0.7,0] 0] [lindex [dict get $leak 0.7,85] 1]]
+    puts $log [format "model: leak bench (runs of this step: %.0f s): i_bit %.2f pA at 0.7 V 85 C, %.2f pA at 0.7 V 0 C; array %.3f nA at 0.7 V 85 C" \
+        $secs [lindex [dict get $leak 0.7,85] 0] [lindex [dict get $leak 0.7,0] 0] [lindex [dict get $leak 0.7,85] 1]]
     return [list $reads $leak $caps]
 }
 

@@ -292,6 +292,21 @@ and the fix. All runs are on the schematic unless an entry says extracted.
   and sample 8 at ff gave no '0' margin (its measure window missed). Cause: the decision is a
   race of tens of ps that a 100 ps step can jump; two samples were no test of it. Fix: back to
   50 ps, as in the CI run before, where all 30 runs held.
+- **A right '0' read counted as wrong (read_margin, ss 0 C sample 1, TMAX 0.2 and 0.4 ns, schematic
+  column).** Seen while cutting the bench's CPU: margin0_mv -999 at both step limits, where 50 ps
+  read 221.7 mV. Q was 0 at -98 nV: the bench took any Q under 0 V for the sign of a measure that
+  found nothing (its default is -1), and trap's ringing leaves a right '0' a few uV either side
+  of 0 V (q6 from -9.6 to +5.2 uV over ten samples at ss 0 C). Fix: only a Q under -0.5 V is
+  'not found'. The -999 of sample 4 at ss 0 C in the 100 ps run above may have been this check
+  rather than a wrong read; that run's logs were not kept, so it is not shown either way.
+- **The read-margin bench's TMAX follows the time base (tcyc/50 = 0.4 ns; runs of 2026-12-25,
+  `signoff sim -j 3 signoff/sram16x16.toml read_margin --samples 10`, schematic column, under
+  trtol 1).** Against the 50 ps runs of the CI run of 2026-12-25 from 14:21, sample by sample:
+  ss 0 C worst 217.18 mV (50 ps: 216.57), each '0' margin within 2.2 mV and each '1' margin
+  within 3.7 mV; ss 85 C worst 212.38 mV (212.98), within 2.2 and 7.0 mV; ff 85 C worst 307.91 mV
+  (306.91), within 2.3 and 12.6 mV.
+  CPU: 56 s a run against about 100 s. The margins move by a few mV with the step, as a margin
+  does; the rows' bound (0 mV) is 212 mV away.
 
 ## Step control (review B5)
 
@@ -331,6 +346,17 @@ block's runs shared the machine with others, so their CPU is rough). Trap unless
   twice TMAX stays a known margin of this choice: `make robust` runs TMAX doubled and records it.
   Gear is not taken (it damps a latch's growing mode at large steps; N2).
 - **Retired with it:** the model bench's retries at other step limits (tcyc/80, tcyc/37).
+- **Kept: the power-up pacers of vssa_lift and retention (trtol 1 does not carry them).** Short
+  cases cut by `tests/cases/powerup_cut.tcl` from the run decks of the CI run of 2026-12-25 from
+  14:21 (all three patterns, to 1.3 us, pacers out, trtol 1; 30 cases, 19 to 28 CPU-s each):
+  vssa_lift stops in the power-up at tt 0 C (0.419 us), ss 0 C (0.541 us), sf 0 C (0.425 us),
+  sf 85 C (0.382 us) and fs 0 C (0.457 us), every pattern alike; it runs through at tt, ss, ff
+  and fs 85 C and ff 0 C, and retention at ff 85 C runs through. With trtol 7 the same points
+  stopped (N4 above): the power-up's pA to nA currents are under the error estimate's floor at
+  either trtol, so the step still grows to TMAX (50 ns) there. The pacers stay as they are.
+  rettrip's pacer is of another kind: it holds the time base's tcyc/50 in the clocked windows
+  while TMAX is tcyc over the 4 us excursion (at tcyc/50 throughout its hold alone would take
+  about 20000 steps in place of about 400), so it is kept for the time base, not for a stop.
 - **Figures moved with the step control.** The whole-macro access at tt 1.2 V 27 C read 1.8837 ns
   with trtol 7 (`signoff sim ... access --corner tt`, 2026-12-25, before the change) and 1.7029 ns
   with trtol 1 (the model bench's whole-macro access run, same netlist, 2026-12-25): 10 % from
