@@ -242,5 +242,7 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
        0.9 V, ss 0.9 V 85 C, ff 0.9 V 0 C, ss 0.8 V and at tt with VREF at 0.72 and 0.78 VDD, and the
        seeded schedule 512 of 512 at tt 1.2 V, ss 0.9 V 0 C and ff 1.32 V 85 C (extracted array,
        2026-12-25, doc/robust.md); at twice TMAX the ss 0.9 V power-up short case stops (94.8 ns;
-       doc/failures.md), ``make robust`` in doc/robust.md
+       doc/failures.md); ``make robust``: all 21 runs end, the pattern reads 512 of 512 in each of
+       its nine, the access is within 0.48 % of the chosen control in each of its twelve
+       (doc/robust.md)
 

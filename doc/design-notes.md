@@ -129,3 +129,12 @@ project learned about ngspice on this kit's PSP netlists, each from a run named 
   chgtol 1e-15 on top of it twice that again.
 - Gear (BDF2) damps a latch's growing mode at large steps, so a latch can sit at its metastable
   point until the step collapses (N2): not used for the macro.
+- Where a whole-macro run's time goes (pattern deck at tt 1.2 V cut to 350 ns, `rusage all`,
+  2026-12-25, extracted array, periphery schematic): 4216 PSP instances (array 2187, input
+  registers 451, row decoder 407, control 248, sense 192, write drivers 190, output latches 160,
+  bench drivers and loads about 320) and 12439 extracted R and C; 14491 equations; 4094 accepted
+  and 901 rejected points, 3.7 Newton iterations a point; 458 s, of which device load 386 s
+  (20.6 ms an iteration), factor 50 s, solve 5 s. In the full run's 10 ns cycles about 130 of
+  170 points fall within 1.5 ns after each clock edge (steps of about 23 ps), the rest at TMAX.
+  So a pattern run costs about 25 to 30 CPU-minutes whatever the idle time, and nine of them
+  (the locked function rows) fill eight cores twice.

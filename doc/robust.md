@@ -65,12 +65,15 @@ hold bits).
 | pattern ff 0.9 V, TMAX halved | 512 of 512 | 31.0 | pass |
 | pattern ss 0.9 V, reltol 5e-4 | 512 of 512 | 38.9 | pass |
 | pattern ff 0.9 V, reltol 5e-4 | 512 of 512 | 36.2 | pass |
-| pattern tt 1.2 V, reltol 5e-4 | not recorded: still running when this record was written | - | not run to its end |
+| pattern tt 1.2 V, reltol 5e-4 | 512 of 512 | 35.2 | pass |
 
 The pattern's `chosen` runs are the CI run's (2026-12-25 from 14:21, commit 6b20428): function_tt
 at tt 1.2 V, function_corners at ss 0.9 V and pattern_0v9 at ff 0.9 V, 512 of 512 each. The
 pattern runs at TMAX halved and reltol 5e-4 and at twice TMAX at tt ran on the tree after that
-run (the pattern's CE back at the CLK fall, as in CI), seven at once on 8 cores.
+run (the pattern's CE back at the CLK fall, as in CI), seven at once on 8 cores; the one at tt
+with reltol 5e-4 was run again alone on the same tree on 2026-12-25 from 18:31
+(`tclsh tools/robust.tcl -j 1 run pattern_tt_1.2V_reltol_5e-4`, beside six to twelve other
+simulations on the machine).
 
 The ss 0.9 V power-up that stopped the short case at twice TMAX (94.8 ns, doc/failures.md, on the
 netlist before B1's change of ctrl) ran through in the whole run at twice TMAX on this netlist; the
