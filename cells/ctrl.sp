@@ -79,19 +79,20 @@ XMDN det RBLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ pull-down: narrow (highest
 * re-decided on drooped bitlines. Armed by the read, SAE fires only in a read; it stays high to
 * the next precharge as before, so Q holds through a clock stopped in either phase and RET's fall.
 * arm settles two gates after the read register, long before RBLR reaches the trip, so the
-* critical path stays det -> nand2_2 -> inv_8 (a nand3_1 there cost 0.45 ns at ss 0.9 V 0 C).
+* critical path stays det -> nand2_2 -> inv_4 (a nand3_1 there cost 0.45 ns at ss 0.9 V 0 C).
 * pre gates out the supply ramp: RBLR lags VDD while it is precharged, and with a trip near
 * VDD - |Vtp| the detector alone fired SAE during power-up; pre low also clears arm there.
-* SAE carries 17 latches (about 10 fF each) and switches in every read; an inv_4 would save
-* about 25 fJ a read at tt 1.2 V for 22 ps of access at ss; it was dropped when the pattern bench
-* stopped with it under the earlier step control (trtol 7; doc/failures.md), a reason that is not a
-* design one: the inv_4 has not been run under trtol 1 yet (signoff/pending, sae_driver_revisit),
-* so the driver stays inv_8 until it is
+* SAE carries 17 latches (about 10 fF each) and switches in every read. An inv_4 drives it: against
+* the inv_8 it saves 25 fJ a read at tt 1.2 V (energy 1.9568 against 1.9818 pJ) for 89 ps of access
+* at ss 0.9 V 0 C (5.7122 against 5.6232 ns; extracted array, 2026-12-25), and the energy row has
+* 18 fJ of room at 2 pJ where the access has 2.4 ns at 8 ns. The inv_8 stood only while the
+* pattern stopped with the inv_4 under trtol 7 (doc/failures.md); under trtol 1 the inv_4 reads
+* 512 of 512 at all nine pattern points.
 XSG saeen pre ret_n VDD VSS sg13g2_and2_1   $ clear input, active low: precharge on or RET
 XSR armb arm rd_n VDD VSS sg13g2_nor2b_1    $ latch, set side: armb = rd_n and not arm; on the register's Q_N, whose own output inverter keeps this load off rd (a nor2_1 on rd cost 21 ps of access at tt 1.2 V, 47 ps at tt 0.9 V 0 C)
 XSC arm armb saeen VDD VSS sg13g2_nor2b_1   $ latch, clear side: arm = saeen and not armb (clear dominates); minimum size, it loads only nand2_2 and the set side
-XSN sae_n det arm VDD VSS sg13g2_nand2_2    $ det on the input nearest the output (A); x2 drives inv_8's 2 um-class input in one stage
-XSB SAE sae_n VDD VSS sg13g2_inv_8          $ 17 sense latches, about 170 fF plus wire
+XSN sae_n det arm VDD VSS sg13g2_nand2_2    $ det on the input nearest the output (A); x2 for a sharp edge into the driver
+XSB SAE sae_n VDD VSS sg13g2_inv_4          $ 17 sense latches, about 170 fF plus wire (inv_4: see above)
 * --- array source switch: RET_N drives the footer's 40 um gate (about 60 fF); it only moves at
 *     retention entry and exit, so a small inverter suffices
 XRNB RET_N RET VDD VSS sg13g2_inv_2

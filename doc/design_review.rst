@@ -234,7 +234,11 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
        crosses a regenerative event (registers resolving after the ramp, SAE's edge)
      - critical
      - one configuration-wide step control chosen on short cases: trap, KLU, trtol 1, TMAX
-       tcyc/50 (reason and cost in ``signoff/sram16x16.toml`` and doc/failures.md, "Step control")
+       tcyc/50 (reason and cost in ``signoff/sram16x16.toml`` and doc/failures.md, "Step control");
+       the choices made because ngspice stopped, revisited: the pattern deck's CE edge back at the
+       CLK fall, the SAE driver an inv_4 (25 fJ a read less; 512 of 512 at all nine pattern
+       points), the model bench's retries retired; the power-up pacers of vssa_lift and retention
+       kept (without them the power-up still stops at five of the ten lift points)
      - the short cases (doc/failures.md); every whole-macro bench at its corners in CI; the
        seeded schedule ``tests/cases/schedule20.sp`` and the pattern at further points
        (doc/robust.md); ``make robust`` (TMAX halved and doubled, reltol 5e-4)

@@ -9,17 +9,17 @@ function automatic real p_ff(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.3003; 33: return 0.2383; 34: return 0.1957; 35: return 0.1664; 36: return 0.142;
+    32: return 0.3013; 33: return 0.2383; 34: return 0.1954; 35: return 0.1663; 36: return 0.142;
     // t_dec
-    64: return 0.8082; 65: return 0.6404; 66: return 0.529; 67: return 0.4525; 68: return 0.3872;
+    64: return 0.8086; 65: return 0.6381; 66: return 0.529; 67: return 0.452; 68: return 0.3872;
     // t_bl
-    96: return 1.018; 97: return 0.7933; 98: return 0.6472; 99: return 0.5471; 100: return 0.4662;
+    96: return 1.026; 97: return 0.8004; 98: return 0.6578; 99: return 0.5593; 100: return 0.4773;
     // t_sq_rise
-    128: return 0.4569; 129: return 0.3553; 130: return 0.2905; 131: return 0.2456; 132: return 0.2061;
+    128: return 0.474; 129: return 0.3718; 130: return 0.3001; 131: return 0.2497; 132: return 0.2074;
     // t_sq_fall
-    160: return 0.3826; 161: return 0.3026; 162: return 0.2485; 163: return 0.2114; 164: return 0.1791;
+    160: return 0.4077; 161: return 0.3193; 162: return 0.2608; 163: return 0.2185; 164: return 0.1834;
     // e_read
-    192: return 1.159; 193: return 1.445; 194: return 1.756; 195: return 2.111; 196: return 2.58;
+    192: return 1.145; 193: return 1.427; 194: return 1.737; 195: return 2.087; 196: return 2.556;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;

@@ -9,17 +9,17 @@ function automatic real p_fs(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.4696; 33: return 0.3393; 34: return 0.2614; 35: return 0.2117; 36: return 0.1716;
+    32: return 0.4704; 33: return 0.3395; 34: return 0.2612; 35: return 0.2114; 36: return 0.1719;
     // t_dec
-    64: return 1.155; 65: return 0.8395; 66: return 0.6527; 67: return 0.5351; 68: return 0.4416;
+    64: return 1.154; 65: return 0.8393; 66: return 0.6527; 67: return 0.5351; 68: return 0.4417;
     // t_bl
-    96: return 1.478; 97: return 1.046; 98: return 0.8001; 99: return 0.6443; 100: return 0.5242;
+    96: return 1.501; 97: return 1.07; 98: return 0.8201; 99: return 0.6647; 100: return 0.5437;
     // t_sq_rise
-    128: return 0.6628; 129: return 0.4701; 130: return 0.3614; 131: return 0.2881; 132: return 0.2323;
+    128: return 0.7138; 129: return 0.5075; 130: return 0.3859; 131: return 0.3038; 132: return 0.2418;
     // t_sq_fall
-    160: return 0.5487; 161: return 0.3986; 162: return 0.3036; 163: return 0.2467; 164: return 0.1994;
+    160: return 0.6063; 161: return 0.437; 162: return 0.3336; 163: return 0.2651; 164: return 0.2121;
     // e_read
-    192: return 1.098; 193: return 1.371; 194: return 1.672; 195: return 2.007; 196: return 2.449;
+    192: return 1.083; 193: return 1.354; 194: return 1.651; 195: return 1.981; 196: return 2.418;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;

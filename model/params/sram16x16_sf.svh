@@ -9,17 +9,17 @@ function automatic real p_sf(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.4351; 33: return 0.3167; 34: return 0.2464; 35: return 0.2011; 36: return 0.1651;
+    32: return 0.4338; 33: return 0.3163; 34: return 0.2466; 35: return 0.2009; 36: return 0.165;
     // t_dec
-    64: return 1.172; 65: return 0.8419; 66: return 0.6508; 67: return 0.5289; 68: return 0.4355;
+    64: return 1.169; 65: return 0.8421; 66: return 0.6519; 67: return 0.5294; 68: return 0.4355;
     // t_bl
-    96: return 1.744; 97: return 1.18; 98: return 0.8705; 99: return 0.6856; 100: return 0.5471;
+    96: return 1.729; 97: return 1.173; 98: return 0.8707; 99: return 0.6884; 100: return 0.5517;
     // t_sq_rise
-    128: return 0.6965; 129: return 0.4893; 130: return 0.3699; 131: return 0.2955; 132: return 0.2377;
+    128: return 0.7489; 129: return 0.5206; 130: return 0.3953; 131: return 0.3133; 132: return 0.2488;
     // t_sq_fall
-    160: return 0.5643; 161: return 0.3993; 162: return 0.3084; 163: return 0.2508; 164: return 0.2037;
+    160: return 0.6076; 161: return 0.4341; 162: return 0.3337; 163: return 0.2684; 164: return 0.2164;
     // e_read
-    192: return 1.092; 193: return 1.364; 194: return 1.664; 195: return 1.999; 196: return 2.439;
+    192: return 1.078; 193: return 1.347; 194: return 1.645; 195: return 1.974; 196: return 2.408;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;

@@ -9,17 +9,17 @@ function automatic real p_ss(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.631; 33: return 0.4313; 34: return 0.3214; 35: return 0.2548; 36: return 0.2039;
+    32: return 0.6309; 33: return 0.4314; 34: return 0.3216; 35: return 0.2556; 36: return 0.204;
     // t_dec
-    64: return 1.581; 65: return 1.084; 66: return 0.8075; 67: return 0.646; 68: return 0.5218;
+    64: return 1.578; 65: return 1.083; 66: return 0.8082; 67: return 0.6455; 68: return 0.5218;
     // t_bl
-    96: return 2.441; 97: return 1.561; 98: return 1.107; 99: return 0.8491; 100: return 0.6612;
+    96: return 2.449; 97: return 1.569; 98: return 1.119; 99: return 0.8621; 100: return 0.6763;
     // t_sq_rise
-    128: return 0.9817; 129: return 0.6386; 130: return 0.4724; 131: return 0.3643; 132: return 0.2861;
+    128: return 1.06; 129: return 0.6921; 130: return 0.5078; 131: return 0.3873; 132: return 0.2996;
     // t_sq_fall
-    160: return 0.7634; 161: return 0.5255; 162: return 0.3872; 163: return 0.3064; 164: return 0.2436;
+    160: return 0.8597; 161: return 0.5783; 162: return 0.4287; 163: return 0.3338; 164: return 0.2642;
     // e_read
-    192: return 1.065; 193: return 1.331; 194: return 1.626; 195: return 1.951; 196: return 2.381;
+    192: return 1.052; 193: return 1.313; 194: return 1.605; 195: return 1.925; 196: return 2.349;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;

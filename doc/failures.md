@@ -428,6 +428,13 @@ block's runs shared the machine with others, so their CPU is rough). Trap unless
   +/- 10 mV, and takes 62 instead of 37 points with chgtol = 1e-17. The same tt and ss decks with
   `chgtol=1e-16` ran through the stops (2.4x the CPU time). Fix in this cut: SAE stays on the
   inv_8; with it both patterns read 512 of 512.
+  Revisited under the configuration's trtol 1 (review B5; `signoff sim ... pattern` on a copy of
+  the tree with the inv_4, 2026-12-25, extracted array): 512 of 512 at all nine pattern points (tt
+  1.2 V, ss 0.9 V 0 C, ff 1.32 V 85 C, sf 0.9 V 0 C, fs 1.32 V 0 C; tt, ff and fs at 0.9 V; ss 0.8
+  V), 24 to 28 CPU-minutes a run; hold_q at ff 0 flips; energy at tt 1.2 V 1.9568 pJ (1.9818 with
+  the inv_8, CI run of 2026-12-25 from 14:21); access at ss 0.9 V 0 C 5.7122 ns (5.6232). The
+  inv_8 stood only for the simulator; on the figures the inv_4 is taken (cells/ctrl.sp): the
+  energy row has 18 fJ of room, the access 2.4 ns.
 - **Behavioural data sources moved a stop (pattern, tt 1.2 V, extracted array; N2).** Tried as a
   CPU lever: the pattern and words decks' 16 kit XOR/XNOR data gates (160 PSP devices of the
   bench) replaced by behavioural bench sources feeding the same kit buffers. Seen: 'timestep too

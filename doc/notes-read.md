@@ -178,7 +178,8 @@ The steps:
 - e4, sense side: output-latch devices 0.6 to 0.4 um, its driver 1.2/0.6 to 0.8/0.4 um (0.05 pJ);
   the sense latch's reset PMOS 0.5 to 0.3 um (outputs) and 0.3 to 0.2 um (drains), less SAE load
   (0.03 pJ); SAE from an inv_4 (0.025 pJ). With the inv_4 the pattern bench stopped ('timestep
-  too small', doc/failures.md), so e5 keeps the inv_8.
+  too small', doc/failures.md), so e5 keeps the inv_8. Under trtol 1 the inv_4 reads 512 of 512
+  at all nine pattern points and is taken (cells/ctrl.sp; doc/failures.md, 2026-12-25).
 
 Finer split of e5 (a debugging copy of the run deck with each element of ctrl and inreg on its
 own top-level source; the parts add up to e_ctrl_pj within 1 fJ), fJ a read:
