@@ -9,6 +9,11 @@ control's commits; the same cells and benches, ctrl before the review's B1 chang
 CE falling a quarter cycle after the last CLK fall); CPU minutes are user + system of the run
 from /usr/bin/time, one ngspice thread, six to eight runs at once on 8 cores.
 
+Every run here drove SAE from the inv_8. The inv_4 that drives it since commit 7238cd0 ran the
+pattern at all nine of its points under the same control (512 of 512 each, doc/failures.md, "The
+pattern bench stopped with a smaller SAE driver"); the schedules and `make robust` were not run
+again on it.
+
 ## Schedules and points of issue B5
 
 | run | point | figure | CPU min |
