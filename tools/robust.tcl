@@ -169,9 +169,11 @@ proc robust::finished {ch lf name} {
     puts -nonewline $lf [read $ch]
     if {![eof $ch]} { return }
     fconfigure $ch -blocking 1
-    catch {close $ch}
+    # a non-zero exit (a row the run did not meet, or a crash) is printed; the verdict is collect's,
+    # from the run's log and folder, where a run that gave no bench line is an error
+    set code [catch {close $ch} msg]
     close $lf
-    puts "robust: $name ended"
+    puts "robust: $name ended[expr {$code ? " with a non-zero exit ([string trim $msg]); collect reads its log" : ""}]"
     incr ::robust::done
 }
 
