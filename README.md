@@ -37,7 +37,7 @@ block contract is in `doc/design-notes.md`.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 from 14:21 on a clean clone (commit 6b20428, the step control of trtol 1 and the armed SAE of review B1) of this tree's sign-off configuration
+Figures from the CI run of 2026-12-25 from 19:49 on a clean clone (commit 7238cd0: the step control of trtol 1, the armed SAE of review B1, SAE from an inv_4) of this tree's sign-off configuration
 (`bash .ci/run`: `signoff run` on signoff/array.toml and signoff/sram16x16.toml; each run's
 deck, log and figures under build/signoff/), except where a line names another run. **Netlist**:
 every whole-macro and array bench simulates the **extracted array** (Magic, capacitance only,
@@ -52,20 +52,20 @@ macro.
 | function_corners | 512 bits, every corner, own supply | tt 512, ss 512, ff 512, sf 512, fs 512 | extracted array | met |
 | pattern_0v9 | 512 bits at 0.9 V at tt, ff, fs (ss, sf in function_corners) | tt 512, ff 512, fs 512 (with trtol 7 tt, ff and fs stopped with 'timestep too small'; doc/failures.md, step control; more 0.9 V points in doc/robust.md) | extracted array | met |
 | pattern_0v8_ss (stretch) | 512 bits, ss 0.8 V | 512 | extracted array | met |
-| t_access | <= 8 ns, ss 0.9 V, 0 and 85 C | 5.6232 ns (0 C), 4.986 ns (85 C); tt 1.2 V 1.701 ns, ff 1.32 V 1.197 ns (the access bench's own points) | extracted array | met (plan target 6 ns: met) |
+| t_access | <= 8 ns, ss 0.9 V, 0 and 85 C | 5.7122 ns (0 C), 5.0649 ns (85 C); tt 1.2 V 1.7299 ns, ff 1.32 V 1.2107 ns (the access bench's own points) | extracted array | met (plan target 6 ns: met) |
 | hsnm_mean, hsnm_sigma, goal | mean - 4 sigma >= 50 mV at 0.7 V, VSSA at its bound 0.15 V | worst mean 0.2100 V (fs 85 C), worst sigma 10.0 mV (sf 0 C): 0.170 V | bitcell schematic, 5 corners x 0/85 C x 50 samples | met |
 | wm_mean, wm_sigma, goal | mean - 4 sigma >= 100 mV at 0.9 V | worst mean 0.2847 V (ss 0 C), worst sigma 22.8 mV (ff 85 C): 0.194 V | bitcell schematic, same | met |
 | i_retention | <= 600 pA a bit, ff 0.7 V 85 C | 299.2 pA (checkerboard, the worst pattern) | extracted array | met (target 450 pA) |
-| e_read | <= 2 pJ, tt 1.2 V | 1.982 pJ (control and registers 0.938, sense and output 0.572, array 0.327, decoder 0.145 pJ) | extracted array | met (plan target 1.6 pJ: pending) |
-| model_access | <= 10 %, tt (plan target 5 % at every corner) | 0.235 % at tt (model 1.705 ns, transistors 1.701 ns); `make model` at the other corners, 2026-12-25 on the same netlist: ss 0.21, ff 0.426, sf 0.052, fs 0.344 % | model against extracted array | met |
+| e_read | <= 2 pJ, tt 1.2 V | 1.957 pJ (control and registers 0.914, sense and output 0.573, array 0.325, decoder 0.145 pJ) | extracted array | met (plan target 1.6 pJ: pending) |
+| model_access | <= 10 %, tt (plan target 5 % at every corner) | 0.064 % at tt (model 1.731 ns, transistors 1.730 ns); the model bench at the other corners (`signoff sim ... model`, 2026-12-25 on the same netlist, whose tables are model/params/): ss 0.102, ff 0.273, sf 0.297, fs 0.38 % | model against extracted array | met |
 | words_tt (own, R1) | 512 bits | 512 | extracted array | met |
 | toggle_hold_tt, _corners (own, F1) | 192 bits | tt, ff 1.32 V, ss 0.9 V: 192 each | extracted array | met |
-| short_clk_high_tt, _ss (own, F6) | 96 bits | 96 at tt (access 1.702 ns) and ss 0.9 V (5.616 ns against 1 ns of CLK high) | extracted array | met |
+| short_clk_high_tt, _ss (own, F6) | 96 bits | 96 at tt (access 1.729 ns) and ss 0.9 V (5.698 ns against 1 ns of CLK high) | extracted array | met |
 | write_1to0_read_tt (own, F7) | 48 bits | 48 | extracted array | met |
 | hold_q_clk_stop, hold_q_ret_fall (own, B1) | 0 flips | 0 and 0 at ff 1.32 V 85 C, tt 1.2 V and ss 0.9 V 0 C (before the armed SAE: 6 of 16 and 3 of 4 at ff; doc/failures.md) | column: cell schematics, real ctrl and row decoder | met |
 | write_1to0_read_mc, write_1to0_margin0_mc (own, F7) | every sample right; '0' margin >= 40 mV | 20 samples each at ff, fs 1.32 V and ss 0.9 V: all right, least margin 260.65 mV (ss) | column: cell schematics, extracted loads | met |
-| idle_wordlines_tt, _corners (own, R2) | <= 0.1 V | 1.71 mV (tt), 0.99 mV (ss), 2.45 mV (ff); 48 bits at each | extracted array | met |
-| read_margin_ss, read_margin_ff (own) | >= 0 after the 40 mV offset budget, every sample | least 212.98 mV (ss 85 C), 306.91 mV (ff), 10 samples each | column: schematic | met |
+| idle_wordlines_tt, _corners (own, R2) | <= 0.1 V | 1.70 mV (tt), 1.02 mV (ss), 2.46 mV (ff); 48 bits at each | extracted array | met |
+| read_margin_ss, read_margin_ff (own) | >= 0 after the 40 mV offset budget, every sample | least 208.24 mV (ss 85 C), 295.76 mV (ff), 10 samples each (TMAX 0.4 ns, the time base's rule) | column: schematic | met |
 | vssa_lift_min, vssa_lift_max (own, A1, A2) | 0.05 V <= lift <= 0.15 V | all ten points (five corners, 0 and 85 C, three patterns): lowest 0.0625 V (fs 0 C), highest 0.1269 V (ss 0 C) (with the bench's power-up step pacers, doc/failures.md N4) | extracted array | met |
 | vssa_bounce (own, A4) | <= 30 mV, ff 1.32 V 0 C | 17.7 mV | extracted array | met |
 | retention_round_trip_tt, _ff (own, A3) | 256 bits | tt 1.2 V 256, ff 1.32 V 85 C 256 (with the bench's step pacer); at tt VSSA stays below VSS through the 3 us hold, so only the ff row reads back from the lifted state | extracted array | met |
@@ -77,7 +77,7 @@ and footer 70.2 x 59.4 um (doc/layout.md); detector trip 0.50 V at ss 0.9 V 0 C,
 (doc/notes-read.md); lift 0.055 to 0.129 V over every corner, temperature and pattern on the
 schematic (doc/notes-footer.md). The crossings (`make crossings`, 2026-12-25) ran once: 22 runs, each to its end and within its budget (doc/crossings.md); the wire-load crossings do not reach the extracted array (pending).
 
-CI time: the clean-clone run of 2026-12-25 from 14:21 (`.ci/run`, 8 cores, commit 6b20428; the commits after it change docs and the pending list only) took 103 minutes for make test and printed 694.6 CPU-minutes, with the step control of trtol 1 (about 1.7 times the CPU of a whole-macro run with trtol 7) and the hold_q bench; the limits are 60 minutes and 200 CPU-minutes: neither is met (signoff/pending, ci_time). It ended SIGNOFF PASS on both configurations: every spec row met (30 of 30 items), both planted faults caught.
+CI time: the clean-clone run of 2026-12-25 from 19:49 (`.ci/run`, 8 cores, commit 7238cd0; the commits after it change docs, the pending list and a message of tools/robust.tcl, outside CI) took 73 minutes for make test and printed 551.0 CPU-minutes; the limits are 60 minutes and 200 CPU-minutes: neither is met (signoff/pending, ci_time). The run before these cuts (2026-12-25 from 14:21, commit 6b20428) took 103 minutes and 694.6 CPU-minutes. It ended SIGNOFF PASS on both configurations: every spec row met (30 of 30 items), both planted faults caught (the replica fault at 14.457 % against 10 %).
 
 ## Ports and timing
 
