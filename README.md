@@ -77,7 +77,7 @@ and footer 70.2 x 59.4 um (doc/layout.md); detector trip 0.50 V at ss 0.9 V 0 C,
 (doc/notes-read.md); lift 0.055 to 0.129 V over every corner, temperature and pattern on the
 schematic (doc/notes-footer.md). The crossings (`make crossings`, 2026-12-25) ran once: 22 runs, each to its end and within its budget (doc/crossings.md); the wire-load crossings do not reach the extracted array (pending).
 
-CI time: the clean-clone run of 2026-12-25 from 19:49 (`.ci/run`, 8 cores, commit 7238cd0; the commits after it change docs, the pending list and a message of tools/robust.tcl, outside CI) took 73 minutes for make test and printed 551.0 CPU-minutes; the limits are 60 minutes and 200 CPU-minutes: neither is met (signoff/pending, ci_time). The run before these cuts (2026-12-25 from 14:21, commit 6b20428) took 103 minutes and 694.6 CPU-minutes. It ended SIGNOFF PASS on both configurations: every spec row met (30 of 30 items), both planted faults caught (the replica fault at 14.457 % against 10 %).
+CI time: the clean-clone run of 2026-12-25 from 19:49 (`.ci/run`, 8 cores, commit 7238cd0; the commits after it change docs, the pending list and a message of tools/robust.tcl, outside CI) took 73 minutes for make test and printed 551.0 CPU-minutes; the limits are 60 minutes and 200 CPU-minutes: neither is met (signoff/pending, ci_time). A second clean-clone run on commit a917a02 (docs and that message only after 7238cd0; 2026-12-25 from 21:06) took 72 minutes and 544.3 CPU-minutes with the same figures. The run before these cuts (2026-12-25 from 14:21, commit 6b20428) took 103 minutes and 694.6 CPU-minutes. It ended SIGNOFF PASS on both configurations: every spec row met (30 of 30 items), both planted faults caught (the replica fault at 14.457 % against 10 %).
 
 ## Ports and timing
 
