@@ -212,7 +212,7 @@ let margin0_mv = m0*1000 - vos4_mv
 if (q3 lt vh) or (m1 lt -0.5)
   let margin1_mv = -999
 end
-* q6 is -1 when its measure found nothing; a right '0' may sit a few nV under 0 V (trap's ringing)
+* q6 is -1 when its measure found nothing; a right '0' may sit a few uV under 0 V (trap's ringing)
 if (q6 gt vh) or (q6 lt -0.5) or (m0 lt -0.5)
   let margin0_mv = -999
 end

@@ -481,13 +481,15 @@ test jobs-1.3 {MODEL_JOBS: unset is 1; a number is taken; garbled, zero or negat
     if {$had} { set keep $::env(MODEL_JOBS) }
     unset -nocomplain ::env(MODEL_JOBS)
     lappend r [model::jobs]
-    foreach v {6 x 0 -2 2.5} {
+    set ::env(MODEL_JOBS) 6
+    lappend r [model::jobs]
+    foreach v {x 0 -2 2.5} {
         set ::env(MODEL_JOBS) $v
         lappend r [catch {model::jobs} m]
     }
     if {$had} { set ::env(MODEL_JOBS) $keep } else { unset ::env(MODEL_JOBS) }
     set r
-} -result {1 0 1 1 1 1}
+} -result {1 6 1 1 1 1}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests

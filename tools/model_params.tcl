@@ -554,18 +554,20 @@ proc model::measure {dir header_path netlist_path {log stdout}} {
     puts $log "model: extracted line loads (fF): [join [lmap {n c} $caps {format %s=%.2f $n [expr {$c * 1e15}]}] {, }]"
     # the read benches at every supply and the leak bench, MODEL_JOBS at once (model::jobs)
     set runs {}
+    set dirs [dict create]
     foreach v $VPOINTS {
-        lappend runs [list $v [file join $dir model_read_v[pname $v]] [compose benches/model_read.sp $header $cells $v $extra]]
+        dict set dirs $v [file join $dir model_read_v[pname $v]]
+        lappend runs [list $v [dict get $dirs $v] [compose benches/model_read.sp $header $cells $v $extra]]
     }
-    set dleak [file join $dir model_leak]
-    lappend runs [list leak $dleak [compose benches/model_leak.sp $header $cells 0.7]]
+    dict set dirs leak [file join $dir model_leak]
+    lappend runs [list leak [dict get $dirs leak] [compose benches/model_leak.sp $header $cells 0.7]]
     set t0 [clock milliseconds]
     set done [run_decks $runs [jobs]]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set reads [dict create]
     set wrong {}
     foreach v $VPOINTS {
-        set d [file join $dir model_read_v[pname $v]]
+        set d [dict get $dirs $v]
         # one run at the configuration's step control; a stop ('timestep too small') is an error
         lassign [dict get $done $v] code msg
         if {$code} { error "read bench at $v V: $msg (logs in $d)" }
@@ -586,7 +588,7 @@ proc model::measure {dir header_path netlist_path {log stdout}} {
     }
     # no table without every point's read: the leak bench's figures are not read then
     wrong_reads $wrong
-    set d $dleak
+    set d [dict get $dirs leak]
     lassign [dict get $done leak] code msg
     if {$code} { error "leak bench: $msg (logs in $d)" }
     set leak [leak_table [read_wrdata [file join $d leak.txt] v-sweep]]
