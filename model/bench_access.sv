@@ -1,4 +1,4 @@
-// bench_access: the sram16x16 model's read access at one corner and supply, with the schedule of
+// bench_access: the sram16x16 model's read access at one corner, supply and temperature, with the schedule of
 // benches/access.sp, for the model bench (tools/model_bench.tcl): from a supply ramp, write 0x0000
 // to address 15 and 0xFFFF to address 14, then six reads alternating 15, 14 so that every Q falls
 // and rises; t_access_model_ns is the worst CLK rise to Q change over reads 2..6, every bit that
@@ -12,8 +12,11 @@
 `ifndef BENCH_VDD
 `define BENCH_VDD 1.2
 `endif
+`ifndef BENCH_TEMP
+`define BENCH_TEMP 27
+`endif
 
-// the corner and supply come as macros (iverilog -DBENCH_CORNER='"ss"' -DBENCH_VDD=0.9)
+// the corner, supply and temperature come as macros (iverilog -DBENCH_CORNER='"ss"' -DBENCH_VDD=0.9 -DBENCH_TEMP=0)
 module bench_access;
   localparam real VDD_V = `BENCH_VDD;
   localparam real TCYC = VDD_V > 1.05 ? 10.0 : (VDD_V > 0.85 ? 16.0 : 24.0);
@@ -25,7 +28,7 @@ module bench_access;
   wire [15:0] q;
   assign vref = 0.75 * vdd;
 
-  sram16x16 #(.CORNER(`BENCH_CORNER), .QUIET(1'b0)) u (
+  sram16x16 #(.CORNER(`BENCH_CORNER), .TEMP_C(`BENCH_TEMP), .QUIET(1'b0)) u (
       .CLK(clk), .CE(ce), .WE(we), .RET(ret), .A0(a[0]), .A1(a[1]), .A2(a[2]), .A3(a[3]),
       .D0(d[0]), .D1(d[1]), .D2(d[2]), .D3(d[3]), .D4(d[4]), .D5(d[5]), .D6(d[6]), .D7(d[7]),
       .D8(d[8]), .D9(d[9]), .D10(d[10]), .D11(d[11]), .D12(d[12]), .D13(d[13]), .D14(d[14]), .D15(d[15]),

@@ -7,21 +7,29 @@
 // by `make model` from block simulations: tools/model_params.tcl, benches/model_read.sp and
 // benches/model_leak.sp); the model computes nothing of its own beyond interpolation.
 //
-// The equations (v = VDD - VSS at the CLK rise, each term interpolated linearly in v between the
-// table's supply points, held at the end points outside them):
-//   read access  t_access(v) = t_reg(v)        CLK rise -> the control's read register
-//                            + t_dec(v)        register -> decode -> far-row read wordline RWL 50 %
-//                            + t_bl(v)         RWL -> replica bitline past the detector's trip -> SAE 50 %
-//                            + t_sq(v, edge)   SAE -> sense latch -> output latch -> Q 50 %, rising or falling
+// The equations (v = VDD - VSS at the CLK rise, t = TEMP_C; each term interpolated linearly in v
+// between the table's supply points, held at the end points outside them, at each of the table's
+// two temperatures (0 and 85 C), then linearly in t between them, held outside them):
+//   read access  t_access(v, t) = t_reg(v, t)        CLK rise -> the control's read register
+//                               + t_dec(v, t)        register -> decode -> far-row read wordline RWL 50 %
+//                               + t_bl(v, t)         RWL -> replica bitline past the detector's trip -> SAE 50 %
+//                               + t_sq(v, t, edge)   SAE -> sense latch -> output latch -> Q 50 %, rising or falling
 //                a Q bit that rises lands at the sum with t_sq_rise, one that falls with t_sq_fall,
 //                a bit that does not change does not move;
-//   read energy  E_READ_J += e_read(v) at every read asked (CE = 1, WE = 0 at a CLK rise);
+//   read energy  E_READ_J += e_read(v, t) at every read asked (CE = 1, WE = 0 at a CLK rise);
+//                (held outside 0 to 85 C, the operating range: the nearest simulated figure, not a
+//                line drawn past it; the delay's slope in t changes sign with the supply, so a
+//                line carried on would invent a figure no run made);
 //   leakage      ln I_BIT_A and ln I_MACRO_A bilinear in VDDA and TEMP_C between the table's points
 //                (retention state: RET high, CLK stopped, VDD = VDDA, worst of all-0, all-1 and
 //                checkerboard), held at the supply end points, extrapolated in temperature along the
-//                end segment. I_MACRO_A is the array side of the macro as benches/retention.sp counts
-//                it: cells, replica column, precharge and write drivers (256 x I_BIT_A); the
-//                periphery's own leakage (control, registers, decoder, sense) is not in the table yet.
+//                end segment. I_MACRO_A is the whole macro from both supply pins: the array side on
+//                VDDA (cells, replica column, read-bitline precharge; worst pattern) and the periphery
+//                on VDD (control, input registers, row decoder, sense and output latches, write
+//                drivers; benches/model_periph.sp, DC, the top's own cells).
+// A table from before the temperature layout (no P_RT entries: one temperature, the corner's) is read
+// as such: its delays are held at every TEMP_C and its I_MACRO_A is the array side only; the model
+// says so at time 0 (unless QUIET). tools/model_params.tcl writes only the new layout.
 //
 // Unknowns, never silence. Q goes X (all bits) and the words named go X when:
 //   - an input that the cycle uses is X at a CLK rise (CE; with CE = 1: WE, A, RET, and D in a
@@ -46,7 +54,7 @@
 
 module sram16x16 #(
     parameter string CORNER = "tt",    // tt ss ff sf fs: the parameter table of the process corner
-    parameter real   TEMP_C = 27.0,    // junction temperature (C): the leakage (the delays are the corner's own)
+    parameter real   TEMP_C = 27.0,    // junction temperature (C): the delays, the read energy and the leakage
     parameter bit    QUIET  = 1'b0     // 1: no messages for the X cases
 ) (
     input  wire CLK,
@@ -62,7 +70,7 @@ module sram16x16 #(
     input  real VSS,
     output real E_READ_J,              // read energy accumulated since time 0 (J)
     output real I_BIT_A,               // retention leakage a bit, worst pattern, at VDDA and TEMP_C (A)
-    output real I_MACRO_A              // retention leakage of the array side of the macro (A): see the head
+    output real I_MACRO_A              // retention leakage of the whole macro, VDDA and VDD pins (A): see the head
 );
 
   // ---- operating conditions (README, specification)
@@ -76,19 +84,22 @@ module sram16x16 #(
   // ---- the parameter tables: one function a corner, p_<corner>(index), generated files
   // index = quantity * 32 + point; a missing entry reads -1
   localparam int NV = 5;               // supply points of the read terms
+  localparam int NRT = 2;              // temperature points of the read terms (a table may hold one)
   localparam int NLV = 7;              // supply points of the leakage
   localparam int NLT = 4;              // temperature points of the leakage
   localparam int P_VDD = 0;            // the read terms' supply points (V)
-  localparam int P_TREG = 1;           // t_reg (ns)
+  localparam int P_TREG = 1;           // t_reg (ns), point = temperature point * NV + supply point
   localparam int P_TDEC = 2;           // t_dec (ns)
   localparam int P_TBL = 3;            // t_bl (ns)
   localparam int P_TSQR = 4;           // t_sq, Q rising (ns)
   localparam int P_TSQF = 5;           // t_sq, Q falling (ns)
-  localparam int P_EREAD = 6;          // e_read (pJ)
+  localparam int P_EREAD = 6;          // e_read (pJ), points as P_TREG
   localparam int P_LV = 7;             // the leakage's supply points (V)
   localparam int P_LT = 8;             // the leakage's temperature points (C)
   localparam int P_IBIT = 9;           // I bit (pA), point = supply point * NLT + temperature point
-  localparam int P_IMAC = 10;          // I of the array side (nA), same points
+  localparam int P_IMAC = 10;          // I of the whole macro (nA), VDDA + VDD, same points
+  localparam int P_RT = 11;            // the read terms' temperature points (C): 0 and 85
+  localparam int P_IPER = 12;          // I of the periphery (nA), VDD pin, same points as P_IBIT
 
 `include "sram16x16_tt.svh"
 `include "sram16x16_ss.svh"
@@ -107,16 +118,38 @@ module sram16x16 #(
     return -1.0;
   endfunction
 
-  // a read term at supply v: linear between the supply points, held outside them
-  function automatic real at_vdd(input int quantity, input real v);
+  // the table's count of read temperature points: 2 (0 and 85 C), or 1 for a table from before them
+  // (neither P_RT entry there); a table with one of them only is garbled (the table check)
+  function automatic int n_rt();
+    return (tab(P_RT, 0) != -1.0 || tab(P_RT, 1) != -1.0) ? NRT : 1;
+  endfunction
+
+  // a read term at supply v at the table's temperature point kt: linear between the supply points,
+  // held outside them
+  function automatic real at_vdd(input int quantity, input real v, input int kt);
     real v0, v1;
-    if (v <= tab(P_VDD, 0)) return tab(quantity, 0);
+    int b;
+    b = kt * NV;
+    if (v <= tab(P_VDD, 0)) return tab(quantity, b);
     for (int k = 1; k < NV; k++) begin
       v0 = tab(P_VDD, k - 1);
       v1 = tab(P_VDD, k);
-      if (v <= v1) return tab(quantity, k - 1) + (tab(quantity, k) - tab(quantity, k - 1)) * (v - v0) / (v1 - v0);
+      if (v <= v1) return tab(quantity, b + k - 1) + (tab(quantity, b + k) - tab(quantity, b + k - 1)) * (v - v0) / (v1 - v0);
     end
-    return tab(quantity, NV - 1);
+    return tab(quantity, b + NV - 1);
+  endfunction
+
+  // a read term at supply v and temperature t: linear in t between the two temperature points, held
+  // outside them (0 to 85 C is the operating range; see the head)
+  function automatic real at_vt(input int quantity, input real v, input real t);
+    real t0, t1, f;
+    if (n_rt() < 2) return at_vdd(quantity, v, 0);
+    t0 = tab(P_RT, 0);
+    t1 = tab(P_RT, 1);
+    f = (t - t0) / (t1 - t0);
+    if (f < 0.0) f = 0.0;
+    if (f > 1.0) f = 1.0;
+    return (1.0 - f) * at_vdd(quantity, v, 0) + f * at_vdd(quantity, v, 1);
   endfunction
 
   // a leakage at supply v and temperature t: ln I bilinear; supply held at the ends, temperature
@@ -141,11 +174,11 @@ module sram16x16 #(
 
   // the figures the equations name, for a reader of the model (and its bench)
   function automatic real t_access_ns(input real v, input bit rising);
-    return at_vdd(P_TREG, v) + at_vdd(P_TDEC, v) + at_vdd(P_TBL, v) + at_vdd(rising ? P_TSQR : P_TSQF, v);
+    return at_vt(P_TREG, v, TEMP_C) + at_vt(P_TDEC, v, TEMP_C) + at_vt(P_TBL, v, TEMP_C) + at_vt(rising ? P_TSQR : P_TSQF, v, TEMP_C);
   endfunction
 
   function automatic real e_read_j(input real v);
-    return at_vdd(P_EREAD, v) * 1e-12;
+    return at_vt(P_EREAD, v, TEMP_C) * 1e-12;
   endfunction
 
   // the table must be whole: every entry the model reads is there and positive
@@ -154,7 +187,13 @@ module sram16x16 #(
     bad = 0;
     if (!(CORNER == "tt" || CORNER == "ss" || CORNER == "ff" || CORNER == "sf" || CORNER == "fs"))
       $fatal(1, "sram16x16: CORNER \"%s\" is none of tt ss ff sf fs", CORNER);
-    for (int q = P_VDD; q <= P_EREAD; q++) for (int k = 0; k < NV; k++) if (!(tab(q, k) > 0.0)) bad++;
+    for (int k = 0; k < NV; k++) if (!(tab(P_VDD, k) > 0.0)) bad++;
+    for (int q = P_TREG; q <= P_EREAD; q++) for (int k = 0; k < n_rt() * NV; k++) if (!(tab(q, k) > 0.0)) bad++;
+    if (n_rt() == 2) begin
+      if (!(tab(P_RT, 0) >= 0.0 && tab(P_RT, 1) > tab(P_RT, 0))) bad++;
+      for (int k = 0; k < NLV * NLT; k++) if (!(tab(P_IPER, k) > 0.0 && tab(P_IMAC, k) > tab(P_IPER, k))) bad++;
+    end else if (!QUIET)
+      $display("sram16x16: the parameter table of corner %s is from before the temperature layout: its delays are held at every TEMP_C, and I_MACRO_A is the array side only", CORNER);
     for (int k = 0; k < NLV; k++) if (!(tab(P_LV, k) > 0.0)) bad++;
     for (int k = 0; k < NLT; k++) if (!(tab(P_LT, k) >= 0.0)) bad++;
     for (int k = 0; k < NLV * NLT; k++) if (!(tab(P_IBIT, k) > 0.0 && tab(P_IMAC, k) > 0.0)) bad++;

@@ -31,6 +31,22 @@ module tb_sram16x16;
   real e_ss, ibit_ss, imac_ss, e_ff, ibit_ff, imac_ff, e_sf, ibit_sf, imac_sf, e_fs, ibit_fs, imac_fs;
 
   int n_pass = 0, n_fail = 0;
+
+  // the table's four read terms at supply point kv summed at temperature point kt (rising or falling Q)
+  function automatic real tsum_at(input int kt, input int kv, input bit rising);
+    int k;
+    k = kt * u.NV + kv;
+    return u.tab(u.P_TREG, k) + u.tab(u.P_TDEC, k) + u.tab(u.P_TBL, k) + u.tab(rising ? u.P_TSQR : u.P_TSQF, k);
+  endfunction
+
+  // the same at the typical instance's TEMP_C (27 C): linear between the two temperature points, or
+  // the one point of a table from before them
+  function automatic real tsum(input int kv, input bit rising);
+    real f;
+    if (u.n_rt() < 2) return tsum_at(0, kv, rising);
+    f = (27.0 - u.tab(u.P_RT, 0)) / (u.tab(u.P_RT, 1) - u.tab(u.P_RT, 0));
+    return (1.0 - f) * tsum_at(0, kv, rising) + f * tsum_at(1, kv, rising);
+  endfunction
   bit monitor = 1'b0;                  // the reset test: any X on Q fails while it is set
 
   sram16x16 #(.CORNER("tt"), .TEMP_C(27.0), .QUIET(1'b0)) u (
@@ -171,18 +187,18 @@ module tb_sram16x16;
     tr = u.t_access_ns(1.2, 1'b1);
     tf = u.t_access_ns(1.2, 1'b0);
     pass_fail(tr > 0.3 && tr < 8.0 && tf > 0.3 && tf < 8.0, $sformatf("access at 1.2 V %.3f / %.3f ns, outside 0.3..8 ns", tr, tf));
-    // the equation against the table itself: at the 1.2 V point the sum of its four terms, at 1.15 V
+    // the equation against the table itself: at the 1.2 V point the sum of its four terms (at
+    // TEMP_C, 27 C: between the sums at the table's two temperatures, 27/85 of the way), at 1.15 V
     // the mean of the sums at 1.1 and 1.2 V
     begin
-      real s11, s12;
-      s12 = u.tab(u.P_TREG, 3) + u.tab(u.P_TDEC, 3) + u.tab(u.P_TBL, 3) + u.tab(u.P_TSQR, 3);
-      s11 = u.tab(u.P_TREG, 2) + u.tab(u.P_TDEC, 2) + u.tab(u.P_TBL, 2) + u.tab(u.P_TSQR, 2);
+      real s11, s12, f12;
+      s12 = tsum(3, 1'b1);
+      s11 = tsum(2, 1'b1);
+      f12 = tsum(3, 1'b0);
       pass_fail(u.tab(u.P_VDD, 3) == 1.2 && tr > s12 - 1e-9 && tr < s12 + 1e-9, $sformatf("access at 1.2 V %.4f ns, the table's terms add to %.4f", tr, s12));
       pass_fail(u.t_access_ns(1.15, 1'b1) > 0.5 * (s11 + s12) - 1e-9 && u.t_access_ns(1.15, 1'b1) < 0.5 * (s11 + s12) + 1e-9,
                 $sformatf("access at 1.15 V %.4f ns, want %.4f (linear between the points)", u.t_access_ns(1.15, 1'b1), 0.5 * (s11 + s12)));
-      pass_fail(tf > u.tab(u.P_TREG, 3) + u.tab(u.P_TDEC, 3) + u.tab(u.P_TBL, 3) + u.tab(u.P_TSQF, 3) - 1e-9
-                && tf < u.tab(u.P_TREG, 3) + u.tab(u.P_TDEC, 3) + u.tab(u.P_TBL, 3) + u.tab(u.P_TSQF, 3) + 1e-9,
-                "falling access at 1.2 V is not the sum of the table's terms with t_sq falling");
+      pass_fail(tf > f12 - 1e-9 && tf < f12 + 1e-9, "falling access at 1.2 V is not the sum of the table's terms with t_sq falling");
     end
     ce = 1'b1; we = 1'b0; a = 4'd4; d = 16'hxxxx;
     #(TCYC / 2);
@@ -234,7 +250,7 @@ module tb_sram16x16;
     #100;
     ramp(0.7);
     pass_fail(ibit_tt > 0.0 && imac_tt > ibit_tt, $sformatf("leakage at 0.7 V: bit %.4g A, macro %.4g A", ibit_tt, imac_tt));
-    $display("model retention leakage at tt 0.7 V 27 C: %.2f pA a bit, %.3f nA the array side", ibit_tt * 1e12, imac_tt * 1e9);
+    $display("model retention leakage at tt 0.7 V 27 C: %.2f pA a bit, %.3f nA the macro", ibit_tt * 1e12, imac_tt * 1e9);
     #10_000_000;
     ramp(1.2);
     #100;
@@ -269,6 +285,39 @@ module tb_sram16x16;
       pass_fail(u_q_ff.leak(u.P_IBIT, 0.7, 85.0) > 0.0, "no fast-corner leakage");
       $display("model retention leakage at ff 0.7 V 85 C: %.2f pA a bit (row i_retention: <= 600 pA)", u_q_ff.leak(u.P_IBIT, 0.7, 85.0));
     end
+
+    // ---- 6b. the read terms in temperature: the table's points exactly, linear between them, held
+    // outside 0 to 85 C (a table from before the temperature layout has one point: said, not tested)
+    if (u.n_rt() == 2) begin
+      real t0c, t1c, a0, a1, am;
+      t0c = u.tab(u.P_RT, 0);
+      t1c = u.tab(u.P_RT, 1);
+      pass_fail(t0c == 0.0 && t1c == 85.0, $sformatf("the read terms' temperature points %.1f and %.1f C, want 0 and 85", t0c, t1c));
+      a0 = u.at_vt(u.P_TBL, 1.05, t0c);
+      a1 = u.at_vt(u.P_TBL, 1.05, t1c);
+      am = u.at_vt(u.P_TBL, 1.05, 0.25 * t0c + 0.75 * t1c);
+      pass_fail(a0 > 0.5 * (u.tab(u.P_TBL, 1) + u.tab(u.P_TBL, 2)) - 1e-9 && a0 < 0.5 * (u.tab(u.P_TBL, 1) + u.tab(u.P_TBL, 2)) + 1e-9
+                && a1 > 0.5 * (u.tab(u.P_TBL, u.NV + 1) + u.tab(u.P_TBL, u.NV + 2)) - 1e-9
+                && a1 < 0.5 * (u.tab(u.P_TBL, u.NV + 1) + u.tab(u.P_TBL, u.NV + 2)) + 1e-9,
+                $sformatf("t_bl at 1.05 V: %.4f ns at %.0f C and %.4f ns at %.0f C, not the means of the table's 1.0 and 1.1 V points", a0, t0c, a1, t1c));
+      pass_fail(am > 0.25 * a0 + 0.75 * a1 - 1e-9 && am < 0.25 * a0 + 0.75 * a1 + 1e-9,
+                $sformatf("t_bl at 1.05 V three quarters of the way to %.0f C %.4f ns, want %.4f", t1c, am, 0.25 * a0 + 0.75 * a1));
+      pass_fail(u.at_vt(u.P_TBL, 1.05, -40.0) == a0 && u.at_vt(u.P_TBL, 1.05, 125.0) == a1
+                && u.at_vt(u.P_EREAD, 1.2, 125.0) == u.tab(u.P_EREAD, u.NV + 3),
+                "the read terms are not held outside the table's temperatures");
+      pass_fail(u.at_vt(u.P_TREG, 1.2, 27.0) != u.at_vt(u.P_TREG, 1.2, 85.0), "the read terms do not follow the temperature");
+      // the whole macro is the array's VDDA (at most 256 bits' worth, the bit counting its write
+      // drivers too) plus the periphery's VDD, at each table point (4 digits in the table)
+      for (int k = 0; k < u.NLV * u.NLT; k++)
+        pass_fail(u.tab(u.P_IPER, k) > 0.0 && u.tab(u.P_IMAC, k) > u.tab(u.P_IPER, k)
+                  && u.tab(u.P_IMAC, k) - u.tab(u.P_IPER, k) < 256e-3 * u.tab(u.P_IBIT, k) * 1.001,
+                  $sformatf("leakage point %0d: macro %.4g nA, periphery %.4g nA, bit %.4g pA: the macro is not the array plus the periphery", k,
+                            u.tab(u.P_IMAC, k), u.tab(u.P_IPER, k), u.tab(u.P_IBIT, k)));
+      $display("model access at tt 1.05 V: Q rising %.3f ns at 0 C, %.3f ns at 85 C", u.at_vt(u.P_TREG, 1.05, 0.0) + u.at_vt(u.P_TDEC, 1.05, 0.0)
+               + u.at_vt(u.P_TBL, 1.05, 0.0) + u.at_vt(u.P_TSQR, 1.05, 0.0), u.at_vt(u.P_TREG, 1.05, 85.0) + u.at_vt(u.P_TDEC, 1.05, 85.0)
+               + u.at_vt(u.P_TBL, 1.05, 85.0) + u.at_vt(u.P_TSQR, 1.05, 85.0));
+    end else
+      $display("tb_sram16x16: the tt table is from before the temperature layout: the read terms in temperature are not tested");
 
     // ---- 7. the X cases; each ends with the macro working again
     monitor = 1'b0;

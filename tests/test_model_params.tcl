@@ -216,7 +216,7 @@ proc bench_outcome {paths {table_only 0}} {
         set wrong {}
         set reads [dict create]
         foreach {v path} $paths {
-            lassign [model::read_point $v $path $log] right terms
+            lassign [model::read_point "$v V" $path $log] right terms
             if {$right} { dict set reads $v $terms } else { lappend wrong "at $v V: $terms" }
         }
         model::wrong_reads $wrong
@@ -230,7 +230,7 @@ test bench-1.1 {every point right: exit 0, nothing more printed by the verdict} 
     bench_outcome [list 1.2 [file join $cases model_read_good.txt] 1.32 [file join $cases model_read_good.txt]]
 } -result {0 {}}
 
-test bench-1.2 {a wrong read at one point: which one, and the failing figure 999, exit 0} -body {
+test bench-1.2 {a wrong read at one point: which one, and the failing figures 999 (on and off the table), exit 0} -body {
     lassign [bench_outcome [list 1.2 [file join $cases model_read_good.txt] 1.32 [file join $cases model_read_q_stuck.txt]]] code lines
     set f [open [file join $tmp points.log]]
     set printed [read $f]
@@ -239,12 +239,12 @@ test bench-1.2 {a wrong read at one point: which one, and the failing figure 999
     list $code [llength $lines] [string match "*at 1.32 V: Q0 does not fall after the CLK rise at 5e-08 s (read 3)*" [lindex $lines 0]] \
         [string match "*at 1.2 V*" [lindex $lines 0]] $figs [expr {[dict get $figs access_error_pct] > 10}] \
         [regexp {read bench at 1.32 V read wrong: Q0 does not fall} $printed]
-} -result {0 2 1 0 {access_error_pct 999} 1 1}
+} -result {0 3 1 0 {access_error_pct 999 access_error_off_pct 999} 1 1}
 
 test bench-1.3 {wrong reads at two points are both named} -body {
     lassign [bench_outcome [list 1.2 [file join $cases model_read_wrong_bit.txt] 1.32 [file join $cases model_read_q_stuck.txt]]] code lines
-    list $code [regexp {at 1.2 V: Q7 ends the cycle.*; at 1.32 V: Q0 does not fall} [lindex $lines 0]] [lindex $lines end]
-} -result {0 1 {access_error_pct = 999}}
+    list $code [regexp {at 1.2 V: Q7 ends the cycle.*; at 1.32 V: Q0 does not fall} [lindex $lines 0]] [lrange $lines 1 end]
+} -result {0 1 {{access_error_pct = 999} {access_error_off_pct = 999}}}
 
 test bench-1.4 {the table alone asked: a wrong read has no table to give, exit 1, no figure} -body {
     lassign [bench_outcome [list 1.32 [file join $cases model_read_q_stuck.txt]] 1] code lines
@@ -286,7 +286,7 @@ test wrdata-1.4 {a missing file fails} -body {
 # A sweep with known currents: at supply v and temperature index kt, pattern p draws
 # base(p) x (1 + v) x 10^kt nA on VDDA and 0.1 of that on its write drivers; the worst pattern is
 # all-1 (index 1) in one file and checkerboard (index 2) in the other.
-proc leak_wave {path bases {drop ""} {lo 0.0}} {
+proc leak_wave {path bases {drop ""} {lo 0.0} {wfrac {0.1 0.1 0.1}}} {
     lassign $::model::LSWEEP v0 v1 dv
     set nv [expr {int(round(($v1 - $v0) / $dv)) + 1}]
     set f [open $path w]
@@ -297,9 +297,9 @@ proc leak_wave {path bases {drop ""} {lo 0.0}} {
             set v [expr {$v0 + $k * $dv}]
             if {$drop ne "" && $kt == 1 && $k == $drop} { continue }
             set row [list [format %.10e $v]]
-            foreach b $bases {
+            foreach b $bases w $wfrac {
                 set ia [expr {$b * (1 + $v) * pow(10, $kt) * 1e-9}]
-                lappend row [format %.10e $ia] [format %.10e [expr {0.1 * $ia}]]
+                lappend row [format %.10e $ia] [format %.10e [expr {$w * $ia}]]
             }
             lappend row 0.1 0.1 0.1 [format %.6e $v] $lo
             puts $f [join $row " "]
@@ -309,12 +309,28 @@ proc leak_wave {path bases {drop ""} {lo 0.0}} {
     close $f
 }
 
-test leak-1.1 {known answer at 0.7 V, 0 C: the worst pattern all-1, bit = 1.1 x 3 x 1.7 nA / 256} -body {
+test leak-1.1 {known answer at 0.7 V, 0 C: the worst pattern all-1, bit = 1.1 x 3 x 1.7 nA / 256, VDDA 3 x 1.7 nA} -body {
     leak_wave [file join $tmp leak_a.txt] {1.0 3.0 2.0}
     set t [model::leak_table [model::read_wrdata [file join $tmp leak_a.txt] v-sweep]]
     lassign [dict get $t 0.7,0] ib im
-    list [near $ib [expr {1.1 * 3.0 * 1.7 / 256 * 1e3}]] [near $im [expr {1.1 * 3.0 * 1.7}]] [format %.4f [lindex [dict get $t 1.32,85] 1]]
-} -result {1 1 7656.0000}
+    list [near $ib [expr {1.1 * 3.0 * 1.7 / 256 * 1e3}]] [near $im [expr {3.0 * 1.7}]] [format %.4f [lindex [dict get $t 1.32,85] 1]]
+} -result {1 1 6960.0000}
+
+test leak-1.3 {the worst VDDA current is picked alone: the bit's worst pattern (with its write drivers) may be another} -body {
+    # all-0 has the most VDDA (3.0) but write drivers of 0.1 of it; checkerboard less VDDA (2.9) but
+    # write drivers of 0.5: the bit's worst is checkerboard (2.9 x 1.5), the VDDA worst all-0 (3.0)
+    leak_wave [file join $tmp leak_c.txt] {3.0 1.0 2.9} "" 0.0 {0.1 0.1 0.5}
+    set t [model::leak_table [model::read_wrdata [file join $tmp leak_c.txt] v-sweep]]
+    lassign [dict get $t 0.7,0] ib im
+    list [near $ib [expr {2.9 * 1.5 * 1.7 / 256 * 1e3}]] [near $im [expr {3.0 * 1.7}]]
+} -result {1 1}
+
+test leak-1.4 {the other order: checkerboard the most VDDA, all-0 the worst bit} -body {
+    leak_wave [file join $tmp leak_d.txt] {2.9 1.0 3.0} "" 0.0 {0.5 0.1 0.1}
+    set t [model::leak_table [model::read_wrdata [file join $tmp leak_d.txt] v-sweep]]
+    lassign [dict get $t 0.7,0] ib im
+    list [near $ib [expr {2.9 * 1.5 * 1.7 / 256 * 1e3}]] [near $im [expr {3.0 * 1.7}]]
+} -result {1 1}
 
 test leak-1.2 {the other order: the worst pattern checkerboard} -body {
     leak_wave [file join $tmp leak_b.txt] {1.0 2.0 3.0}
@@ -331,6 +347,130 @@ test leak-2.2 {an array out of its retention bias (a gate not low) fails} -body 
     leak_wave [file join $tmp leak_bias.txt] {1.0 3.0 2.0} "" 0.5
     model::leak_table [model::read_wrdata [file join $tmp leak_bias.txt] v-sweep]
 } -returnCodes error -match glob -result {*not in its retention bias*}
+
+# ---- the periphery and the whole macro in retention -------------------------------------------
+# A periphery sweep with known currents: at supply v and temperature index kt the VDD pin draws
+# (base + v) x 10^kt nA; RET_N and SAE low; latches at the rails of their states {0 1 0}, unless a
+# point's latch 1 is put at `mid` (a fraction of the supply) at the point `bad` (sweep index).
+proc periph_wave {path base {drop ""} {bad ""} {mid 0.5} {retn 0.0}} {
+    lassign $::model::PSWEEP v0 v1 dv
+    set nv [expr {int(round(($v1 - $v0) / $dv)) + 1}]
+    set f [open $path w]
+    puts $f "v-sweep i(VPD) i(VPA) v(xdut.ret_n) v(xdut.sae) v(xdut.xol0.qi) v(xdut.xol1.qi) v(xdut.xreg.xa0.s)"
+    set kt 0
+    set k 0
+    foreach tc $::model::LTPOINTS {
+        for {set j 0} {$j < $nv} {incr j} {
+            set v [expr {$v0 + $j * $dv}]
+            if {$drop ne "" && $kt == 2 && $j == $drop} { incr k; continue }
+            set i [expr {($base + $v) * pow(10, $kt) * 1e-9}]
+            set l1 [expr {$k eq $bad ? $mid * $v : $v}]
+            puts $f [join [list [format %.10e $v] [format %.10e $i] 1e-9 $retn 1e-7 0.0 [format %.6e $l1] 1e-6] " "]
+            incr k
+        }
+        incr kt
+    }
+    close $f
+}
+set platches {xdut.xol0.qi xdut.xol1.qi xdut.xreg.xa0.s}
+
+test periph-1.1 {known answer: the VDD pin's current at 0.7 V 0 C and 1.32 V 85 C (nA)} -body {
+    periph_wave [file join $tmp periph_a.txt] 2.0
+    set t [model::periph_table [model::read_wrdata [file join $tmp periph_a.txt] v-sweep] $platches {0 1 0}]
+    list [format %.4f [dict get $t 0.7,0]] [format %.4f [dict get $t 1.32,85]] [dict size $t]
+} -result {2.7000 3320.0000 28}
+
+test periph-1.2 {a latch at its balance point fails, naming it and the point (a lead-in point too)} -body {
+    periph_wave [file join $tmp periph_mid.txt] 2.0 "" 40
+    model::periph_table [model::read_wrdata [file join $tmp periph_mid.txt] v-sweep] $platches {0 1 0}
+} -returnCodes error -match glob -result {periphery sweep: latch xdut.xol1.qi at 0.500 of the supply at 0.78 V, 28.33 C (set to 1)}
+
+test periph-1.3 {a latch flipped to the other rail fails (states given the other way round)} -body {
+    periph_wave [file join $tmp periph_a.txt] 2.0
+    model::periph_table [model::read_wrdata [file join $tmp periph_a.txt] v-sweep] $platches {1 0 1}
+} -returnCodes error -match glob -result {periphery sweep: latch xdut.xol0.qi at 0.000 of the supply at 0.66 V, 0 C (set to 1)}
+
+test periph-2.1 {a missing point, a missing latch column, or a macro out of retention fails} -body {
+    periph_wave [file join $tmp periph_short.txt] 2.0 7
+    periph_wave [file join $tmp periph_ret.txt] 2.0 "" "" 0.5 0.6
+    periph_wave [file join $tmp periph_a.txt] 2.0
+    list [catch {model::periph_table [model::read_wrdata [file join $tmp periph_short.txt] v-sweep] $platches {0 1 0}} m1] $m1 \
+        [catch {model::periph_table [model::read_wrdata [file join $tmp periph_a.txt] v-sweep] [concat $platches xdut.xol2.qi] {0 1 0 1}} m2] $m2 \
+        [catch {model::periph_table [model::read_wrdata [file join $tmp periph_ret.txt] v-sweep] $platches {0 1 0}} m3] [string match {*not in retention at 0.66 V, 0 C*} $m3]
+} -result {1 {periphery sweep: 135 points, want 34 supplies x 4 temperatures} 1 {no column v(xdut.xol2.qi)} 1 1}
+
+test macro-1.1 {the whole macro: the array's VDDA (worst pattern) plus the periphery's VDD; the bit as the leak bench gives it} -body {
+    model::macro_table [dict create 0.7,0 {1.5 4.0} 0.7,85 {40.0 12.0}] [dict create 0.7,0 2.5 0.7,85 100.0]
+} -result {0.7,0 {1.5 6.5 2.5} 0.7,85 {40.0 112.0 100.0}}
+
+test macro-1.2 {a point without its periphery figure fails} -body {
+    model::macro_table [dict create 0.7,0 {1.5 4.0} 0.8,0 {1.6 4.2}] [dict create 0.7,0 2.5]
+} -returnCodes error -result {no periphery figure at 0.8,0}
+
+# held latches: a top with two output latches, a register bank of two flip-flops one level down
+set latch_net {* a small top
+.subckt dff D EN CP CN Q VDD VSS
+XNS1 mb CP  s   VSS sg13_lv_nmos w=0.3u l=0.13u  $ s here
+XPSI sb s   VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+.ends dff
+.subckt outlatch OUT OUTB Q VDD VSS
+XPA2 QI  QBI  VDD VDD sg13_lv_pmos w=0.2u l=0.13u
+.ends outlatch
+.subckt inreg A0 A1 AR0 AR1 VDD VSS
+XA0 A0 en cp cn AR0 VDD VSS dff
+XA1 A1 en cp cn AR1
++ VDD VSS dff
+.ends inreg
+.subckt sram16x16 A0 A1 Q0 Q1 VDD VSS
+XREG A0 A1 AR0 AR1 VDD VSS inreg
+* XOLX a comment, not an instance
+XOL0 OUT0 OUTB0 Q0 VDD VSS outlatch
+XOL1 OUT1 OUTB1 Q1 VDD VSS outlatch
+.ends sram16x16
+}
+
+test latches-1.1 {every held latch of the top, by hierarchical name, a continued line read} -body {
+    model::held_latches $latch_net
+} -result {xdut.xol0.qi xdut.xol1.qi xdut.xreg.xa0.s xdut.xreg.xa1.s}
+
+test latches-1.2 {a cell without its held node, or a top without the latches, fails} -body {
+    list [catch {model::held_latches [string map {{ s   VSS} { t   VSS} { s   VDD} { t   VDD}} $latch_net]} m1] $m1 \
+        [catch {model::held_latches [regsub -all {\nXOL\d[^\n]*} $latch_net ""]} m2] [string match {*no input-register slave or no output latch*} $m2]
+} -result {1 {the dff cell has no node s} 1 1}
+
+test compose-1.3 {a temperature sets the header's .temp; a header without one fails when one is asked} -body {
+    set text [model::compose [file join $tmp deck.sp] "* tt\n.temp 27\n.param vdd=1.2\n" /x/cells.spice 1.05 {} 85]
+    list [regexp {\n\.temp 85\n} $text] [regexp {\.temp 27} $text] [regexp {\.param vdd=1\.05} $text] \
+        [catch {model::compose [file join $tmp deck.sp] "* tt\n.param vdd=1.2\n" /x/cells.spice 0.9 {} 0} m] $m
+} -result {1 0 1 1 {the header has no .temp line}}
+
+# the table's layout: read terms at point = temperature point * 5 + supply point, known values
+# t_reg = 0.1 x (supply index + 1) + temperature index (ns); leakage i_bit = supply index + 1 (pA)
+test svh-1.1 {the table's layout: read terms at both temperatures, the temperature points, the periphery} -body {
+    set reads [dict create]
+    set kt 0
+    foreach tc $::model::TPOINTS {
+        set kv 0
+        foreach v $::model::VPOINTS {
+            set r [dict create]
+            foreach term {t_reg t_dec t_bl t_sq_rise t_sq_fall} { dict set r $term [expr {(0.1 * ($kv + 1) + $kt) * 1e-9}] }
+            dict set r e_read [expr {(1 + $kt) * 1e-12}]
+            dict set reads $v,$tc $r
+            incr kv
+        }
+        incr kt
+    }
+    set leak [dict create]
+    set kv 0
+    foreach v $::model::LVPOINTS {
+        foreach tc $::model::LTPOINTS { dict set leak $v,$tc [list [expr {$kv + 1.0}] [expr {10.0 * ($kv + 1)}] 2.0] }
+        incr kv
+    }
+    set t [model::svh tt tt 27 $reads $leak]
+    list [regexp {\m32: return 0\.1;} $t] [regexp {\m36: return 0\.5;} $t] [regexp {\m37: return 1\.1;} $t] [regexp {\m41: return 1\.5;} $t] \
+        [regexp {\m201: return 2;} $t] [regexp {\m352: return 0; 353: return 85;} $t] [regexp {\m384: return 2;} $t] \
+        [regexp {\m411: return 2;} $t] [regexp {\m412:} $t] [regexp {\m347: return 70;} $t] [regexp {\m42:} $t]
+} -result {1 1 1 1 1 1 1 1 0 1 0}
 
 # ---- printed figures, line loads, decks -----------------------------------------------------
 test figures-1.1 {name = value lines are read, other lines ignored} -body {
@@ -389,26 +529,45 @@ test error-1.3 {a missing or non-positive time fails} -body {
 } -returnCodes error -match glob -result {access times must be positive*}
 
 test report-1.1 {known figures: the good log's block terms at 1.2 V, the typed-in Icarus log, 1.8837 ns on transistors} -body {
-    set reads [dict create 1.2 [model::read_terms [model::read_wrdata [file join $cases model_read_good.txt]]]]
+    set reads [dict create 1.2,0 [model::read_terms [model::read_wrdata [file join $cases model_read_good.txt]]]]
     set f [open [file join $cases model_bench_access.log]]
     set out [read $f]
     close $f
-    set figs [model::figures [join [modelbench::report $reads 1.2 $out 1.8837] \n]]
+    set figs [model::figures [join [modelbench::report $reads 1.2 0 $out 1.8837] \n]]
     lmap k {t_bl_block_ns t_access_rise_block_ns e_read_block_pj t_access_model_ns t_access_ns access_error_pct} { dict get $figs $k }
 } -result {0.9000 2.5500 15.0000 1.8920 1.8837 0.441}
 
-test report-1.2 {no block terms where the table has no point at the corner's supply} -body {
+test report-1.2 {no block terms where the table has no point at the corner's supply and temperature} -body {
     set f [open [file join $cases model_bench_access.log]]
     set out [read $f]
     close $f
-    modelbench::report [dict create] 0.95 $out 1.8837
-} -result {{t_access_model_rise_ns = 1.8921} {t_access_model_fall_ns = 1.8146} {e_read_model_pj = 1.9980} {t_access_model_ns = 1.8920} {t_access_ns = 1.8837} {access_error_pct = 0.441}}
+    set reads [dict create 1.2,0 [model::read_terms [model::read_wrdata [file join $cases model_read_good.txt]]]]
+    list {*}[modelbench::report [dict create] 0.95 0 $out 1.8837] [llength [modelbench::report $reads 1.2 27 $out 1.8837]]
+} -result {{t_access_model_rise_ns = 1.8921} {t_access_model_fall_ns = 1.8146} {e_read_model_pj = 1.9980} {t_access_model_ns = 1.8920} {t_access_ns = 1.8837} {access_error_pct = 0.441} 6}
+
+test report-1.3 {the off-table point: where, both times, the error; a factor of 2 is 100 %} -body {
+    set f [open [file join $cases model_bench_access.log]]
+    set out [read $f]
+    close $f
+    list {*}[modelbench::report_off 1.05 85 $out 1.8920] [lindex [modelbench::report_off 1.05 85 $out 0.946] end]
+} -result {{off_table_vdd_v = 1.05} {off_table_temp_c = 85} {t_access_model_off_ns = 1.8920} {t_access_off_ns = 1.8920} {access_error_off_pct = 0.000} {access_error_off_pct = 100.000}}
+
+test report-1.4 {the off-table point of each corner: 1.05 V at the temperature end away from its own} -body {
+    list [modelbench::off_point 27] [modelbench::off_point 0] [modelbench::off_point 85] [catch {modelbench::off_point x}]
+} -result {{1.05 85} {1.05 85} {1.05 0} 1}
 
 test report-2.1 {a garbled model log fails, with no figure} -body {
     set f [open [file join $cases model_bench_access_garbled.log]]
     set out [read $f]
     close $f
-    modelbench::report [dict create] 1.2 $out 1.8837
+    modelbench::report [dict create] 1.2 27 $out 1.8837
+} -returnCodes error -result {figure t_access_model_ns = '1.8g20' is not a number}
+
+test report-2.2 {a garbled model log fails off the table too} -body {
+    set f [open [file join $cases model_bench_access_garbled.log]]
+    set out [read $f]
+    close $f
+    modelbench::report_off 1.05 85 $out 1.8837
 } -returnCodes error -result {figure t_access_model_ns = '1.8g20' is not a number}
 
 test post-1.1 {the access bench's post command is read from the configuration} -body {

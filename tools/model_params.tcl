@@ -4,10 +4,11 @@
 #
 # Run inside a `signoff` command bench (tools/model_bench.tcl sources it), which sets
 # SIGNOFF_CORNER, SIGNOFF_HEADER (models, options, temperature, vdd of the corner), SIGNOFF_NETLIST
-# (the cells; with the extracted array) and SIGNOFF_DIR. For each supply point of the table it
-# runs benches/model_read.sp (the macro with its array reduced to rows 14 and 15, each line's
-# extracted wire capacitance read from the netlist's array) and times the read terms from its
-# waveforms; then benches/model_leak.sp (retention leakage, DC) over supply and temperature. It
+# (the cells; with the extracted array) and SIGNOFF_DIR. For each supply point of the table, at 0
+# and at 85 C, it runs benches/model_read.sp (the macro with its array reduced to rows 14 and 15,
+# each line's extracted wire capacitance read from the netlist's array) and times the read terms
+# from its waveforms; then benches/model_leak.sp (the array's retention leakage, DC) and
+# benches/model_periph.sp (the periphery's, DC, on the top's own cells) over supply and temperature. It
 # writes model/params-style SystemVerilog (function p_<corner>) and prints `name = value` lines.
 # Any simulation that fails, a waveform that is missing, garbled or cut short, or a figure that is
 # not found stops it with an error (exit 1). A read that goes wrong on a whole waveform (an edge of
@@ -21,13 +22,19 @@
 namespace eval model {
     # the table's points: the read terms at VDD = VDDA, the leakage over supply and temperature
     variable VPOINTS {0.9 1.0 1.1 1.2 1.32}
+    # the read terms' temperature points (C): the operating range's ends
+    variable TPOINTS {0 85}
     variable LVPOINTS {0.7 0.8 0.9 1.0 1.1 1.2 1.32}
     # the leak bench's sweep: supply 0.7 to 1.32 V by 0.02 V (inner), temperature 0 to 85 C in thirds (outer)
     variable LTPOINTS {0 28.33 56.67 85}
     variable LSWEEP {0.7 1.32 0.02}
+    # the periphery bench's sweep: the same from 0.66 V (at each temperature the sweep's first point
+    # is solved afresh and came out off its neighbours, 372 against 3.4 nA with the hold resistors at
+    # 100 and 10 kOhm, tt 0 C; the points after it agree to 4 digits: two lead-in points, not read)
+    variable PSWEEP {0.66 1.32 0.02}
     # quantity numbers of the table (model/sram16x16.sv, P_*)
     variable Q
-    array set Q {vdd 0 t_reg 1 t_dec 2 t_bl 3 t_sq_rise 4 t_sq_fall 5 e_read 6 lv 7 lt 8 i_bit 9 i_macro 10}
+    array set Q {vdd 0 t_reg 1 t_dec 2 t_bl 3 t_sq_rise 4 t_sq_fall 5 e_read 6 lv 7 lt 8 i_bit 9 i_macro 10 rt 11 i_periph 12}
     # the rows the read bench times: read 2 (row 14, every Q rises) and read 3 (row 15, every Q falls)
     variable READS {{2 rwl14 rise} {3 rwl15 fall}}
     variable NBITS 16
@@ -257,10 +264,11 @@ proc model::figures {text} {
 proc model::pname {v} { return [string map {. p} $v] }
 
 # The leakage table from the leak bench's sweep (leak.txt): at every supply and temperature point,
-# i_bit (pA) the worst of the three stored patterns' (I(VDDA) + I(write drivers)) / 256 and i_macro
-# (nA) that worst pattern's whole current (the array side of the macro, as benches/retention.sp
-# counts it). The sweep must have every point in its order, and the array must be in its retention
-# bias at each (gates at their rails, every array source lifted but under half the supply).
+# {i_bit i_vdda}: i_bit (pA) the worst of the three stored patterns' (I(VDDA) + I(write drivers)) / 256
+# (as benches/retention.sp counts a bit) and i_vdda (nA) the worst pattern's VDDA current alone (cells,
+# replica column, precharge: the macro's VDDA pin; the write drivers are on VDD, counted with the
+# periphery, model::macro_table). The sweep must have every point in its order, and the array must be
+# in its retention bias at each (gates at their rails, every array source lifted but under half the supply).
 proc model::leak_table {cols} {
     variable LVPOINTS
     variable LTPOINTS
@@ -284,13 +292,16 @@ proc model::leak_table {cols} {
             set s [lindex $sweep $k]
             if {abs($s - $v) > 1e-6} { error "leak sweep: point $k is at $s V, want $v V" }
             set worst ""
+            set worsta ""
             foreach {a w} {i(va0) i(vw0) i(va1) i(vw1) i(vac) i(vwc)} {
-                set i [expr {[lindex [dict get $c $a] $k] + [lindex [dict get $c $w] $k]}]
+                set ia [lindex [dict get $c $a] $k]
+                set i [expr {$ia + [lindex [dict get $c $w] $k]}]
                 if {$worst eq "" || $i > $worst} { set worst $i }
+                if {$worsta eq "" || $ia > $worsta} { set worsta $ia }
             }
             set ib [expr {$worst / 256.0 * 1e12}]
-            set im [expr {$worst * 1e9}]
-            if {!($ib > 0)} { error "leak sweep: leakage not positive at $v V, $tc C ($ib pA)" }
+            set im [expr {$worsta * 1e9}]
+            if {!($ib > 0 && $im > 0)} { error "leak sweep: leakage not positive at $v V, $tc C ($ib pA a bit, $im nA on VDDA)" }
             set held [expr {[lindex [dict get $c v(hi)] $k] > 0.9 * $v && [lindex [dict get $c v(lo)] $k] < 0.1 * $v}]
             foreach node {v(xa0.vssa) v(xa1.vssa) v(xac.vssa)} {
                 set vs [lindex [dict get $c $node] $k]
@@ -300,6 +311,155 @@ proc model::leak_table {cols} {
             dict set out $v,$tc [list $ib $im]
         }
         incr kt
+    }
+    return $out
+}
+
+# The periphery's held latches in a netlist text: the node of each input-register slave (subckt
+# dff, node s) and each output latch (subckt outlatch, node qi) under the top's instance xdut, as
+# hierarchical ngspice names in the netlist's order (xdut.xreg.xa0.s, xdut.xol0.qi, ...). A cell
+# without its node, or a top without either cell, is an error (the bench could not set their states).
+proc model::held_latches {text} {
+    # each .subckt's lines (continuations joined, comments dropped), by its name in lower case
+    set subs [dict create]
+    set cur ""
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set line [regsub {\$.*$} $line ""]
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set cur [string tolower $name]
+            dict set subs $cur [list $line]
+        } elseif {[regexp -nocase {^\s*\.ends} $line]} {
+            set cur ""
+        } elseif {$cur ne "" && ![regexp {^\s*\*} $line]} {
+            dict lappend subs $cur $line
+        }
+    }
+    foreach {cell node} {dff s outlatch qi} {
+        if {![dict exists $subs $cell]} { error "the netlist has no .subckt $cell" }
+        if {![regexp -nocase "\\s$node\\s" " [join [dict get $subs $cell] { }] "]} { error "the $cell cell has no node $node" }
+    }
+    set out {}
+    set walk [list [list sram16x16 xdut]]
+    while {[llength $walk]} {
+        set walk [lassign $walk item]
+        lassign $item sub path
+        if {![dict exists $subs $sub]} { continue }
+        foreach line [lrange [dict get $subs $sub] 1 end] {
+            if {![regexp -nocase {^\s*(x\S+)\s} $line -> inst]} { continue }
+            set words [regexp -all -inline {\S+} $line]
+            set cell ""
+            foreach w [lrange $words 1 end] { if {![string match *=* $w]} { set cell [string tolower $w] } }
+            set ipath "$path.[string tolower $inst]"
+            switch -- $cell {
+                dff { lappend out "$ipath.s" }
+                outlatch { lappend out "$ipath.qi" }
+                default { lappend walk [list $cell $ipath] }
+            }
+        }
+    }
+    set kinds [lsort -unique [lmap n $out { file extension $n }]]
+    if {$kinds ne {.qi .s}} { error "the top has no input-register slave or no output latch (found: [join $out { }])" }
+    return $out
+}
+
+# The periphery's sweep (periph.txt of benches/model_periph.sp) at every supply and temperature
+# point of the leakage table: i_periph (nA), the VDD pin's current. At each point the macro must be
+# in its retention state (RET_N low, SAE low) and every held latch node (model::held_latches) at a
+# rail (under 0.1 or over 0.9 of the supply) and on the side its .nodeset put it (states, a list of
+# 0 and 1); a latch at its balance point or flipped is an error, as is a missing point.
+proc model::periph_table {cols latches states} {
+    variable LVPOINTS
+    variable LTPOINTS
+    variable PSWEEP
+    lassign $PSWEEP v0 v1 dv
+    set nv [expr {int(round(($v1 - $v0) / $dv)) + 1}]
+    set sweep [column $cols v-sweep]
+    if {[llength $sweep] != $nv * [llength $LTPOINTS]} {
+        error "periphery sweep: [llength $sweep] points, want $nv supplies x [llength $LTPOINTS] temperatures"
+    }
+    set ipd [column $cols i(vpd)]
+    set retn [column $cols v(xdut.ret_n)]
+    set sae [column $cols v(xdut.sae)]
+    set lc {}
+    foreach n $latches { lappend lc [column $cols v($n)] }
+    # the state at every point of the sweep (a latch that left its state between the table's points
+    # would not come back to it on its own)
+    set k 0
+    foreach tc $LTPOINTS {
+        for {set kv 0} {$kv < $nv} {incr kv} {
+            set v [lindex $sweep $k]
+            if {!([lindex $retn $k] < 0.1 * $v && [lindex $sae $k] < 0.1 * $v)} {
+                error [format "periphery sweep: the macro is not in retention at %.2f V, %s C (RET_N %.3g V, SAE %.3g V)" $v $tc [lindex $retn $k] [lindex $sae $k]]
+            }
+            foreach n $latches col $lc st $states {
+                set x [expr {[lindex $col $k] / $v}]
+                if {!(($st && $x > 0.9) || (!$st && $x < 0.1))} {
+                    error [format "periphery sweep: latch %s at %.3f of the supply at %.2f V, %s C (set to %d)" $n $x $v $tc $st]
+                }
+            }
+            incr k
+        }
+    }
+    set out [dict create]
+    set kt 0
+    foreach tc $LTPOINTS {
+        foreach v $LVPOINTS {
+            set kv [expr {int(round(($v - $v0) / $dv))}]
+            set k [expr {$kt * $nv + $kv}]
+            set s [lindex $sweep $k]
+            if {abs($s - $v) > 1e-6} { error "periphery sweep: point $k is at $s V, want $v V" }
+            set i [expr {[lindex $ipd $k] * 1e9}]
+            if {!($i > 0)} { error "periphery sweep: VDD current not positive at $v V, $tc C ($i nA)" }
+            dict set out $v,$tc $i
+        }
+        incr kt
+    }
+    return $out
+}
+
+# The periphery bench's deck at the corner: benches/model_periph.sp with each held latch of the top
+# (model::held_latches on the cells and the top the deck includes) given a state, alternating 0 and 1
+# along the list (the first 0), and named in its wrdata line (@LATCHES@). A state is set by a
+# 10 kOhm resistor from the latch node to the rail it holds (the macro's own VDD net, or ground),
+# not by .nodeset: ngspice's first Newton solve of the whole macro fails, and the gmin and source
+# stepping after it drop the nodesets and landed every output latch at its balance point (0.34 V at
+# 0.7 V, tt 0 C: 846 nA on VDD; /work/runs/model/periph_tt, 2026-12-25). At the held state the node
+# sits at its rail, so the resistor carries only the node's offset from it, and that current comes
+# from the same VDD pin and ends in the same ground as the leakage it replaces (10 and 100 kOhm gave
+# the same pin current to 4 digits at every point but the sweep's first, tt, 2026-12-25); the balance
+# point is no solution with it (at 1 MOhm it still was: every latch went there at 28, 57 and 85 C,
+# 10 to 200 uA).
+# Returns {deck latches states}.
+proc model::periph_deck {header_text cells_path cells_text} {
+    set f [open cells/sram16x16.sp r]
+    set top [read $f]
+    close $f
+    set latches [held_latches "$cells_text\n$top"]
+    set states {}
+    set extra {}
+    set k 0
+    lassign $::model::PSWEEP v0
+    foreach n $latches {
+        set st [expr {$k % 2}]
+        lappend states $st
+        lappend extra "RHOLD$k $n [expr {$st ? {vdd} : {0}}] 10k"
+        incr k
+    }
+    set text [compose benches/model_periph.sp $header_text $cells_path $v0 $extra]
+    if {[string first @LATCHES@ $text] < 0} { error "benches/model_periph.sp has no @LATCHES@ in its wrdata line" }
+    set text [string map [list @LATCHES@ [join [lmap n $latches { string cat v( $n ) }] { }]] $text]
+    return [list $text $latches $states]
+}
+
+# The whole macro's retention current (nA) at each leakage point: the array side's VDDA pin (the leak
+# table's i_vdda, worst pattern) and the periphery's VDD pin. Returns a dict point -> {i_bit i_macro i_periph}.
+proc model::macro_table {leak periph} {
+    set out [dict create]
+    dict for {p li} $leak {
+        lassign $li ib ia
+        if {![dict exists $periph $p]} { error "no periphery figure at $p" }
+        set ip [dict get $periph $p]
+        dict set out $p [list $ib [expr {$ia + $ip}] $ip]
     }
     return $out
 }
@@ -354,16 +514,20 @@ proc model::spice_number {s} {
 
 # ---- decks and runs ------------------------------------------------------------------------
 
-# A runnable deck: the bench's title line, the corner's header with vdd set to the point, the
-# cells, then the bench's lines (its .include paths made absolute from the project root, an
-# .include of cells/array.sp dropped: the netlist has the array), `extra` lines before .end.
-proc model::compose {deck_path header_text netlist_path vdd {extra {}}} {
+# A runnable deck: the bench's title line, the corner's header with vdd set to the point (and its
+# .temp to temp, if given), the cells, then the bench's lines (its .include paths made absolute from
+# the project root, an .include of cells/array.sp dropped: the netlist has the array), `extra`
+# lines before .end.
+proc model::compose {deck_path header_text netlist_path vdd {extra {}} {temp ""}} {
     set f [open $deck_path r]
     set lines [split [read $f] \n]
     close $f
     set root [pwd]
     if {![regsub -line {^\.param\s+vdd\s*=.*$} $header_text ".param vdd=$vdd" header]} {
         error "the header has no .param vdd line"
+    }
+    if {$temp ne "" && ![regsub -line {^\.temp\s.*$} $header ".temp $temp" header]} {
+        error "the header has no .temp line"
     }
     set out [list [lindex $lines 0] $header ".include $netlist_path"]
     set ended 0
@@ -455,39 +619,48 @@ proc model::run_decks {runs jobs} {
 proc model::fmt {x} { return [format %.4g $x] }
 
 # The SystemVerilog table of a corner: function p_<corner>(index), index = quantity * 32 + point.
+# reads: "vdd,temp" -> terms (model::measure); leak: point -> {i_bit i_macro i_periph}
+# (model::macro_table). A read term's point is temperature point * 5 + supply point.
 proc model::svh {corner process temp reads leak} {
     variable VPOINTS
+    variable TPOINTS
     variable LVPOINTS
     variable LTPOINTS
     variable Q
     set o {}
-    lappend o "// sram16x16 model parameters, corner $corner (process $process, $temp C)."
+    lappend o "// sram16x16 model parameters, corner $corner (process $process; its sign-off temperature $temp C)."
     lappend o "// GENERATED by tools/model_params.tcl from block simulations: benches/model_read.sp (read terms,"
     lappend o "// read energy; the macro with the extracted array's line loads on rows 14 and 15) and"
-    lappend o "// benches/model_leak.sp (retention leakage, DC). Do not edit: `make model` remakes it."
-    lappend o "// Index = quantity * 32 + point (model/sram16x16.sv, P_*); times in ns, energy in pJ, leakage"
-    lappend o "// a bit in pA and of the array side of the macro in nA, at the supply (V) and temperature (C) points."
+    lappend o "// benches/model_leak.sp and benches/model_periph.sp (retention leakage of the array and of the"
+    lappend o "// periphery, DC). Do not edit: `make model` remakes it."
+    lappend o "// Index = quantity * 32 + point (model/sram16x16.sv, P_*); times in ns and energy in pJ at the supply"
+    lappend o "// (V) and temperature (rt, C) points, point = temperature point * 5 + supply point; leakage a bit"
+    lappend o "// in pA, of the whole macro (VDDA + VDD pins) and of the periphery (VDD pin) in nA, at the leakage's"
+    lappend o "// supply (lv, V) and temperature (lt, C) points, point = supply point * 4 + temperature point."
     lappend o "function automatic real p_${corner}(input int i);"
     lappend o "  case (i)"
     set rows [list vdd $VPOINTS]
-    foreach term {t_reg t_dec t_bl t_sq_rise t_sq_fall} {
+    foreach term {t_reg t_dec t_bl t_sq_rise t_sq_fall e_read} {
+        set scale [expr {$term eq "e_read" ? 1e12 : 1e9}]
         set vals {}
-        foreach v $VPOINTS { lappend vals [expr {[dict get $reads $v $term] * 1e9}] }
+        foreach tc $TPOINTS {
+            foreach v $VPOINTS { lappend vals [expr {[dict get $reads $v,$tc $term] * $scale}] }
+        }
         lappend rows $term $vals
     }
-    set vals {}
-    foreach v $VPOINTS { lappend vals [expr {[dict get $reads $v e_read] * 1e12}] }
-    lappend rows e_read $vals lv $LVPOINTS lt $LTPOINTS
+    lappend rows lv $LVPOINTS lt $LTPOINTS
     set ib {}
     set im {}
+    set ip {}
     foreach v $LVPOINTS {
         foreach tc $LTPOINTS {
-            lassign [dict get $leak $v,$tc] b m
+            lassign [dict get $leak $v,$tc] b m p
             lappend ib $b
             lappend im $m
+            lappend ip $p
         }
     }
-    lappend rows i_bit $ib i_macro $im
+    lappend rows i_bit $ib i_macro $im rt $TPOINTS i_periph $ip
     foreach {name vals} $rows {
         set items {}
         set k 0
@@ -508,18 +681,19 @@ proc model::svh {corner process temp reads leak} {
 
 # ---- the whole procedure ---------------------------------------------------------------------
 
-# The read terms of one supply point from its read bench's waveforms (path): {1 terms}, or {0 why}
-# where the read went wrong (printed on log); a missing, cut or garbled waveform is an error.
-proc model::read_point {v path log} {
+# The read terms of one point (where: its supply and temperature, as printed) from its read bench's
+# waveforms (path): {1 terms}, or {0 why} where the read went wrong (printed on log); a missing, cut
+# or garbled waveform is an error.
+proc model::read_point {where path log} {
     if {[catch {read_terms [read_wrdata $path]} terms opts]} {
         if {![is_wrong_read $opts]} { return -options $opts $terms }
-        puts $log "model: read bench at $v V read wrong: $terms (waveforms $path)"
+        puts $log "model: read bench at $where read wrong: $terms (waveforms $path)"
         return [list 0 $terms]
     }
     return [list 1 $terms]
 }
 
-# The wrong reads of the supply points (a list of 'at V: why'), thrown together; none: nothing.
+# The wrong reads of the points (a list of 'at V, T: why'), thrown together; none: nothing.
 proc model::wrong_reads {wrong} {
     if {[llength $wrong]} { wrong_read "the block read bench read wrong [join $wrong {; }]" }
 }
@@ -529,12 +703,16 @@ proc model::env {name} {
     return $::env($name)
 }
 
-# Runs the block benches of the corner in dir and returns {reads leak caps}: reads a dict
-# vdd -> terms, leak the leakage table, caps the line loads. Where a read goes wrong at a supply
-# point (model::wrong_read), the other points still run and each wrong one is printed; then the
-# wrong reads are thrown together (error code {MODEL WRONG_READ}) and the leak bench is not run.
-proc model::measure {dir header_path netlist_path {log stdout}} {
+# Runs the block benches of the corner in dir and returns {reads leak caps more}: reads a dict
+# "vdd,temp" -> terms (every supply point at each of TPOINTS), leak the retention table
+# (model::macro_table: point -> {i_bit i_macro i_periph}), caps the line loads, more the outcome of
+# the runs `more` (a list of {key dir text} run ahead of the block benches in the same queue, as
+# model::run_decks returns them: the model bench's whole-macro access runs). Where a read goes
+# wrong at a point (model::wrong_read), the other points still run and each wrong one is printed;
+# then the wrong reads are thrown together (error code {MODEL WRONG_READ}) and the leakage is not read.
+proc model::measure {dir header_path netlist_path {log stdout} {more {}}} {
     variable VPOINTS
+    variable TPOINTS
     set f [open $header_path r]
     set header [read $f]
     close $f
@@ -552,49 +730,68 @@ proc model::measure {dir header_path netlist_path {log stdout}} {
     set extra {}
     dict for {n c} $caps { lappend extra ".param c_[string tolower $n]=[format %.5g $c]" }
     puts $log "model: extracted line loads (fF): [join [lmap {n c} $caps {format %s=%.2f $n [expr {$c * 1e15}]}] {, }]"
-    # the read benches at every supply and the leak bench, MODEL_JOBS at once (model::jobs)
-    set runs {}
+    # the whole-macro runs first (the longest), then the read benches at every supply and
+    # temperature point, the leak bench and the periphery bench, MODEL_JOBS at once (model::jobs)
+    set runs $more
     set dirs [dict create]
-    foreach v $VPOINTS {
-        dict set dirs $v [file join $dir model_read_v[pname $v]]
-        lappend runs [list $v [dict get $dirs $v] [compose benches/model_read.sp $header $cells $v $extra]]
+    foreach tc $TPOINTS {
+        foreach v $VPOINTS {
+            dict set dirs $v,$tc [file join $dir model_read_v[pname $v]_t$tc]
+            lappend runs [list $v,$tc [dict get $dirs $v,$tc] [compose benches/model_read.sp $header $cells $v $extra $tc]]
+        }
     }
     dict set dirs leak [file join $dir model_leak]
     lappend runs [list leak [dict get $dirs leak] [compose benches/model_leak.sp $header $cells 0.7]]
+    lassign [periph_deck $header $cells $rest] ptext latches states
+    dict set dirs periph [file join $dir model_periph]
+    lappend runs [list periph [dict get $dirs periph] $ptext]
     set t0 [clock milliseconds]
     set done [run_decks $runs [jobs]]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set reads [dict create]
     set wrong {}
-    foreach v $VPOINTS {
-        set d [dict get $dirs $v]
-        # one run at the configuration's step control; a stop ('timestep too small') is an error
-        lassign [dict get $done $v] code msg
-        if {$code} { error "read bench at $v V: $msg (logs in $d)" }
-        # a read gone wrong at this point is kept and the other points are read on (each is
-        # printed); anything else stops the measure here
-        lassign [read_point $v [file join $d read.txt] $log] right terms
-        if {!$right} {
-            lappend wrong "at $v V: $terms"
-            continue
+    foreach tc $TPOINTS {
+        foreach v $VPOINTS {
+            set d [dict get $dirs $v,$tc]
+            # one run at the configuration's step control; a stop ('timestep too small') is an error
+            lassign [dict get $done $v,$tc] code msg
+            if {$code} { error "read bench at $v V, $tc C: $msg (logs in $d)" }
+            # a read gone wrong at this point is kept and the other points are read on (each is
+            # printed); anything else stops the measure here
+            lassign [read_point "$v V, $tc C" [file join $d read.txt] $log] right terms
+            if {!$right} {
+                lappend wrong "at $v V, $tc C: $terms"
+                continue
+            }
+            dict set reads $v,$tc $terms
+            puts $log [format "model: read bench at %s V, %s C (runs of this step: %.0f s): t_reg %.4f, t_dec %.4f, t_bl %.4f, t_sq rise %.4f / fall %.4f ns; access rise %.4f / fall %.4f ns; e_read %.4f pJ" \
+                $v $tc $secs \
+                [expr {[dict get $terms t_reg] * 1e9}] [expr {[dict get $terms t_dec] * 1e9}] [expr {[dict get $terms t_bl] * 1e9}] \
+                [expr {[dict get $terms t_sq_rise] * 1e9}] [expr {[dict get $terms t_sq_fall] * 1e9}] \
+                [expr {[dict get $terms t_access_rise] * 1e9}] [expr {[dict get $terms t_access_fall] * 1e9}] \
+                [expr {[dict get $terms e_read] * 1e12}]]
         }
-        dict set reads $v $terms
-        puts $log [format "model: read bench at %s V (runs of this step: %.0f s): t_reg %.4f, t_dec %.4f, t_bl %.4f, t_sq rise %.4f / fall %.4f ns; access rise %.4f / fall %.4f ns; e_read %.4f pJ" \
-            $v $secs \
-            [expr {[dict get $terms t_reg] * 1e9}] [expr {[dict get $terms t_dec] * 1e9}] [expr {[dict get $terms t_bl] * 1e9}] \
-            [expr {[dict get $terms t_sq_rise] * 1e9}] [expr {[dict get $terms t_sq_fall] * 1e9}] \
-            [expr {[dict get $terms t_access_rise] * 1e9}] [expr {[dict get $terms t_access_fall] * 1e9}] \
-            [expr {[dict get $terms e_read] * 1e12}]]
     }
-    # no table without every point's read: the leak bench's figures are not read then
+    # no table without every point's read: the leakage benches' figures are not read then
     wrong_reads $wrong
     set d [dict get $dirs leak]
     lassign [dict get $done leak] code msg
     if {$code} { error "leak bench: $msg (logs in $d)" }
     set leak [leak_table [read_wrdata [file join $d leak.txt] v-sweep]]
-    puts $log [format "model: leak bench (runs of this step: %.0f s): i_bit %.2f pA at 0.7 V 85 C, %.2f pA at 0.7 V 0 C; array %.3f nA at 0.7 V 85 C" \
-        $secs [lindex [dict get $leak 0.7,85] 0] [lindex [dict get $leak 0.7,0] 0] [lindex [dict get $leak 0.7,85] 1]]
-    return [list $reads $leak $caps]
+    set d [dict get $dirs periph]
+    lassign [dict get $done periph] code msg
+    if {$code} { error "periphery bench: $msg (logs in $d)" }
+    set periph [periph_table [read_wrdata [file join $d periph.txt] v-sweep] $latches $states]
+    set table [macro_table $leak $periph]
+    puts $log [format "model: leak and periphery benches (runs of this step: %.0f s): i_bit %.2f pA at 0.7 V 85 C, %.2f pA at 0.7 V 0 C; macro %.3f nA at 0.7 V 85 C (array VDDA %.3f, periphery VDD %.3f), %.3f nA at 0.7 V 0 C (periphery %.3f)" \
+        $secs [lindex [dict get $table 0.7,85] 0] [lindex [dict get $table 0.7,0] 0] [lindex [dict get $table 0.7,85] 1] \
+        [lindex [dict get $leak 0.7,85] 1] [lindex [dict get $table 0.7,85] 2] [lindex [dict get $table 0.7,0] 1] [lindex [dict get $table 0.7,0] 2]]
+    set outmore [dict create]
+    foreach r $more {
+        set key [lindex $r 0]
+        dict set outmore $key [dict get $done $key]
+    }
+    return [list $reads $table $caps $outmore]
 }
 
 proc model::main {argv} {
