@@ -191,7 +191,7 @@ module sram16x16 #(
     for (int q = P_TREG; q <= P_EREAD; q++) for (int k = 0; k < n_rt() * NV; k++) if (!(tab(q, k) > 0.0)) bad++;
     if (n_rt() == 2) begin
       if (!(tab(P_RT, 0) >= 0.0 && tab(P_RT, 1) > tab(P_RT, 0))) bad++;
-      for (int k = 0; k < NLV * NLT; k++) if (!(tab(P_IPER, k) > 0.0 && tab(P_IMAC, k) > tab(P_IPER, k))) bad++;
+      for (int k = 0; k < NLV * NLT; k++) if (!(tab(P_IPER, k) > 0.0 && tab(P_IMAC, k) >= tab(P_IPER, k))) bad++;
     end else if (!QUIET)
       $display("sram16x16: the parameter table of corner %s is from before the temperature layout: its delays are held at every TEMP_C, and I_MACRO_A is the array side only", CORNER);
     for (int k = 0; k < NLV; k++) if (!(tab(P_LV, k) > 0.0)) bad++;

@@ -307,10 +307,10 @@ module tb_sram16x16;
                 "the read terms are not held outside the table's temperatures");
       pass_fail(u.at_vt(u.P_TREG, 1.2, 27.0) != u.at_vt(u.P_TREG, 1.2, 85.0), "the read terms do not follow the temperature");
       // the whole macro is the array's VDDA (at most 256 bits' worth, the bit counting its write
-      // drivers too) plus the periphery's VDD, at each table point (4 digits in the table)
+      // drivers too) plus the periphery's VDD, at each table point (6 digits in the table)
       for (int k = 0; k < u.NLV * u.NLT; k++)
-        pass_fail(u.tab(u.P_IPER, k) > 0.0 && u.tab(u.P_IMAC, k) > u.tab(u.P_IPER, k)
-                  && u.tab(u.P_IMAC, k) - u.tab(u.P_IPER, k) < 256e-3 * u.tab(u.P_IBIT, k) * 1.001,
+        pass_fail(u.tab(u.P_IPER, k) > 0.0 && u.tab(u.P_IMAC, k) >= u.tab(u.P_IPER, k)
+                  && u.tab(u.P_IMAC, k) - u.tab(u.P_IPER, k) < 256e-3 * u.tab(u.P_IBIT, k) * 1.001 + 1e-5 * u.tab(u.P_IMAC, k),
                   $sformatf("leakage point %0d: macro %.4g nA, periphery %.4g nA, bit %.4g pA: the macro is not the array plus the periphery", k,
                             u.tab(u.P_IMAC, k), u.tab(u.P_IPER, k), u.tab(u.P_IBIT, k)));
       $display("model access at tt 1.05 V: Q rising %.3f ns at 0 C, %.3f ns at 85 C", u.at_vt(u.P_TREG, 1.05, 0.0) + u.at_vt(u.P_TDEC, 1.05, 0.0)

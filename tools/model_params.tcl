@@ -616,7 +616,7 @@ proc model::run_decks {runs jobs} {
 
 # ---- the table file --------------------------------------------------------------------------
 
-proc model::fmt {x} { return [format %.4g $x] }
+proc model::fmt {x {digits 4}} { return [format %.${digits}g $x] }
 
 # The SystemVerilog table of a corner: function p_<corner>(index), index = quantity * 32 + point.
 # reads: "vdd,temp" -> terms (model::measure); leak: point -> {i_bit i_macro i_periph}
@@ -664,8 +664,11 @@ proc model::svh {corner process temp reads leak} {
     foreach {name vals} $rows {
         set items {}
         set k 0
+        # the macro and the periphery to 6 digits: the array's share of the macro (nA) must not be lost
+        # in the rounding where the periphery draws uA (tt 1.32 V 0 C: 13963 of 13966 nA)
+        set digits [expr {$name in {i_macro i_periph} ? 6 : 4}]
         foreach x $vals {
-            lappend items "[expr {$Q($name) * 32 + $k}]: return [fmt $x];"
+            lappend items "[expr {$Q($name) * 32 + $k}]: return [fmt $x $digits];"
             incr k
         }
         lappend o "    // $name"

@@ -4,17 +4,25 @@
 the macro's ports (CLK, CE, WE, RET, A0..A3, D0..D15, Q0..Q15) with VREF, VDD, VDDA and VSS as
 `real` volts, and three real outputs the transistors do not have: `E_READ_J` (read energy
 accumulated since time 0), `I_BIT_A` and `I_MACRO_A` (retention leakage). Parameters: `CORNER`
-(tt ss ff sf fs: the table), `TEMP_C` (for the leakage), `QUIET`.
+(tt ss ff sf fs: the table), `TEMP_C` (junction temperature: the delays, the read energy and the
+leakage), `QUIET`.
 
     iverilog -g2012 -I model/params model/sram16x16.sv your_bench.sv
     verilator --lint-only --timing -Wall -Imodel/params model/sram16x16.sv
 
 ## Equations
 
-With v = VDD - VSS at the CLK rise, each term linear in v between the table's supply points
-(0.9, 1.0, 1.1, 1.2, 1.32 V) and held outside them:
+With v = VDD - VSS at the CLK rise and t = `TEMP_C`, each term linear in v between the table's
+supply points (0.9, 1.0, 1.1, 1.2, 1.32 V), held outside them, at each of the table's two
+temperatures (0 and 85 C), then linear in t between those two and held outside them:
 
-    t_access(v) = t_reg(v) + t_dec(v) + t_bl(v) + t_sq(v, Q rising | Q falling)
+    t_access(v, t) = t_reg(v, t) + t_dec(v, t) + t_bl(v, t) + t_sq(v, t, Q rising | Q falling)
+
+Held, not extrapolated, in temperature: 0 to 85 C is the operating range, and the nearest
+simulated figure is the honest one past it. A term's slope in t is not one sign over the supply
+range (the delay falls with temperature at 0.9 V at ss, 6.28 to 5.49 ns on the transistors, and
+rises at high supply where mobility wins), so a line carried past the end would invent a figure no
+run made. (The leakage, below, is extrapolated in temperature: it is about exponential in t.)
 
 | term | from | to |
 |---|---|---|
@@ -25,12 +33,17 @@ With v = VDD - VSS at the CLK rise, each term linear in v between the table's su
 
 A read's Q bits that rise land at the sum with t_sq rising, those that fall with t_sq falling;
 a bit that does not change does not move, and Q holds until the next read. `E_READ_J` grows by
-e_read(v) at every read asked. `I_BIT_A` and `I_MACRO_A` are the retention leakage at VDDA and
-`TEMP_C`, ln-bilinear between the table's points (0.7 to 1.32 V; 0, 28.3, 56.7, 85 C), worst of
-all-0, all-1 and checkerboard. `I_MACRO_A` is the array side of the macro as
-`benches/retention.sp` counts it (cells, replica column, precharge, write drivers); the
-periphery's own retention leakage is not in the table yet (its latches have more than one DC
-solution in the leak bench).
+e_read(v, t) at every read asked. `I_BIT_A` and `I_MACRO_A` are the retention leakage at VDDA
+(= VDD in retention) and `TEMP_C`, ln-bilinear between the table's points (0.7 to 1.32 V; 0, 28.3,
+56.7, 85 C), held at the supply ends and extrapolated in temperature along the end segment.
+`I_BIT_A` is a bit as `benches/retention.sp` counts it, (I(VDDA) + I(write drivers)) / 256, worst of
+all-0, all-1 and checkerboard. `I_MACRO_A` is the whole macro in retention (RET high, CLK stopped
+low, CE low) from both supply pins:
+- VDDA: the array side, cells, replica column and read-bitline precharge, the worst of the three
+  patterns (`benches/model_leak.sp`);
+- VDD: the periphery, control, input registers, row decoder, sense latches, output latches and write
+  drivers (`benches/model_periph.sp`: the top's own cells, DC, its array replaced by a stand-in that
+  gives the lines their DC paths; the VREF pin's current, into the host's divider, is not counted).
 
 ## Unknowns
 
@@ -59,10 +72,27 @@ timing (a write lands at its rise), setup and hold, the supply ramp rate, precha
    retention for the three patterns, DC over supply and temperature;
 2. runs `bench_access.sv` (the access bench's schedule on the model) in Icarus with that table;
 3. runs `benches/access.sp` on transistors (extracted array) at the same corner, measured by the
-   access bench's own post command, and prints `access_error_pct` beside both times.
-The delays are the corner's own temperature (the configuration's corner); only the leakage
-follows `TEMP_C`. `signoff run` builds the typical table again and `[[rebuilt]]` holds the
-committed one equal to it.
+   access bench's own post command, and prints `access_error_pct` beside both times;
+4. does 2 and 3 again at the corner's off-table point and prints `access_error_off_pct`: 1.05 V
+   (between the table's 1.0 and 1.1 V points, inside every corner's supply range) at the table's
+   temperature end away from the corner's own (tt 27 C, ss, sf and fs 0 C: 85 C; ff 85 C: 0 C). The
+   model there is interpolated in supply and, except at tt, read at the other temperature point
+   than the corner's own; it is the figure that is not agreement by construction (review B4).
+   At tt the corner's own point (1.2 V, 27 C) is itself between the table's temperatures.
+The block benches are: `benches/model_read.sp` at each supply point at 0 and 85 C (ten runs),
+`benches/model_leak.sp` (the array in retention, DC over supply and temperature) and
+`benches/model_periph.sp` (the periphery in retention, DC, each held latch, input-register slaves
+and output latches, given a state by a 10 kOhm resistor to its rail and checked at every point);
+the two whole-macro access runs go first in the same queue, `MODEL_JOBS` at once.
+`signoff run` builds the typical table again and `[[rebuilt]]` holds the committed one equal to it.
+
+Table layout (`params/*.svh`, index = quantity x 32 + point, `P_*` in `sram16x16.sv`): `P_VDD` the
+five read supply points; `P_TREG` .. `P_EREAD` the read terms at point = temperature point x 5 +
+supply point; `P_LV`, `P_LT` the leakage's supply and temperature points; `P_IBIT` (pA), `P_IMAC`
+(whole macro, nA) and `P_IPER` (periphery alone, nA) at point = supply point x 4 + temperature point;
+`P_RT` the read terms' temperature points (0, 85 C). A table without `P_RT` entries is from before
+the temperature layout: the model reads its delays at every `TEMP_C` as they are and its
+`I_MACRO_A` is then the array side alone (it says so at time 0 unless `QUIET`).
 
 ## Benches
 
