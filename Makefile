@@ -116,14 +116,15 @@ doc/img/write_margin.png: doc/sweeps/wm.csv tools/plot.tcl
 # self-checking bench in Icarus with the committed tables (make check runs it). model: the
 # per-corner parameter tables, each from the `model` bench of the sign-off configuration at that
 # corner (block benches, the model's access in Icarus and the whole-macro access on transistors,
-# printed side by side), copied to model/params/ (about 10 CPU-minutes a corner; MODEL_CORNERS=tt
-# for one).
+# printed side by side, at the corner's point and at its off-table point), copied to model/params/
+# (about 19 CPU-minutes a corner at tt; MODEL_CORNERS=tt for one).
 MODEL_CORNERS ?= tt ss ff sf fs
-# The model bench's runs side by side (tools/model_params.tcl, model::jobs): its five read benches
-# and leak bench, and beside them the whole-macro access (about 1 and 5 minutes a run, one ngspice
-# thread each). In the sign-off the `model` row then holds up to seven processes for its first
-# minute in one of signoff's slots; the table before the sign-off and the faults at its end have
-# the cores to themselves. MODEL_JOBS=1 runs them one after another.
+# The model bench's runs side by side (tools/model_params.tcl, model::jobs): its two whole-macro
+# access runs first, then its ten read benches, the leak bench and the periphery bench (about 5, 1,
+# 0.1 and 0.7 minutes a run, one ngspice thread each), at most MODEL_JOBS at once. In the sign-off
+# the `model` row then holds up to six processes in one of signoff's slots; the table before the
+# sign-off and the faults at its end have the cores to themselves. MODEL_JOBS=1 runs them one after
+# another.
 MODEL_JOBS ?= 6
 .PHONY: model model-tb model-table
 # The table at tt that signoff/sram16x16.toml's [[rebuilt]] holds equal to model/params/ (built

@@ -107,6 +107,26 @@ the temperature layout: the model reads its delays at every `TEMP_C` as they are
 
 ## Agreement with the transistors
 
+Runs of the temperature layout (`signoff sim signoff/sram16x16.toml model --corner C`, MODEL_JOBS=2,
+extracted array, periphery schematic, 2026-12-26; tt made the committed tt table, the other corners'
+committed tables are still from the runs below, in the layout before temperature):
+
+| corner | at | model access (ns) | transistor access (ns) | error (%) |
+|---|---|---|---|---|
+| tt | 1.2 V 27 C (between the table's 0 and 85 C) | 1.7350 | 1.7299 | 0.295 (access_error_pct) |
+| tt | 1.05 V 85 C (off the table's supply points) | 2.4050 | 2.3685 | 1.541 (access_error_off_pct) |
+
+Block read bench at tt (rise / fall access, ns): 1.2 V 1.7197 / 1.6415 at 0 C, 1.7655 / 1.6842 at
+85 C; 0.9 V 3.9301 / 3.7186 at 0 C, 3.5601 / 3.3808 at 85 C (the delay rises with temperature at
+1.2 V and falls at 0.9 V). Retention at tt 0.7 V 85 C: 111.3 nA the macro, of which 101.4 nA the
+periphery's VDD and 9.9 nA the array's VDDA (worst pattern); a bit 48.44 pA.
+CPU of the tt run: 19.1 CPU-minutes (1148 s; 10.3 minutes at 2 cores), against 8.6 (518 s) for the
+bench before the temperature layout (same machine, same day): ten read-bench runs instead of five,
+the second whole-macro access and the periphery bench (about 40 s).
+
+Runs that made the other committed tables (layout before temperature; the model holds their delays
+at every TEMP_C; the tt row is the tt table before this one):
+
 `signoff sim signoff/sram16x16.toml model --corner C` (each corner at its own supply and
 temperature; the transistor access is `benches/access.sp` on the extracted array with the
 periphery's schematic, the same deck as the `access` bench), the runs that made the committed
@@ -133,5 +153,5 @@ its 16 columns share one set of lines.
 
 The sf run made its 1.0 V point with a step limit of tcyc/80: at tcyc/50 ngspice stopped early in the read bench (the bench's CLK buffer, 70.3 ns; logs kept in the run folder), and tools/model_params.tcl made the point again and printed so.
 
-CPU: about 4 minutes of block benches (five read-bench runs of 40 to 60 s, the leak bench 2 s)
-and 4 to 5 minutes of whole-macro access a corner.
+CPU: about 8 minutes of block benches (ten read-bench runs of 40 to 60 s, the leak bench 2 s, the
+periphery bench about 40 s) and 8 to 10 minutes of whole-macro access (two runs) a corner (tt).
