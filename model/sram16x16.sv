@@ -4,8 +4,9 @@
 // with the supplies and VREF as `real` volts against VSS, and three real outputs the transistors
 // do not have: the read energy accumulated since time 0 and the retention leakage of a bit and of
 // the whole macro. Every figure comes from the parameter table of the corner (model/params/, made
-// by `make model` from block simulations: tools/model_params.tcl, benches/model_read.sp and
-// benches/model_leak.sp); the model computes nothing of its own beyond interpolation.
+// by `make model` from block simulations: tools/model_params.tcl, benches/model_read.sp,
+// benches/model_leak.sp and benches/model_periph.sp); the model computes nothing of its own beyond
+// interpolation.
 //
 // The equations (v = VDD - VSS at the CLK rise, t = TEMP_C; each term interpolated linearly in v
 // between the table's supply points, held at the end points outside them, at each of the table's

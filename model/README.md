@@ -68,8 +68,9 @@ timing (a write lands at its rise), setup and hold, the supply ramp rate, precha
 1. runs the block benches at the table's points (`tools/model_params.tcl`):
    `benches/model_read.sp`, the macro (its real top and the access bench's harness) with the array
    reduced to rows 14 and 15, each line loaded by its wire capacitance read from the extracted
-   array, reads of 15, 14, 15 timed from the waveforms; `benches/model_leak.sp`, the array in
-   retention for the three patterns, DC over supply and temperature;
+   array, reads of 15, 14, 15 timed from the waveforms, at 0 and at 85 C; `benches/model_leak.sp`,
+   the array in retention for the three patterns, and `benches/model_periph.sp`, the periphery in
+   retention, both DC over supply and temperature;
 2. runs `bench_access.sv` (the access bench's schedule on the model) in Icarus with that table;
 3. runs `benches/access.sp` on transistors (extracted array) at the same corner, measured by the
    access bench's own post command, and prints `access_error_pct` beside both times;
