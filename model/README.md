@@ -121,6 +121,24 @@ Block read bench at tt (rise / fall access, ns): 1.2 V 1.7197 / 1.6415 at 0 C, 1
 85 C; 0.9 V 3.9301 / 3.7186 at 0 C, 3.5601 / 3.3808 at 85 C (the delay rises with temperature at
 1.2 V and falls at 0.9 V). Retention at tt 0.7 V 85 C: 111.3 nA the macro, of which 101.4 nA the
 periphery's VDD and 9.9 nA the array's VDDA (worst pattern); a bit 48.44 pA.
+ss (same date, run /work/runs/model/m_ss): 0.9 V 0 C model 5.7180 ns against 5.7122 ns on transistors,
+access_error_pct 0.102; off the table, 1.05 V 85 C, 3.1630 against 3.1129 ns, access_error_off_pct
+1.609. Block read bench at ss 0.9 V: 5.7176 / 5.3893 ns at 0 C, 5.0750 / 4.8015 ns at 85 C. (The ss
+table of that run is not committed: the committed one stays in the older layout until the tables
+are made again together.)
+
+The periphery in retention (`benches/model_periph.sp`, DC, schematic periphery, stand-in array,
+2026-12-26): 101.4 nA at tt 0.7 V 85 C against the array's 9.9 nA on VDDA; 653 nA at ff 0.7 V 85 C
+(the deck alone with the ff header, run /work/runs/model/periph_ff), against about 77 nA of array
+(256 x 300 pA): the periphery, not the array, sets the macro's retention current. The replica bitline
+floats in retention (precharge off) and settles at DC where the replica column's leakage and its
+precharge device's meet; where that is far below VDD the replica detector (a strong-PMOS inverter on
+RBLR) conducts: at tt 1.32 V 28 C 1.09 uA, at tt 0 C from 57 nA at 0.8 V to 14 uA at 1.32 V. At 0 C
+these figures depend on ngspice's gmin (1e-12 S, the default; the configuration sets none): with
+gmin 1e-15 the tt 0 C periphery is 3.2 nA at 0.7 V (11.8 nA at the default), 260 nA at 1.0 V (1213),
+12.0 uA at 1.32 V (14.0); from 28 C up the two agree to 4 digits (run /work/runs/model/gmin). The
+0 C leakage figures of the table are therefore the default gmin's, not the circuit's alone.
+
 CPU of the tt run: 19.1 CPU-minutes (1148 s; 10.3 minutes at 2 cores), against 8.6 (518 s) for the
 bench before the temperature layout (same machine, same day): ten read-bench runs instead of five,
 the second whole-macro access and the periphery bench (about 40 s).
