@@ -1,7 +1,8 @@
 retention: array leakage a bit in retention (RET_N low, footer off, lines floating), three stored patterns
 * Full array (16 x 17 with its footer) with 17 precharge and 16 write drivers; each pattern written at 0.9 V (or vdd if
-* higher), then RET_N low and VDD = VDDA ramped to vdd; the lift of VSSA settles in a transient. i_bit_pa =
-* (I(VDDA) + I(write-driver VDD)) / 256 over the last tavg, worst of all-0, all-1, checkerboard; it fails if VSSA still moves.
+* higher), then VDD = VDDA ramped to vdd and, at vdd, RET_N low (the README's entry order: the supply first, then RET;
+* review N7); the lift of VSSA builds from VSS and settles in a transient. i_bit_pa = (I(VDDA) + I(write-driver VDD)) /
+* 256 over the last tavg, worst of all-0, all-1, checkerboard; it fails unless VSSA has settled (slope and level, below).
 * Bench-only step pacers hold the step near 3 ns through the power-up and 0.5 ns through the writes, where
 * the run stopped on the extracted array (see the pacers below; doc/failures.md N4). Under the
 * configuration's trtol 1 the same power-up in vssa_lift still stops without them (tt, ss, sf and
@@ -32,10 +33,13 @@ VPGATE2 pgate2 0 PWL(0 0 1.14u 0 1.142u 1 1.2u 1 1.202u 0)
 BPACE2 pace2 0 V = v(pgate2)*sin(6.283185307*time/(7*tpace2))
 CPACE2 pace2 0 1p
 * bench drivers: PWL with 100 ps edges into kit buffers on VDRV (sg13g2_buf_*: output first)
-* RET_N (footer gate) high while the states are written, low (retention) from 1.3 us. WREN high and
-* PRE_N low (precharge on) until 1.9 us: the drivers hold the lines through the ramp to vdd, so that they
-* float from 1.9 us near the levels they settle at (at 0 C a line left at 0.9 V takes ms to settle)
-VRETN retn_i 0 PWL(0 0 1u {vw} 1.3u {vw} 1.3001u 0)
+* RET_N (footer gate) high while the states are written and through the ramp to vdd, low (retention) from 1.9 us,
+* with WREN low and PRE_N high (precharge off), as the macro's RET does at once. The drivers hold the lines through the
+* ramp, so that they float from 1.9 us near the levels they settle at (at 0 C a line left at 0.9 V takes ms to settle).
+* The order is the README's since review N7: RET_N low at 1.3 us, before the ramp, let the ramp's 0.2 V couple the
+* floating VSSA down to -0.120 V (tt 0 C, extracted array, 2026-12-25), from where the cold array's leakage lifts it
+* by a few mV/us; switched off at vdd, VSSA starts at -6 mV (RET_N's own edge, tt 0 C and ff 85 C, 2026-12-25).
+VRETN retn_i 0 PWL(0 0 1u {vw} 1.8u {vdd} 1.9u {vdd} 1.9001u 0)
 XBRETN ret_n retn_i vdrv 0 sg13g2_buf_4
 VPRE pre_i 0 PWL(0 0 1.9u 0 1.9001u {vdd})
 XBPRE pre_n pre_i vdrv 0 sg13g2_buf_4
@@ -185,6 +189,8 @@ set num_threads=1
 let tstop = 20e-6
 let tavg = 1e-6
 let slope_max = 1
+let vssa_min_lift = 0.05
+let vssa_low = 9
 let worst = 0
 let worst_macro = 0
 let vssa_w = 0
@@ -240,6 +246,8 @@ else
   echo "i_drivers_all0_na = $&idrv"
   echo "vssa_all0_v = $&vs2"
   echo "vssa_slope_all0_mv_us = $&slope"
+  meas tran vsmin min v(vssa) from=1.9e-6 to=$&tstop
+  echo "vssa_min_all0_v = $&vsmin"
   echo "wbl0_all0_v = $&vwbl"
   echo "wblb0_all0_v = $&vwblb"
   echo "rbl0_all0_v = $&vrbl"
@@ -247,6 +255,9 @@ else
   let hold_ok = hold_ok and ok
   if abs(slope) gt abs(slope_w)
     let slope_w = slope
+  end
+  if vs2 lt vssa_low
+    let vssa_low = vs2
   end
   if ib gt worst
     let worst = ib
@@ -303,6 +314,8 @@ else
   echo "i_drivers_all1_na = $&idrv"
   echo "vssa_all1_v = $&vs2"
   echo "vssa_slope_all1_mv_us = $&slope"
+  meas tran vsmin min v(vssa) from=1.9e-6 to=$&tstop
+  echo "vssa_min_all1_v = $&vsmin"
   echo "wbl0_all1_v = $&vwbl"
   echo "wblb0_all1_v = $&vwblb"
   echo "rbl0_all1_v = $&vrbl"
@@ -310,6 +323,9 @@ else
   let hold_ok = hold_ok and ok
   if abs(slope) gt abs(slope_w)
     let slope_w = slope
+  end
+  if vs2 lt vssa_low
+    let vssa_low = vs2
   end
   if ib gt worst
     let worst = ib
@@ -366,6 +382,8 @@ else
   echo "i_drivers_checker_na = $&idrv"
   echo "vssa_checker_v = $&vs2"
   echo "vssa_slope_checker_mv_us = $&slope"
+  meas tran vsmin min v(vssa) from=1.9e-6 to=$&tstop
+  echo "vssa_min_checker_v = $&vsmin"
   echo "wbl0_checker_v = $&vwbl"
   echo "wblb0_checker_v = $&vwblb"
   echo "rbl0_checker_v = $&vrbl"
@@ -374,19 +392,29 @@ else
   if abs(slope) gt abs(slope_w)
     let slope_w = slope
   end
+  if vs2 lt vssa_low
+    let vssa_low = vs2
+  end
   if ib gt worst
     let worst = ib
     let worst_macro = im
     let vssa_w = vs2
   end
 end
-* a run that ended early, a state lost, or VSSA still moving fails the figure
-if (ran eq 0) or (hold_ok eq 0) or (abs(slope_w) gt slope_max)
+* settled: VSSA moves less than slope_max at the end and stands at least at the lowest lift that any corner gives
+* (vssa_min_lift, the vssa_lift_min row's bound) in every pattern. The slope alone is no proof: at cold corners the
+* array's leakage lifts VSSA's 0.3 pF by tenths of a mV/us, slower than the bound, from VSS (tt 0 C: VSSA within
+* 1 mV of 0 V at 20 us, 0.2 mV/us, where vssa_lift finds 0.081 V at DC; review N7).
+let settled = (abs(slope_w) le slope_max) and (vssa_low ge vssa_min_lift)
+* a run that ended early, a state lost, or VSSA not settled fails the figure
+if (ran eq 0) or (hold_ok eq 0) or (settled eq 0)
   let worst = 1e9
   let worst_macro = 1e9
 end
 echo "vssa_v = $&vssa_w"
 echo "vssa_slope_mv_us = $&slope_w"
+echo "vssa_low_v = $&vssa_low"
+echo "vssa_settled = $&settled"
 echo "i_bit_pa = $&worst"
 echo "i_macro_na = $&worst_macro"
 echo "ret_hold_ok = $&hold_ok"

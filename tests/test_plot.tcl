@@ -239,7 +239,7 @@ test sweep-wm-samples {50 samples: one right (0.25 V), one failed (-1: no flip),
         [string match "*wm_mean 0.25*wm_sigma 0.01*" [lindex [split [readfile $DOCDIR/wm.csv] \n] 1]]
 } -output {*} -match glob -result {50 {1 0.31 0.25 0.25 ok} {{} 0.28 {} failed} 48 1}
 
-test sweep-retention {a stopped run keeps no figure; an unsettled one gives the worst pattern as a bound, wherever it stands; a falling pattern gives none} -body {
+test sweep-retention {a stopped run keeps no figure; an unsettled one (fast, or slow under the lowest lift) gives the worst pattern as a bound, wherever it stands; a falling pattern gives none; a settled one its figure} -body {
     set ::BUILD $CASES/plot_sweeps
     collect_sweep retention [dict get $SWEEPS retention]
     set rows [sweep_rows retention]
@@ -248,8 +248,8 @@ test sweep-retention {a stopped run keeps no figure; an unsettled one gives the 
         [lrange [lindex $tt 0] 3 7] [lindex $tt 1 5] \
         [string match "*Timestep too small*" [lindex $tt 0 10]] [string match "*rising*9 pA*" [lindex $tt 1 10]] \
         [string match "*not rising in every pattern: no bound*" [lindex $tt 3 10]] \
-        [lsort -unique [lmap r [lrange $rows 1 4] { lindex $r 9 }]]
-} -output {*} -match glob -result {i_bit_unsettled_pa {{} 9 9 {}} {failed failed failed failed} {{} {} {} {} {}} 0.02 1 1 1 {{not run}}}
+        [lmap r [lrange $rows 1 4] { lindex $r 9 }] [lmap r [lrange $rows 1 4] { lindex $r 8 }] [string match "*VSSA -0.001 V, under the lowest lift 0.05 V*4 pA*" [lindex $rows 1 10]]
+} -output {*} -match glob -result {i_bit_unsettled_pa {{} 9 9 {}} {failed failed failed failed} {{} {} {} {} {}} 0.02 1 1 1 {failed {not run} {not run} ok} {4 {} {} {}} 1}
 
 test sweep-garbled-values {a values.csv without signoff's header fails} -body {
     set ::BUILD $CASES/plot_sweeps_bad

@@ -64,20 +64,26 @@ set SWEEPS {
         extra {
             i_bit_unsettled_pa {{lf} {
                 # the bench refuses i_bit_pa while VSSA moves more than 1 mV/us over its last
-                # microsecond; rising in every pattern, the lift is still growing (the leakage
-                # still falling) and VSSA's charging current is in the supply current, so the
-                # worst pattern's current at the end is an upper bound of the settled figure
+                # microsecond, or stands under the lowest lift of any corner (0.05 V: at cold
+                # corners VSSA builds from VSS slower than the slope bound; review N7); rising in
+                # every pattern, the lift is still growing (the leakage still falling) and VSSA's
+                # charging current is in the supply current, so the worst pattern's current at
+                # the end is an upper bound of the settled figure
                 set ps {all0 all1 checker}
                 foreach p $ps {
                     if {![dict exists $lf i_bit_${p}_pa] || ![dict exists $lf vssa_slope_${p}_mv_us]} { return {"" ""} }
                 }
+                if {![dict exists $lf vssa_slope_mv_us]} { return {"" ""} }
                 set s [dict get $lf vssa_slope_mv_us]
-                if {![dict exists $lf vssa_slope_mv_us] || abs($s) <= 1} { return {"" ""} }
+                set low [expr {[dict exists $lf vssa_low_v] ? [dict get $lf vssa_low_v] : ""}]
+                set under [expr {$low ne "" && $low < 0.05}]
+                if {abs($s) <= 1 && !$under} { return {"" ""} }
+                set why [expr {abs($s) > 1 ? "$s mV/us, limit 1" : "VSSA $low V, under the lowest lift 0.05 V"}]
                 set worst [tcl::mathfunc::max {*}[lmap p $ps { dict get $lf i_bit_${p}_pa }]]
                 if {[tcl::mathfunc::min {*}[lmap p $ps { dict get $lf vssa_slope_${p}_mv_us }]] <= 0} {
-                    return [list "" "VSSA still moving at the end (up to $s mV/us, limit 1), not rising in every pattern: no bound"]
+                    return [list "" "VSSA still moving at the end ($why), not rising in every pattern: no bound"]
                 }
-                list $worst "VSSA still rising at the end ($s mV/us, limit 1): the worst pattern's $worst pA at 20 us bounds the settled leakage from above"
+                list $worst "VSSA still rising at the end ($why): the worst pattern's $worst pA at 20 us bounds the settled leakage from above"
             }}
         }
         kind points
