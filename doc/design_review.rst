@@ -130,10 +130,16 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
        slope check alone does not prove settling
      - moderate (the row's point, ff 85 C, settles at 0.110 V; the other points feed the
        datasheet's curve only)
-     - none yet: the bench's sequence (ramp, then RET_N) and a level check beside the slope are
-       the next step
-     - ``retention`` at 14 points (2026-12-25)
-     - open (signoff/pending, datasheet_retention_curve)
+     - the entry order: VDD = VDDA ramp to 0.7 V first, then RET high; RET low at 0.7 V before the
+       ramp back (README, datasheet): the footer's switch goes off and on at the retention supply,
+       so the lift builds from VSS. The retention bench's settled check adds a level beside the
+       slope (VSSA at least 0.05 V, the lowest lift of any corner); a point under it is reported
+       as an upper bound (tools/sweeps.tcl)
+     - ``retention`` (tt 0 C: VSSA starts at -5.7 mV, not -0.120 V; at 20 us within 1 mV of 0 V,
+       0.29 mV/us, now refused as unsettled; ff 85 C: 299.132 pA, VSSA 0.105 to 0.110 V, settled;
+       2026-12-25); ``rettrip`` tt and ff (256 of 256 each, VSSA from -6 mV; 2026-12-26)
+     - fixed in the order; the cold points of the datasheet's curve are upper bounds (VSSA builds
+       by tenths of a mV/us at tt 0 C: hundreds of us to its lift)
    * - M1
      - (model) the model's macro leakage output (``I_MACRO_A``) counts the array side only: with the
        periphery in the leak bench's DC sweep its flip-flops and output latches settle mid-rail

@@ -86,7 +86,7 @@ CI time: the clean-clone run of 2026-12-25 from 19:49 (`.ci/run`, 8 cores, commi
 | CLK | in | rising-edge clock, 50 % duty; the benches run a cycle set by the supply (10 ns at 1.2 and 1.32 V, 16 ns at 0.9 V, 24 ns at 0.8 V) |
 | CE | in | enable, sampled at CLK rise; 0: no operation, every wordline stays low |
 | WE | in | sampled at CLK rise; 1 write, 0 read |
-| RET | in | retention bias, level: raise after a CLK rise with CE low; lower one idle cycle before the next access |
+| RET | in | retention bias, level: raise after a CLK rise with CE low, once VDD = VDDA is at 0.7 V; lower at 0.7 V, before the ramp back and one idle cycle before the next access |
 | A0..A3 | in | word address, sampled at CLK rise (A0 least significant) |
 | D0..D15 | in | write data, sampled at CLK rise |
 | Q0..Q15 | out | read data, valid t_access after CLK rise, held until the next read |
@@ -95,8 +95,11 @@ CI time: the clean-clone run of 2026-12-25 from 19:49 (`.ci/run`, 8 cores, commi
 | VDDA | supply | array, replica column, read-bitline precharge (equal to VDD in every row) |
 | VSS | ground | one ground and substrate |
 
-Retention: CE low for one CLK rise, RET high, CLK stopped, VDD = VDDA ramped to 0.7 V (at most
-1 V/us), hold, ramp back, RET low, one idle cycle before the next access.
+Retention: CE low for one CLK rise, CLK stopped, VDD = VDDA ramped to 0.7 V (at most 1 V/us),
+RET high; hold; RET low, ramp back, one idle cycle before the next access. RET moves only at
+0.7 V: the array source's switch then goes off and on at the retention supply, and the ramps do
+not couple the floating VSSA under VSS (review N7; before, RET high ahead of the ramp left VSSA at
+-0.12 V at tt 0 C, retention bench, 2026-12-25).
 
 ## Use
 

@@ -129,21 +129,27 @@ WREN   _______/~~~~~~~~~~~~~~~~~~~~~~~~~\___________________________________
 CLK    _/~~\__/~~\_____________ stopped (low) ____________________________/~~\__/~~\__/~~\_
 CE     ~~~~~~~\____________________________________________________________________/~~~~~~~
               | one CLK rise with CE low                                 idle cycle |
-RET    _____________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_____________________
-VDD,   ~~~~~~~~~~~~~~~~~~~\                                    /~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-VDDA                       \____________ 0.7 V ________________/
-                      <= 1 V/us         hold             <= 1 V/us
-VSSA   _____________________/~~~~~ lift 0.05 .. 0.15 V ~~~~~~\__________________________________
+RET    __________________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\______________________________
+VDD,   ~~~~~~~~~~~~~~~~~\                                          /~~~~~~~~~~~~~~~~~~~~~~~~~
+VDDA                     \______________ 0.7 V ___________________/
+                    <= 1 V/us                hold                <= 1 V/us
+VSSA   __________________________/~~~~ lift 0.05 .. 0.15 V ~~~~~\______________________________
 ```
 
-Entry: CE low for one CLK rise, then RET high (CLK stopped), then VDD = VDDA ramped down to 0.7 V at
-at most 1 V/us. Exit: ramp back, RET low, one idle CLK cycle (CE low) before the next access. The
-array source settles to its lift with a time constant of about 0.85 us at ff 85 C (retention bench,
-doc/notes-footer.md). The round trip through the whole macro (rows retention_round_trip_tt and
-_ff: write, 3 us at 0.7 V, read back) read 256 of 256 bits at tt 1.2 V and at ff 1.32 V 85 C
-(`signoff sim ... rettrip`, 2026-12-25, extracted array). With RET still high once the supply is
-back, VSSA rises to 0.184 V (tt) and 0.235 V (ff): above the 0.15 V bound, which is stated at
-0.7 V; the cells hold (every bit read back right), and RET's fall ends it.
+Entry: CE low for one CLK rise, CLK stopped, VDD = VDDA ramped down to 0.7 V at at most 1 V/us,
+then RET high. Exit: RET low at 0.7 V, ramp back, one idle CLK cycle (CE low) before the next
+access. RET moves only at 0.7 V (review N7): with RET raised before the ramp, as first specified,
+the ramp's 0.2 V coupled the floating array source down to -0.120 V at tt 0 C (retention bench,
+2026-12-25, extracted array), from where the cold array's leakage lifts it by a few mV/us; raised
+at 0.7 V, VSSA starts within 6 mV of VSS (RET_N's own edge) and its lift builds from there (tt 0 C
+and ff 85 C, retention bench, 2026-12-25). The array source settles to its lift with a time
+constant of about 0.85 us at ff 85 C (retention bench, doc/notes-footer.md); at low leakage (tt
+0 C) it rises by tenths of a mV/us and does not settle within the bench's 20 us.
+The round trip through the whole macro in this order (rows retention_round_trip_tt and _ff: write,
+RET high 3 us at 0.7 V, read back) read 256 of 256 bits at tt 1.2 V 27 C and at ff 1.32 V 85 C
+(`signoff sim ... rettrip`, 2026-12-26, extracted array, about 27 CPU-minutes each); with RET high
+VSSA stayed between -6.4 mV and 0.12 mV at tt 27 C (the lift has not built in 3 us there) and rose
+from -5.9 mV to 0.098 V at ff 85 C.
 
 ## Characteristics: the locked rows
 
