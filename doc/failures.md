@@ -520,3 +520,20 @@ block's runs shared the machine with others, so their CPU is rough). Trap unless
   a flip when D is not found, the window holds fewer than two points or lies past the end of the
   transient. The draft's step pacer was dropped with it (TMAX tcyc/2 in the stops; the
   configuration's step control in the cycles).
+
+## Retention entry order (review N7)
+
+- **The supply ramp pulled the array source under VSS (retention, tt 0 C, extracted array).** Seen:
+  with RET_N low at 1.3 us, before the ramp from 0.9 to 0.7 V, VSSA fell to -8 mV at RET_N's edge
+  and to -0.120 V with the ramp, from where the cold array's leakage lifted it at about 4 mV/us;
+  every retention point below 85 C ended unsettled, and ss 0 C met the 1 mV/us slope bound with
+  VSSA at -0.112 V, far under its 0.124 V lift (runs of 2026-12-25). Cause: once the footer's
+  switch is off VSSA floats, and its capacitance to the cells' nodes that follow VDDA carries it
+  down with the ramp; the order (RET, then the ramp) came from the plan's interface. Fix: the
+  order is the supply first, then RET high; RET low at 0.7 V, then the ramp back (README,
+  datasheet; benches/retention.sp and benches/rettrip.sp). Since: VSSA starts within 6 mV of VSS
+  (tt 0 C -5.7 mV, ff 85 C -5.8 mV) and ff 85 C reads 299.132 pA settled (299.187 before);
+  rettrip reads 256 of 256 at tt and ff. The slope bound alone does not show settling at cold
+  corners (tt 0 C: VSSA within 1 mV of 0 V at 20 us, rising 0.29 mV/us): the bench now also asks
+  VSSA to stand at the lowest lift of any corner (0.05 V), and the sweep reports a point under it
+  as an upper bound of the settled leakage.
