@@ -8,8 +8,9 @@
 //   2. every address written and read with sixteen distinct words, then with their complements;
 //      the Q edges of one read timed against the model's own equation, read energy counted
 //   3. operation at 0.9 V (the data kept), reads slower than at 1.2 V
-//   4. retention: idle cycle, RET, clock stopped, VDD = VDDA to 0.7 V at 1 V/us, a hold of 10 ms
-//      (a record far too long for the transistors), back up, RET low, idle cycle, read back
+//   4. retention in the README's order: idle cycle, clock stopped, VDD = VDDA to 0.7 V at 1 V/us,
+//      RET high, a hold of 10 ms (a record far too long for the transistors), RET low, back up,
+//      idle cycle, read back
 //   5. March C- over all 16 addresses with four data backgrounds
 //   6. the leakage outputs against the table at its points and between them
 //   7. every X case of the model: each shows X on Q (and on the words it names), then the macro
@@ -241,20 +242,21 @@ module tb_sram16x16;
     ramp(1.2);
     #200;
 
-    // ---- 4. retention: checkerboard, idle cycle, RET, clock stopped, 0.7 V, a 10 ms hold
+    // ---- 4. retention: checkerboard, idle cycle, clock stopped, 0.7 V, RET, a 10 ms hold
     for (int i = 0; i < 16; i++) write(i[3:0], board(i));
     read(4'd15, board(15), "before retention");
     idle();
     #2;
+    ramp(0.7);
+    #100;
     ret = 1'b1;
     #100;
-    ramp(0.7);
     pass_fail(ibit_tt > 0.0 && imac_tt > ibit_tt, $sformatf("leakage at 0.7 V: bit %.4g A, macro %.4g A", ibit_tt, imac_tt));
     $display("model retention leakage at tt 0.7 V 27 C: %.2f pA a bit, %.3f nA the macro", ibit_tt * 1e12, imac_tt * 1e9);
     #10_000_000;
-    ramp(1.2);
-    #100;
     ret = 1'b0;
+    #100;
+    ramp(1.2);
     #100;
     idle();
     for (int i = 0; i < 16; i++) read(i[3:0], board(i), "after a 10 ms retention");
