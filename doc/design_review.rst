@@ -144,9 +144,16 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
      - (model) the model's macro leakage output (``I_MACRO_A``) counts the array side only: with the
        periphery in the leak bench's DC sweep its flip-flops and output latches settle mid-rail
      - moderate
-     - none yet: the periphery's retention leakage needs a transient state, as the array's
-     - ``model`` bench (benches/model_leak.sp); the model's testbench
-     - pending (signoff/pending, model_macro_leakage)
+     - ``I_MACRO_A`` = the array on VDDA (worst pattern, benches/model_leak.sp) + the periphery on
+       VDD from a DC bench of the top's own cells in retention (benches/model_periph.sp), each held
+       latch given its state by a 10 kOhm resistor to its rail, the table check rejecting a latch
+       off its rail or a macro not in retention at any point
+     - ``model`` bench (tools/model_params.tcl); the model's testbench (macro = array + periphery
+       at every table point); tcltest cases of the periphery sweep
+     - answered: tt 0.7 V 85 C 111.3 nA, of which the periphery 101.4 nA (``signoff sim model
+       --corner tt``, 2026-12-26, periphery schematic); the periphery at ff 0.7 V 85 C 653 nA
+       (DC deck with the ff header), against about 77 nA of array: see B3. The 0 C figures depend
+       on ngspice's gmin (tt 0 C, 0.7 V: 11.8 nA at the default 1e-12 S, 3.2 nA at 1e-15 S)
    * - N5
      - (extracted array) the retention round trip never ended: ngspice keeps one step limit a
        transient, and the tcyc/50 that the reads need (N2) held the 4 us excursion too
@@ -230,9 +237,13 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
      - the model agrees by construction (table and row at the same points) and its delays ignore
        temperature (ss 0.9 V: 6.28 ns at 0 C, 5.49 ns at 85 C)
      - moderate
-     - open: delay tables in temperature; the model against the transistors off its table
-     - ``model`` (row ``model_access`` at tt only)
-     - open (signoff/pending ``b4_model_off_table``)
+     - the delay and read-energy terms are tabled at 0 and 85 C and interpolated linearly in
+       ``TEMP_C`` (held outside 0 to 85 C); the model bench also compares the model with the
+       transistors at each corner's point off its table (1.05 V, the far temperature end: 85 C,
+       0 C at ff)
+     - ``model`` (rows ``model_access`` and, of the project, ``model_access_off_table`` <= 5 % at tt)
+     - met: tt 0.295 % at 1.2 V 27 C, 1.541 % at 1.05 V 85 C; ss 0.102 % and 1.609 % (``signoff
+       sim model``, 2026-12-26, extracted array)
    * - B5
      - whole-macro runs stop with 'timestep too small' on schedules outside the committed benches
        (a 20 ns schedule at tt 1.2 V, ss 0.9 V; the pattern at tt, ff and fs 0.9 V): at trtol 7

@@ -537,3 +537,25 @@ block's runs shared the machine with others, so their CPU is rough). Trap unless
   corners (tt 0 C: VSSA within 1 mV of 0 V at 20 us, rising 0.29 mV/us): the bench now also asks
   VSSA to stand at the lowest lift of any corner (0.05 V), and the sweep reports a point under it
   as an upper bound of the settled leakage.
+
+## The model in temperature and the macro's retention current (reviews B4, M1)
+
+- **Output latches at their balance point in the periphery's DC bench (benches/model_periph.sp,
+  tt 0 C).** With `.nodeset` on the latch nodes ngspice's first Newton solve of the whole macro
+  failed, and the gmin and source stepping that followed dropped the nodesets: all 16 output
+  latches landed at 0.34 V of 0.7 V, drawing 846 nA; with 1 MOhm hold resistors the latches still
+  went to the balance point whenever the temperature sweep restarted (10 to 200 uA). Fix: a
+  10 kOhm resistor from each held latch node to the rail it holds (the macro's own VDD net or
+  ground); 10 k and 100 k give the pin current to 4 digits, and the table check rejects any latch
+  off its rail, at any point.
+- **The first point of the DC sweep at each temperature came out off its neighbours** (372 against
+  3.4 nA at tt 0 C 0.7 V). Fix: the sweep starts at 0.66 V; the two lead-in points are not read.
+- **Model table rounding.** At 4 digits the macro's and the periphery's leakage were equal at tt
+  1.32 V 0 C (the array's nA lost in the periphery's uA) and the model's table check failed. Fix:
+  both are written to 6 digits and the check is macro >= periphery.
+- **Cold leakage figures carry ngspice's gmin (not a fix, a limit of the figures).** At tt 0 C the
+  periphery's DC leakage is 11.8 nA at 0.7 V with the default gmin (1e-12 S) and 3.2 nA with 1e-15 S
+  (1213 against 260 nA at 1.0 V); from 28 C up the two agree to 4 digits (model bench decks,
+  2026-12-26). gmin is part of the configuration's one simulator setting and is not changed by a
+  bench; the 0 C leakage figures (model tables, the datasheet's retention curve) are therefore
+  upper bounds. The array leak bench's 0 C figures were not checked for it.
