@@ -231,19 +231,20 @@ retention bench); worst of all-0, all-1 and checkerboard, write-driver supply in
 
 | corner | 0 C | 27 C | 55 C | 85 C |
 |---|---|---|---|---|
-| ff | failed: stops at 0.42 us | failed: stops at 0.32 us | failed: stops at 0.28 us | **299.1 pA** (VSSA 0.110 V, settled: -0.07 mV/us; macro 76.6 nA) |
-| tt | failed: stops at 0.43 us | failed: stops at 0.47 us | no figure; at most 10.9 pA | no figure; at most 44.6 pA |
+| ff | at most 6.79 pA (VSSA 0.030 V, rising 1.47 mV/us) | at most 25.1 pA (VSSA 0.072 V, rising 2.25 mV/us) | **93.2 pA** (VSSA 0.102 V, settled: 0.66 mV/us) | **299.1 pA** (VSSA 0.110 V, settled: 0.02 mV/us; array side 76.6 nA) |
+| tt | at most 1.05 pA (VSSA 0.001 V, under the lowest lift) | at most 2.57 pA (VSSA 0.011 V, under the lowest lift) | at most 10.6 pA (VSSA 0.038 V, rising 1.64 mV/us) | at most 43.6 pA (VSSA 0.082 V, rising 1.90 mV/us) |
 
-Runs of 2026-12-24 from 21:37 UTC, commit 6a176f7 with the working tree's changes. **Only ff 85 C
-gives a figure** (the i_retention point, equal to CI's 299.1 pA). Five points stop in the power-up
-of the bench, long before the retention state (ngspice 'timestep too small' at the node
-xbretn.net1, the bench's kit buffer driving RET_N, while the supply ramps through 0.3 to 0.45 V);
-at tt 55 and 85 C the run ends but VSSA is still rising (0.019 and 0.078 V, 2.4 and 2.9 mV/us over
-the last microsecond, against the bench's 1 mV/us), so the bench refuses the figure: the worst
-pattern's current at 20 us (plotted as hollow markers) bounds the settled leakage from above, as
-the lift still grows and VSSA's charging current is in the supply current. At low leakage the lift
-settles far more slowly than the 0.85 us time constant of ff 85 C. The curve is to be remade once
-the bench runs through at every point (doc/sweeps/retention.csv holds each point's reason).
+Runs of 2026-12-26 from 00:31 UTC (`make sweeps SWEEPS=retention`, commit 3b12d96: the entry order
+of review N7, RET_N low at 0.7 V). Every point runs to its end. Two points settle (ff 55 and 85 C;
+the i_retention point equals CI's). At the other six VSSA is still rising at 20 us, faster than the
+bench's 1 mV/us or from under the lowest lift of any corner (0.05 V), so the bench refuses the
+figure; the worst pattern's current at 20 us (hollow markers) bounds the settled leakage from
+above, as the lift still grows and VSSA's charging current is in the supply current. At low
+leakage the lift builds by tenths of a mV/us (tt 0 C), hundreds of microseconds to its level, far
+beyond a transient of this size. The 0 C figures also carry ngspice's gmin conductances (1e-12 S,
+the configuration's setting; doc/failures.md, model section), another reason to read them as
+bounds. These figures are the array side only (cells, precharge, write drivers); the whole macro
+in retention is in its own row (retention_macro).
 
 ### Hold butterfly at 0.7 V with the array source lift
 
