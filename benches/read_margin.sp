@@ -52,7 +52,7 @@ XBOB RBLOTH s_ob vdrv 0 sg13g2_buf_4
 * --- control (as in the macro) and the row decoder (row 15 selected)
 XCTRL CLK CE WE 0 RBLR PRE_N ROWEN WLEN_R WLEN_W WREN SAE CKD CKA RET_N vdd 0 ctrl
 * the whole decoder with its address at 15 (its other rows' lines are left unloaded)
-XDEC vdd vdd vdd vdd ROWEN WLEN_R WLEN_W
+XDEC vdd vdd vdd vdd ROWEN WLEN_R WLEN_W 0
 + nw0 nw1 nw2 nw3 nw4 nw5 nw6 nw7 nw8 nw9 nw10 nw11 nw12 nw13 nw14 WWL15
 + nr0 nr1 nr2 nr3 nr4 nr5 nr6 nr7 nr8 nr9 nr10 nr11 nr12 nr13 nr14 RWL15
 + nc0 nc1 nc2 nc3 nc4 nc5 nc6 nc7 nc8 nc9 nc10 nc11 nc12 nc13 nc14 CS15 vdd 0 rowdec

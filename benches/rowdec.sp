@@ -38,7 +38,7 @@ Xwlenrb wlenr wlenrin vdd 0 sg13g2_buf_4
 Xwlenwb wlenw wlenwin vdd 0 sg13g2_buf_4
 
 * the decoder under test
-Xdut a0 a1 a2 a3 rowen wlenr wlenw
+Xdut a0 a1 a2 a3 rowen wlenr wlenw 0
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 vdec 0 rowdec

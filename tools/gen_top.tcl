@@ -43,31 +43,40 @@ lappend o {* inreg: the input registers of sram16x16: two banks of the block's o
 * phases have switched (the clock gate and two inverters after CLK, about 0.3 ns at ss 0.9 V).
 * Budget: clock-to-Q 0.6 ns at ss 0.9 V (access split); in a read only the address bank's
 * phases and the bits whose address changes switch.
-* The enable and write bits are registered in ctrl, on the ungated CLK.}
-lappend o ".subckt inreg CKA CKD CE WE [bus A 4] [bus D] [bus AR 4] [bus DR] VDD VSS"
+* The enable and write bits are registered in ctrl, on the ungated CLK.
+* Retention (review B3): the 20 bits and their clock phases leak about 0.12 uA at ff 0.7 V 85 C
+* (cut deck of the blocks alone, 2026-12-25, schematic), and nothing they hold is needed after it:
+* every access is registered anew, and ctrl's cycle registers (on VDD, reset by RET) keep the row
+* enables low until then. So the whole bank draws from VR, a rail that one PMOS header (XHR, gate
+* RET) cuts off in retention; when RET falls the bits come up in any state, before the idle cycle
+* that the interface asks for ahead of the next access.
+*   RET  the macro's retention pin: high cuts VR off}
+lappend o ".subckt inreg CKA CKD CE WE RET [bus A 4] [bus D] [bus AR 4] [bus DR] VDD VSS"
+lappend o "* gated rail VR: every device of the bank"
+lappend o "XHR VR RET VDD VDD sg13_lv_pmos w=2u l=0.13u  \$ header, off in RET: replaces the bank's 20 bits and clock phases by its own off current; width: the access runs (doc/notes-periphery.md)"
 lappend o "* address bank clock phases: can = not CKA, cap = not can; each drives 4 bits x (two 0.3 um"
 lappend o "* transmission-gate gates + two 0.2 um keeper gates), about 7 fF with wire"
-lappend o "XPCA1 can CKA VDD VDD sg13_lv_pmos w=1.2u l=0.13u  \$ on the access path: 0.6 um cost 0.12 ns of clock-to-Q at ss 0.9 V 0 C, this width matches the kit flip-flop"
+lappend o "XPCA1 can CKA VR VR sg13_lv_pmos w=1.2u l=0.13u  \$ on the access path: 0.6 um cost 0.12 ns of clock-to-Q at ss 0.9 V 0 C, this width matches the kit flip-flop"
 lappend o "XNCA1 can CKA VSS VSS sg13_lv_nmos w=0.6u l=0.13u  \$ half the PMOS (mobility ratio about 2)"
-lappend o "XPCA2 cap can VDD VDD sg13_lv_pmos w=1.2u l=0.13u  \$ as XPCA1"
+lappend o "XPCA2 cap can VR VR sg13_lv_pmos w=1.2u l=0.13u  \$ as XPCA1"
 lappend o "XNCA2 cap can VSS VSS sg13_lv_nmos w=0.6u l=0.13u  \$ as XNCA1"
 lappend o "* data bank clock phases: cdn = not CKD, cdp = not cdn; 16 bits, about 30 fF with wire; they"
 lappend o "* switch only in write cycles"
-lappend o "XPCD1 cdn CKD VDD VDD sg13_lv_pmos w=1.2u l=0.13u  \$ 4x the bits of the address bank, 2x the width: edges within ~100 ps at ss, writes are not access-critical"
+lappend o "XPCD1 cdn CKD VR VR sg13_lv_pmos w=1.2u l=0.13u  \$ 4x the bits of the address bank, 2x the width: edges within ~100 ps at ss, writes are not access-critical"
 lappend o "XNCD1 cdn CKD VSS VSS sg13_lv_nmos w=0.6u l=0.13u  \$ half the PMOS"
-lappend o "XPCD2 cdp cdn VDD VDD sg13_lv_pmos w=1.2u l=0.13u  \$ as XPCD1"
+lappend o "XPCD2 cdp cdn VR VR sg13_lv_pmos w=1.2u l=0.13u  \$ as XPCD1"
 lappend o "XNCD2 cdp cdn VSS VSS sg13_lv_nmos w=0.6u l=0.13u  \$ as XNCD1"
 lappend o "* data bank input enable: wen = CE and WE (NAND2 + inverter), into 16 bits' NAND inputs (~16 fF)"
-lappend o "XPW1 wenb CE VDD VDD sg13_lv_pmos w=0.3u l=0.13u  \$ drives only the inverter below"
-lappend o "XPW2 wenb WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u  \$ as XPW1"
+lappend o "XPW1 wenb CE VR VR sg13_lv_pmos w=0.3u l=0.13u  \$ drives only the inverter below"
+lappend o "XPW2 wenb WE VR VR sg13_lv_pmos w=0.3u l=0.13u  \$ as XPW1"
 lappend o "XNW1 wenb CE nw  VSS sg13_lv_nmos w=0.3u l=0.13u  \$ 2-stack, about XPW1's strength"
 lappend o "XNW2 nw   WE VSS VSS sg13_lv_nmos w=0.3u l=0.13u  \$ as XNW1"
-lappend o "XPW3 wen wenb VDD VDD sg13_lv_pmos w=0.6u l=0.13u  \$ ~16 fF; it moves only when CE or WE does, half a cycle before the edge"
+lappend o "XPW3 wen wenb VR VR sg13_lv_pmos w=0.6u l=0.13u  \$ ~16 fF; it moves only when CE or WE does, half a cycle before the edge"
 lappend o "XNW3 wen wenb VSS VSS sg13_lv_nmos w=0.3u l=0.13u  \$ half the PMOS"
 lappend o "* address registers (the decoder's inputs), enabled by CE"
-for {set i 0} {$i < 4} {incr i} { lappend o "XA$i A$i CE cap can AR$i VDD VSS dff" }
+for {set i 0} {$i < 4} {incr i} { lappend o "XA$i A$i CE cap can AR$i VR VSS dff" }
 lappend o "* data registers (the write drivers' inputs), enabled by CE and WE"
-for {set i 0} {$i < $N} {incr i} { lappend o "XD$i D$i wen cdp cdn DR$i VDD VSS dff" }
+for {set i 0} {$i < $N} {incr i} { lappend o "XD$i D$i wen cdp cdn DR$i VR VSS dff" }
 lappend o ".ends inreg"
 write_file [file join $dir inreg.sp] $o
 
@@ -80,8 +89,8 @@ proc top_body {name vc vr vw vs} {
     set sup [lsort -unique [list $vc $vr $vw $vs]]
     lappend o ".subckt $name CLK CE WE RET [bus A 4] [bus D] [bus Q] VREF [join $sup] VDDA VSS"
     lappend o "XCTRL CLK CE WE RET RBLR PRE_N ROWEN WLEN_R WLEN_W WREN SAE CKD CKA RET_N $vc VSS ctrl"
-    lappend o "XREG CKA CKD CE WE [bus A 4] [bus D] [bus AR 4] [bus DR] $vc VSS inreg"
-    lappend o "XDEC [bus AR 4] ROWEN WLEN_R WLEN_W [bus WWL] [bus RWL] [bus CS] $vr VSS rowdec"
+    lappend o "XREG CKA CKD CE WE RET [bus A 4] [bus D] [bus AR 4] [bus DR] $vc VSS inreg"
+    lappend o "XDEC [bus AR 4] ROWEN WLEN_R WLEN_W RET [bus WWL] [bus RWL] [bus CS] $vr VSS rowdec"
     lappend o "XARR [bus WBL] [bus WBLB] [bus RBL] RBLR [bus WWL] [bus RWL] [bus CS] RET_N VDDA VSSA VSS array"
     lappend o "* read-bitline precharge, 16 data columns and the replica bitline"
     for {set c 0} {$c < 16} {incr c} { lappend o "XPRE$c PRE_N RBL$c VDDA precharge" }
