@@ -29,7 +29,7 @@
 * held low by RET-gated keepers while VC is down.
 .subckt ctrl CLK CE WE RET RBLR PRE_N ROWEN WLEN_R WLEN_W WREN SAE CKD CKA RET_N VDD VSS
 * --- gated rail VC: header off in RET; the keepers hold the outputs that leave the block
-XHC VC RET VDD VDD sg13_lv_pmos w=4u l=0.13u  $ header: the clock gates, row/wordline enables, write enable and SAE drivers switch through it (buf_4/inv_4 pull-ups about 4.5 um); its off current replaces the gated cells' and the detector's crowbar
+XHC VC RET VDD VDD sg13_lv_pmos w=8u l=0.13u  $ header: the row/wordline enables and SAE (buf_4/inv_4 pull-ups about 4.5 um each) switch through it; at 4 um the access at ss 0.9 V 0 C was 6.5758 ns (5.8432 with ctrl on VDD), so 8 um (about 24 nA off at ff 0.7 V 85 C, against about 0.19 uA of cells and the detector's crowbar)
 XKRE ROWEN  RET VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ keeper: holds ROWEN low while VC is down (Vds about 0, so it adds no leakage); minimum-class, it only holds against leakage
 XKWR WLEN_R RET VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ as XKRE
 XKWW WLEN_W RET VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ as XKRE

@@ -8,15 +8,15 @@
 .subckt outlatch OUT OUTB Q VDD VSS
 * NAND A: QI = not(OUTB and QBI)
 XPA1 QI  OUTB VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ set pull-up: OUTB low raises QI (~2 fF); 0.4 um keeps SAE to Q within budget at ss, and its gate is OUTB's load
-XPA2 QI  QBI  VDD VDD sg13_lv_pmos w=0.2u l=0.13u  $ hold pull-up: only holds, near minimum
+XPA2 QI  QBI  VDD VDD sg13_lv_pmos w=0.15u l=0.5u  $ hold pull-up: only holds; long, so its off current in retention (Q = 0: QI low) is about a third of the 0.2/0.13 um device's
 XNA2 QI  QBI  NA  VSS sg13_lv_nmos w=0.4u l=0.13u  $ 2-stack of 0.4 um: about XPA1's strength, so QI falls as fast as it rises
 XNA1 NA  OUTB VSS VSS sg13_lv_nmos w=0.4u l=0.13u  $ as XNA2; OUTB's device at the bottom: its gate load on the sense latch does not depend on the held Q (no hysteresis)
 * NAND B: QBI = not(OUT and QI)
 XPB1 QBI OUT  VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ reset pull-up: OUT low raises QBI; as XPA1
-XPB2 QBI QI   VDD VDD sg13_lv_pmos w=0.2u l=0.13u  $ hold pull-up: as XPA2
+XPB2 QBI QI   VDD VDD sg13_lv_pmos w=0.15u l=0.5u  $ hold pull-up: as XPA2
 XNB2 QBI QI   NB  VSS sg13_lv_nmos w=0.4u l=0.13u  $ as XNA2
 XNB1 NB  OUT  VSS VSS sg13_lv_nmos w=0.4u l=0.13u  $ as XNA1: OUT and OUTB see equal loads in either state
 * output driver
-XPO  Q   QBI  VDD VDD sg13_lv_pmos w=0.8u l=0.13u  $ driver: buf_1 input (~2.5 fF) + 5 fF + wire, edges ~100 ps at ss 0.9 V; QBI's largest load, so no wider
-XNO  Q   QBI  VSS VSS sg13_lv_nmos w=0.4u l=0.13u  $ driver pull-down, half the PMOS width (mobility ratio)
+XPO  Q   QBI  VDD VDD sg13_lv_pmos w=0.4u l=0.13u  $ driver: buf_1 input (~2.5 fF) + 5 fF + wire, edges ~200 ps at ss 0.9 V; 0.4 um, not 0.8: it is off whenever Q = 0, and 16 of them leaked 13 nA more in retention (ff 0.7 V 85 C)
+XNO  Q   QBI  VSS VSS sg13_lv_nmos w=0.2u l=0.13u  $ driver pull-down, half the PMOS width (mobility ratio); off whenever Q = 1
 .ends outlatch
