@@ -76,7 +76,7 @@ XWND WWL WN VSS VSS sg13_lv_nmos w=1u   l=0.13u  $ pull-down: WWL falls after CS
 + CS0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CS8 CS9 CS10 CS11 CS12 CS13 CS14 CS15 VDD VSS
 * gated rail VG: the predecoders and the wordline drivers' pull-ups. One row's driver switches at a
 * time, after the predecoders; XHG carries them in series with the 2 um (RWL) or 2.4 um (WWL) pull-up.
-XHG VG RET VDD VDD sg13_lv_pmos w=4u l=0.13u  $ header, off in RET: its own off current replaces 70 um of driver pull-ups and the predecoders'; width: see the access runs in doc/notes-periphery.md
+XHG VG RET VDD VDD sg13_lv_pmos w=4u l=0.13u  $ header, off in RET: its own off current replaces 70 um of driver pull-ups and the predecoders'; 4 um, about 12 nA off at ff 0.7 V 85 C; with inreg's header the access at ss 0.9 V 0 C went from 5.7122 to 5.8432 ns (access bench, extracted array, 2026-12-25)
 XPA A0 A1 PA0 PA1 PA2 PA3 VG VSS rowdec_pre
 XPB A2 A3 PB0 PB1 PB2 PB3 VG VSS rowdec_pre
 XR0  PA0 PB0 ROWEN WLEN_R WLEN_W CS0  RWL0  WWL0  VG VDD VSS rowdec_row

@@ -53,7 +53,7 @@ lappend o {* inreg: the input registers of sram16x16: two banks of the block's o
 *   RET  the macro's retention pin: high cuts VR off}
 lappend o ".subckt inreg CKA CKD CE WE RET [bus A 4] [bus D] [bus AR 4] [bus DR] VDD VSS"
 lappend o "* gated rail VR: every device of the bank"
-lappend o "XHR VR RET VDD VDD sg13_lv_pmos w=2u l=0.13u  \$ header, off in RET: replaces the bank's 20 bits and clock phases by its own off current; width: the access runs (doc/notes-periphery.md)"
+lappend o "XHR VR RET VDD VDD sg13_lv_pmos w=2u l=0.13u  \$ header, off in RET: replaces the bank's 20 bits and clock phases by its own off current; 2 um, about 6 nA off at ff 0.7 V 85 C; with rowdec's header the access at ss 0.9 V 0 C went from 5.7122 to 5.8432 ns (access bench, extracted array, 2026-12-25)"
 lappend o "* address bank clock phases: can = not CKA, cap = not can; each drives 4 bits x (two 0.3 um"
 lappend o "* transmission-gate gates + two 0.2 um keeper gates), about 7 fF with wire"
 lappend o "XPCA1 can CKA VR VR sg13_lv_pmos w=1.2u l=0.13u  \$ on the access path: 0.6 um cost 0.12 ns of clock-to-Q at ss 0.9 V 0 C, this width matches the kit flip-flop"
@@ -112,7 +112,9 @@ lappend o {* sram16x16: 16-word x 16-bit synchronous SRAM macro, IHP SG13G2, sg1
 * Ports: CLK CE WE RET A0..A3 D0..D15 Q0..Q15 VREF VDD VDDA VSS
 *   CLK        rising-edge clock, 50 % duty; CE, WE, A, D sampled at its rise
 *   RET        retention bias (level): precharge off, write drivers floating, every wordline low,
-*              every CS high, array source switch off (the clamp in the array sets the lift)
+*              every CS high, array source switch off (the clamp in the array sets the lift); the
+*              input registers, the decoder's predecoders and wordline pull-ups and most of ctrl
+*              lose their supply through RET-gated headers (review B3, doc/notes-periphery.md)
 *   Q0..Q15    read data, valid t_access after CLK rise, held until the next read
 *   VREF       sense reference, k x VDD from the host, decoupled here by vrefcap
 *   VDD        periphery supply; VDDA array, replica column and read-bitline precharge; VSS ground

@@ -71,3 +71,47 @@ leaves about 29 mV (ss) / 25 mV (tt) for 4 sigma of mismatch. Kickback is met at
 Not run yet: mismatch samples (`--samples 10` at ss), ff/sf/fs, 0.7 V. The bench's VDD draws about 2
 uA with SAE low (idd_reset_ua, all 16 latches, output latches and kit buffers together); not yet
 resolved into devices.
+
+## Retention of the whole macro (review B3)
+Bench `benches/retention_macro.sp` (row `retention_macro_periphery`): the whole macro as every
+whole-macro bench gets it (periphery schematic, extracted array), four clocked writes at 0.9 V
+(rows 0..3, 0xAAAA / 0x5555), an idle cycle, RET high, CLK stopped low, VDD = VDDA ramped to 0.7 V at
+1 V/us, 10 us of hold; figures averaged over the hold's last microsecond, each with its change from
+the microsecond before. Runs: `signoff sim signoff/sram16x16.toml retention_macro --corner ff --at
+vdd=0.7 --at temp=85`, 2026-12-25/26, about 4.5 CPU-minutes each. The split by block group comes
+from a cut deck: the same run's deck with the split-supply top (`benches/sram16x16_split.sp`), one
+source a group, run by hand with ngspice.
+
+| design | VDD pin (periphery) | VDDA pin (array) | access ss 0.9 V 0 C |
+|---|---|---|---|
+| before (commit f6a5cb9) | 1326 nA, still falling 6 %/us at 10 us (unsettled) | 61.3 nA | 5.7122 ns (CI run) |
+| 1: rowdec and inreg behind RET-gated headers (4 um, 2 um) | 1023 nA, unsettled (the bench's hold check had a probe-name fault; figure read from its log) | 60.5 nA | 5.8432 ns |
+| 2: ctrl's gated logic and the replica detector behind a 4 um header; cycle registers, SAE arm latch, PRE_N interlock, RET_N on VDD | 197.3 nA, settled (-0.013 %/us) | 60.5 nA | 6.5758 ns |
+| 3: ctrl header 8 um; outlatch driver 0.4/0.2 um, hold pull-ups 0.15/0.5 um | 193.5 nA, settled (-0.013 %/us) | 60.5 nA | 6.3076 ns |
+
+Where the periphery's current went before (cut deck of the first run's deck, at 10.5 us, unsettled):
+ctrl and inreg 1004 nA, rowdec 220, sense and output latches 90, write drivers 13. Of ctrl's, about
+0.8 uA was the replica detector: RBLR floats in RET (precharge off) and droops to 0.47 V, where its
+2 um pull-up and 0.15 um pull-down both conduct; the current grew as RBLR fell, so the hold never
+settled. The rest, leakage of the blocks alone at ff 0.7 V 85 C (cut deck, each block on its own
+source, inputs at their retention levels, 3 us transient): rowdec 219 nA (the 32 wordline drivers'
+pull-ups, 70 um of PMOS off), ctrl's kit cells 194 nA (buf_4 and inv_4 drivers about 12 nA each,
+the two dfrbp_1 cycle registers 12.8 nA each, the clock gates 10 nA each), inreg 116 nA (20 register
+bits), output latches 75 nA (16), sense latches 37 nA (17: the tail's off current, with the common
+source at 0.48 V from VREF), write drivers 13 nA.
+
+After design 3 (the same cut deck of the blocks: ctrl 63 nA with RBLR at 0.47 V, rowdec 30, inreg
+4.6, sense 37, output latches about 44 (16 x 2.2 to 3.3 nA by state), write drivers 13): what stays
+on VDD in ctrl is what must hold a level through RET or come back from it in a known state (XRI,
+XRNB, the two cycle registers, the SAE arm latch and its clear, the PRE_N interlock: about 55 nA),
+plus the three headers' off currents (4 + 8 + 2 um of PMOS at about 3 nA/um: about 42 nA).
+
+The row is missed (193.5 nA against 77). What is left, and why it was not cut here:
+- the headers (about 42 nA): a narrower header costs access (ctrl's at 4 um: +0.73 ns at ss 0.9 V
+  0 C against ctrl on VDD; at 8 um +0.46 ns). A decoupling capacitor on the gated rails would let
+  them be narrower, but it slows the rails' collapse in RET (the hold's settling) and was not tried.
+- the cycle registers (25.6 nA): gated, they would come back from RET in any state unless their reset
+  is held until the gated rail is up (a delayed, rail-qualified reset); not built.
+- sense (37 nA) and output latches (44 nA): both must hold through RET (Q is held through RET's fall,
+  review B1, bench hold_q; OUT/OUTB both low would set and reset the output latch together), so they
+  cannot be gated; a stacked tail in the sense latch doubles SAE's load.
