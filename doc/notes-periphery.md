@@ -88,6 +88,7 @@ source a group, run by hand with ngspice.
 | 1: rowdec and inreg behind RET-gated headers (4 um, 2 um) | 1023 nA, unsettled (the bench's hold check had a probe-name fault; figure read from its log) | 60.5 nA | 5.8432 ns |
 | 2: ctrl's gated logic and the replica detector behind a 4 um header; cycle registers, SAE arm latch, PRE_N interlock, RET_N on VDD | 197.3 nA, settled (-0.013 %/us) | 60.5 nA | 6.5758 ns |
 | 3: ctrl header 8 um; outlatch driver 0.4/0.2 um, hold pull-ups 0.15/0.5 um | 193.5 nA, settled (-0.013 %/us) | 60.5 nA | 6.3076 ns |
+| 3, outlatch driver pull-up 0.5 um (SAE to Q at 0.4 um: 1.0147 ns at ss 0.9 V 0 C, over its 1.0 ns budget; 0.9849 ns at 0.5 um, sense bench) | 193.54 nA, settled (-0.013 %/us); VSSA 0.107 V, -0.009 mV/us | 60.52 nA | 6.2783 ns |
 
 Where the periphery's current went before (cut deck of the first run's deck, at 10.5 us, unsettled):
 ctrl and inreg 1004 nA, rowdec 220, sense and output latches 90, write drivers 13. Of ctrl's, about
@@ -100,18 +101,32 @@ the two dfrbp_1 cycle registers 12.8 nA each, the clock gates 10 nA each), inreg
 bits), output latches 75 nA (16), sense latches 37 nA (17: the tail's off current, with the common
 source at 0.48 V from VREF), write drivers 13 nA.
 
+Split of the final design (the last run's deck with the split-supply top, at 10.5 us): ctrl and
+inreg 75.0 nA, sense and output latches 78.7, rowdec 24.0, write drivers 15.8; VDDA 60.5 (sum of
+the VDD groups 193.5 nA, the bench's figure). RBLR sits at 0.44 V with the detector's output at 0 V.
+
 After design 3 (the same cut deck of the blocks: ctrl 63 nA with RBLR at 0.47 V, rowdec 30, inreg
 4.6, sense 37, output latches about 44 (16 x 2.2 to 3.3 nA by state), write drivers 13): what stays
 on VDD in ctrl is what must hold a level through RET or come back from it in a known state (XRI,
 XRNB, the two cycle registers, the SAE arm latch and its clear, the PRE_N interlock: about 55 nA),
-plus the three headers' off currents (4 + 8 + 2 um of PMOS at about 3 nA/um: about 42 nA).
+plus the three headers' off currents, estimated from the single-device table in the kit notes (4 + 8 + 2 um of PMOS at about 3 nA/um: about 42 nA).
 
-The row is missed (193.5 nA against 77). What is left, and why it was not cut here:
+The row is missed (193.54 nA against 77). What is left, and why it was not cut here:
 - the headers (about 42 nA): a narrower header costs access (ctrl's at 4 um: +0.73 ns at ss 0.9 V
-  0 C against ctrl on VDD; at 8 um +0.46 ns). A decoupling capacitor on the gated rails would let
+  0 C against ctrl on VDD; at 8 um +0.44 ns, 6.2783 against 5.8432 ns). A decoupling capacitor on the gated rails would let
   them be narrower, but it slows the rails' collapse in RET (the hold's settling) and was not tried.
 - the cycle registers (25.6 nA): gated, they would come back from RET in any state unless their reset
   is held until the gated rail is up (a delayed, rail-qualified reset); not built.
 - sense (37 nA) and output latches (44 nA): both must hold through RET (Q is held through RET's fall,
   review B1, bench hold_q; OUT/OUTB both low would set and reset the output latch together), so they
   cannot be gated; a stacked tail in the sense latch doubles SAE's load.
+
+Checks of the gated design (each on the extracted array, periphery schematic, 2026-12-26):
+`rettrip --corner ff` (1.32 V 85 C) 256 of 256 bits, VSSA 0.093 V in the hold (24.6 CPU-minutes);
+`hold_q --corner ff` 0 and 0 flips (SAE's highest level after RET 27.7 mV; 11.4 CPU-minutes); both on
+design 3 with the 0.4 um output driver (commit e1fa8e0), not rerun at 0.5 um. `w1r0 --corner tt`
+48 of 48 bits, idle wordlines 1.67 mV (0.5 um driver; 1.65 mV at 0.4 um). `sense --corner ss --at
+vdd=0.9 --at temp=0`: t_sae_q_ns 0.9849, kickback 2.62 mV. What RET's fall does to the gated rails:
+they come back in a few ns with every register in any state; the cycle registers and the SAE arm
+latch stay on VDD and reset, so no row enable, write enable or SAE follows (hold_q's RET case raises
+and lowers RET with CLK high; rettrip leaves RET with CLK low).
