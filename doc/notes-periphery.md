@@ -130,3 +130,8 @@ vdd=0.9 --at temp=0`: t_sae_q_ns 0.9849, kickback 2.62 mV. What RET's fall does 
 they come back in a few ns with every register in any state; the cycle registers and the SAE arm
 latch stay on VDD and reset, so no row enable, write enable or SAE follows (hold_q's RET case raises
 and lowers RET with CLK high; rettrip leaves RET with CLK low).
+
+Open: `hold_q --corner ss` on the final design stops in its power-up ('timestep too small' at
+13.3 ns, node named vref, 2026-12-26). Cut to 60 ns, the same deck runs through with ctrl and rowdec
+both at their netlists before the headers (commit f6a5cb9) and stops with either one gated; the
+regenerative event that the step carries has not been found yet. hold_q at tt was not run.
