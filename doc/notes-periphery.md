@@ -71,3 +71,67 @@ leaves about 29 mV (ss) / 25 mV (tt) for 4 sigma of mismatch. Kickback is met at
 Not run yet: mismatch samples (`--samples 10` at ss), ff/sf/fs, 0.7 V. The bench's VDD draws about 2
 uA with SAE low (idd_reset_ua, all 16 latches, output latches and kit buffers together); not yet
 resolved into devices.
+
+## Retention of the whole macro (review B3)
+Bench `benches/retention_macro.sp` (row `retention_macro_periphery`): the whole macro as every
+whole-macro bench gets it (periphery schematic, extracted array), four clocked writes at 0.9 V
+(rows 0..3, 0xAAAA / 0x5555), an idle cycle, RET high, CLK stopped low, VDD = VDDA ramped to 0.7 V at
+1 V/us, 10 us of hold; figures averaged over the hold's last microsecond, each with its change from
+the microsecond before. Runs: `signoff sim signoff/sram16x16.toml retention_macro --corner ff --at
+vdd=0.7 --at temp=85`, 2026-12-25/26, about 4.5 CPU-minutes each. The split by block group comes
+from a cut deck: the same run's deck with the split-supply top (`benches/sram16x16_split.sp`), one
+source a group, run by hand with ngspice.
+
+| design | VDD pin (periphery) | VDDA pin (array) | access ss 0.9 V 0 C |
+|---|---|---|---|
+| before (commit f6a5cb9) | 1326 nA, still falling 6 %/us at 10 us (unsettled) | 61.3 nA | 5.7122 ns (CI run) |
+| 1: rowdec and inreg behind RET-gated headers (4 um, 2 um) | 1023 nA, unsettled (the bench's hold check had a probe-name fault; figure read from its log) | 60.5 nA | 5.8432 ns |
+| 2: ctrl's gated logic and the replica detector behind a 4 um header; cycle registers, SAE arm latch, PRE_N interlock, RET_N on VDD | 197.3 nA, settled (-0.013 %/us) | 60.5 nA | 6.5758 ns |
+| 3: ctrl header 8 um; outlatch driver 0.4/0.2 um, hold pull-ups 0.15/0.5 um | 193.5 nA, settled (-0.013 %/us) | 60.5 nA | 6.3076 ns |
+| 3, outlatch driver pull-up 0.5 um (SAE to Q at 0.4 um: 1.0147 ns at ss 0.9 V 0 C, over its 1.0 ns budget; 0.9849 ns at 0.5 um, sense bench) | 193.54 nA, settled (-0.013 %/us); VSSA 0.107 V, -0.009 mV/us | 60.52 nA | 6.2783 ns |
+
+Where the periphery's current went before (cut deck of the first run's deck, at 10.5 us, unsettled):
+ctrl and inreg 1004 nA, rowdec 220, sense and output latches 90, write drivers 13. Of ctrl's, about
+0.8 uA was the replica detector: RBLR floats in RET (precharge off) and droops to 0.47 V, where its
+2 um pull-up and 0.15 um pull-down both conduct; the current grew as RBLR fell, so the hold never
+settled. The rest, leakage of the blocks alone at ff 0.7 V 85 C (cut deck, each block on its own
+source, inputs at their retention levels, 3 us transient): rowdec 219 nA (the 32 wordline drivers'
+pull-ups, 70 um of PMOS off), ctrl's kit cells 194 nA (buf_4 and inv_4 drivers about 12 nA each,
+the two dfrbp_1 cycle registers 12.8 nA each, the clock gates 10 nA each), inreg 116 nA (20 register
+bits), output latches 75 nA (16), sense latches 37 nA (17: the tail's off current, with the common
+source at 0.48 V from VREF), write drivers 13 nA.
+
+Split of the final design (the last run's deck with the split-supply top, at 10.5 us): ctrl and
+inreg 75.0 nA, sense and output latches 78.7, rowdec 24.0, write drivers 15.8; VDDA 60.5 (sum of
+the VDD groups 193.5 nA, the bench's figure). RBLR sits at 0.44 V with the detector's output at 0 V.
+
+After design 3 (the same cut deck of the blocks: ctrl 63 nA with RBLR at 0.47 V, rowdec 30, inreg
+4.6, sense 37, output latches about 44 (16 x 2.2 to 3.3 nA by state), write drivers 13): what stays
+on VDD in ctrl is what must hold a level through RET or come back from it in a known state (XRI,
+XRNB, the two cycle registers, the SAE arm latch and its clear, the PRE_N interlock: about 55 nA),
+plus the three headers' off currents, estimated from the single-device table in the kit notes (4 + 8 + 2 um of PMOS at about 3 nA/um: about 42 nA).
+
+The row is missed (193.54 nA against 77). What is left, and why it was not cut here:
+- the headers (about 42 nA): a narrower header costs access (ctrl's at 4 um: +0.73 ns at ss 0.9 V
+  0 C against ctrl on VDD; at 8 um +0.44 ns, 6.2783 against 5.8432 ns). A decoupling capacitor on the gated rails would let
+  them be narrower, but it slows the rails' collapse in RET (the hold's settling) and was not tried.
+- the cycle registers (25.6 nA): gated, they would come back from RET in any state unless their reset
+  is held until the gated rail is up (a delayed, rail-qualified reset); not built.
+- sense (37 nA) and output latches (44 nA): both must hold through RET (Q is held through RET's fall,
+  review B1, bench hold_q; OUT/OUTB both low would set and reset the output latch together), so they
+  cannot be gated; a stacked tail in the sense latch doubles SAE's load.
+
+Checks of the gated design (each on the extracted array, periphery schematic, 2026-12-26):
+`rettrip --corner ff` (1.32 V 85 C) 256 of 256 bits, VSSA 0.093 V in the hold (24.6 CPU-minutes);
+`hold_q --corner ff` 0 and 0 flips (SAE's highest level after RET 27.7 mV; 11.4 CPU-minutes); both on
+design 3 with the 0.4 um output driver (commit e1fa8e0), not rerun at 0.5 um. `w1r0 --corner tt`
+48 of 48 bits, idle wordlines 1.67 mV (0.5 um driver; 1.65 mV at 0.4 um). `sense --corner ss --at
+vdd=0.9 --at temp=0`: t_sae_q_ns 0.9849, kickback 2.62 mV. What RET's fall does to the gated rails:
+they come back in a few ns with every register in any state; the cycle registers and the SAE arm
+latch stay on VDD and reset, so no row enable, write enable or SAE follows (hold_q's RET case raises
+and lowers RET with CLK high; rettrip leaves RET with CLK low).
+
+Open: `hold_q --corner ss` on the final design stops in its power-up ('timestep too small' at
+13.3 ns, node named vref, 2026-12-26). Cut to 60 ns, the same deck runs through with ctrl and rowdec
+both at their netlists before the headers (commit f6a5cb9) and stops with either one gated; the
+regenerative event that the step carries has not been found yet. hold_q at tt was not run.
