@@ -45,7 +45,15 @@ XBE ROWEN enr VDD VSS sg13g2_buf_4
 * --- wordline enables a buffer after the row enable: CS[r] (one NAND3 from ROWEN) is low before
 *     WWL/RWL (two stages from WLEN_*) rise
 XD2 rowd enr VDD VSS sg13g2_buf_1
-XAR wlr rd rowd VDD VSS sg13g2_and2_1
+* the read's wordline enable also ends at SAE's own gate (sae_n low): the '1' bitlines stop
+* falling about 0.2 ns after the detector fires instead of after SAE -> read register reset ->
+* and2 -> buf_4 (0.7 ns after SAE at tt 1.2 V, bitlines at 0 V by then; energy bench debugging
+* copy, extracted array, 2026-12-26); rd still ends the row (ROWEN, CS) as before. Worst read
+* 2.4495 -> 2.4121 pJ (array 0.609 -> 0.566; energy, tt 1.2 V 27 C); access at ss 0.9 V 0 C
+* 5.7122 -> 5.8347 ns (the and3 on the enable's rise; access bench, extracted array). The
+* bitlines still end near 0.1 V: RBLR is at 0.51 V when det crosses VDD/2 and the path to RWL's
+* fall is six gates (about 0.3 ns at tt, where a '1' bitline falls about 2 V/ns)
+XAR wlr rd rowd sae_n VDD VSS sg13g2_and3_1
 XBR WLEN_R wlr VDD VSS sg13g2_buf_4
 XAW wlw wr rowd VDD VSS sg13g2_and2_1
 XBW WLEN_W wlw VDD VSS sg13g2_buf_4

@@ -7,12 +7,12 @@
 * Budget: 4-sigma input offset <= 40 mV; kickback on the shared VREF <= 10 mV (16 latches on
 * vrefcap); SAE to Q (through outlatch) <= 1.0 ns at ss 0.9 V 0 C, 100 mV input.
 * RBL input load while the bitline develops (SAE low, tail off): XM1 near threshold (overlap and
-* depletion only) plus XK1's overlap and junctions: a few fF.
+* depletion only): 1.4 fF (tt 1.2 V ramp).
 .subckt sense SAE RBL VREF OUT OUTB VDD VSS
 * input pair: RBL side discharges OUT's branch, VREF side OUTB's branch
 XM1  DP  RBL  CS  VSS sg13_lv_nmos w=1u l=0.3u  $ input: WL 0.3 um2 -> pair sigma 3.9*sqrt2/0.55 = 10 mV (Pelgrom); gate about 4.5 fF, so its channel charge kicks the floating 20 fF RBL about 100 mV at SAE, not 190 mV (1.5/0.5 um did)
 XM2  DN  VREF CS  VSS sg13_lv_nmos w=1u l=0.3u  $ reference input, matched to XM1
-XMT  CS  SAE  VSS VSS sg13_lv_nmos w=2u   l=0.13u $ tail: sets the evaluation current, resolve < 0.5 ns at ss 0.9 V
+XMT  CS  SAE  VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ tail: sets the evaluation current, resolve < 0.5 ns at ss 0.9 V; 1.5 um (2 um before): its gate is most of a latch's SAE load, 17 on SAE
 * cross-coupled latch
 XM3  OUT  OUTB DP  VSS sg13_lv_nmos w=1u l=0.2u  $ latch NMOS: L 0.2 um for matching, follows the input pair's gain
 XM4  OUTB OUT  DN  VSS sg13_lv_nmos w=1u l=0.2u  $ matched to XM3
@@ -24,9 +24,10 @@ XMR2 OUTB SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ matched to XMR1
 XMR3 DP   SAE VDD VDD sg13_lv_pmos w=0.2u l=0.13u  $ drain reset: no memory of the last decision; DP is ~2 fF, so 0.2 um restores it as fast as XMR1 does OUT
 XMR4 DN   SAE VDD VDD sg13_lv_pmos w=0.2u l=0.13u  $ matched to XMR3
 * kickback on RBL: when SAE rises, the input pair's channels fill from RBL and pull it down (about
-* 50 mV on a 20 fF bitline at ss, against about 10 mV on the shared, 4.7 pF VREF); an overlap
-* coupler from SAE gives RBL most of that charge back, so both inputs move alike at the decision.
-* Gate on SAE, source = drain = RBL: Vgs <= 0.2 V near the decision level, so no channel,
-* overlap capacitance only (a few fF on the bitline, no inversion capacitance while it develops).
-XK1  RBL  SAE  RBL  VSS sg13_lv_nmos w=2u l=0.13u  $ overlap ~1.2 fF x VDD ~ the input's channel charge (~1.1 fC at ss); VREF needs none (4.7 pF)
+* 50 mV on a 20 fF bitline at ss, against about 10 mV on the shared, 4.7 pF VREF). No coupler
+* returns it: the overlap coupler that did (XK1, 2/0.13 um, gate on SAE, source = drain = RBL)
+* put 3.6 fF of junction and overlap on every read bitline (16 % of the line, tt 1.2 V ramp) and
+* 2 um of overlap a latch on SAE; halved to 1 um it saved 0.099 pJ of the worst read (energy
+* bench 2.4121 -> 2.3136 pJ, tt 1.2 V 27 C, schematic periphery + extracted array, 2026-12-26). The kick lowers a '0' bitline toward VREF, which the '0' read
+* margin (benches/read_margin.sp, SAE to decision) counts; it helps a '1'.
 .ends sense
