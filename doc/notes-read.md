@@ -218,3 +218,67 @@ trip (the '1' bitlines are fully discharged when SAE fires). The model's paramet
 (model/params) were remade on this netlist: `signoff sim signoff/sram16x16.toml model --corner C`
 at each corner with MODEL_TABLE_ONLY=1 (the table alone), 2026-12-25. Check run of the landed tree
 (`signoff sim signoff/sram16x16.toml energy --corner tt`, 2026-12-25): 1.95562 pJ, the split as e5.
+
+### The worst word (review B2)
+
+The bench above metered a half-ones word (0xAAAA / 0x5555 at addresses 0 and 1). `benches/energy.sp`
+now meters each read of a set on its own cycle (CLK rise to CLK rise, every supply pin): half-ones
+at addresses 2 and 3 (A0 alone moves), 0x0000 after 0xAAAA, and 0xFFFF at address 15 read after
+0x0000 at address 0 and back (all four address bits move, 16 '1' bitlines discharge). e_read_pj is
+the worst single read, e_half_pj the half-ones mean; the known answer (CKREF, 0.1416 against 0.144
+pJ) is checked on every metered cycle and every bit of the seven reads is read back. A run takes
+about 6 CPU-minutes.
+
+Runs: `signoff sim signoff/sram16x16.toml energy --corner tt --at vdd=1.2 --at temp=27` (schematic
+periphery + extracted array), 2026-12-26. The worst read is always 0xFFFF after 0x0000 (cycle 9).
+
+| pJ | e0 tree before | e1 RWL ends at SAE's gate | e2 + XK1 2 -> 1 um | e3 + XK1 removed, tail 1.5 um |
+|---|---|---|---|---|
+| worst: array | 0.609 | 0.566 | 0.511 | 0.446 |
+| worst: decoder | 0.229 | 0.228 | 0.227 | 0.227 |
+| worst: sense and output | 0.634 | 0.630 | 0.633 | 0.619 |
+| worst: control and registers | 0.977 | 0.988 | 0.943 | 0.875 |
+| **e_read_pj (worst)** | **2.4495** | **2.4121** | **2.3136** | **2.1663** |
+| half-ones: array / decoder / sense / control | 0.325 / 0.145 / 0.571 / 0.912 | 0.303 / 0.147 / 0.575 / 0.916 | 0.275 / 0.143 / 0.578 / 0.869 | 0.241 / 0.146 / 0.563 / 0.815 |
+| e_half_pj | 1.9535 | 1.9410 | 1.8646 | 1.7650 |
+
+What the worst word adds to the half-ones word (e0): 8 more '1' bitlines to recharge (array +0.28
+pJ: each line about 23 fF swung nearly the full 1.2 V), two more predecode lines rising (decoder
++0.085 pJ), four address registers moving (control +0.065 pJ), and 16 rising Q into their loads
+instead of 8 (sense and output +0.063 pJ; the '0' word after it costs 0.518 pJ there).
+
+Where the '1' bitlines end (a debugging copy of the e0 run deck, internal nodes saved, cycle 9):
+RWL rises 0.886 ns after CLK, RBLR passes 0.7 V 0.35 ns later, det crosses VDD/2 with RBLR at
+0.514 V (the inverter's DC trip is 0.68 V: its pull-up is barely on there), SAE follows 0.2 ns later
+with RBLR at 0.272 V and the '1' bitlines at 0.207 V, and RWL fell 0.7 ns after SAE (read register
+reset, and2, buf_4, row NAND3, driver): every '1' bitline was at 0 V. Ending RWL at SAE's own gate
+(e1) saved only 0.04 pJ: a '1' bitline falls about 2 V/ns at tt, and det -> RWL's fall is still six
+gates (about 0.3 ns). A block deck (replica-like line of 23 fF, ctrl's detector and SAE driver, tt
+1.2 V and ss 0.9 V) put the alternatives in numbers: a 4 um detector pull-up, or a NAND skewed low
+after it, moves sae_n to RBLR 0.51 to 0.54 V (from 0.42 V) at tt but only 0 to 40 ps in time,
+since the wider gate slows RBLR itself. A trip that ends the '1' bitlines near VDD/2 needs RWL to
+fall about 0.35 ns after it rises at tt, less than the detector and the path to RWL take; a trip
+at VREF (a comparator) leaves the '1' bitline at VREF when SAE fires, which the read-margin row
+(SAE to decision) does not allow. Not done: a comparator detector with SAE delayed to RWL's fall.
+
+The sense latch's RBL coupler XK1 (2/0.13 um, source = drain = RBL) was 3.6 fF of junction and
+overlap on every read bitline (a ramp on one latch, tt 1.2 V: the latch loads RBL with 5.0 fF, 1.4
+fF without XK1; the precharge device 0.46 fF) and 2 um of overlap a latch on SAE. Halving it saved
+0.099 pJ; removing it and narrowing the tail 2 -> 1.5 um saved 0.147 pJ more (the tail is most
+of a latch's SAE load). Its kick compensation is gone: the '0' bitline now dips with the input
+pair's channel charge at SAE, which the '0' read margin counts (read_margin rows below).
+
+The rest of the read on the e3 netlist (schematic periphery + extracted array for access; the
+read-margin column on cell schematics), 2026-12-26:
+
+| run | before (CI run of 2026-12-25) | e3 netlist |
+|---|---|---|
+| access, ss 0.9 V 0 C: t_access_ns, hold_bits_ok (`access --corner ss --at vdd=0.9 --at temp=0`) | 5.7122, 192 | 5.4409, 192 (e1 alone: 5.8347, 192) |
+| access, tt 1.2 V 27 C (`access --corner tt --at vdd=1.2 --at temp=27`) | 1.7299, 192 | 1.6596, 192 |
+| access, ff 1.32 V 85 C (`access --corner ff --at vdd=1.32 --at temp=85`) | 192 | FF_RESULT |
+| read_margin ss 0.9 V 0 C, 10 samples: least read_margin_mv (margin0 / margin1 least) | | 137.10 (137.10 / 445.3) |
+| read_margin ss 0.9 V 85 C, 10 samples | 208.24 | 134.04 (134.04 / 437.8) |
+| read_margin ff 1.32 V 85 C, 10 samples | 295.76 | 180.51 (180.51 / 696.5) |
+
+The '0' margin lost about 70 mV at ss and 115 mV at ff with XK1: the kick it returned. The access
+gained 0.27 ns at ss with the lighter bitlines (each line about 3.6 fF less).
