@@ -275,7 +275,7 @@ read-margin column on cell schematics), 2026-12-26:
 |---|---|---|
 | access, ss 0.9 V 0 C: t_access_ns, hold_bits_ok (`access --corner ss --at vdd=0.9 --at temp=0`) | 5.7122, 192 | 5.4409, 192 (e1 alone: 5.8347, 192) |
 | access, tt 1.2 V 27 C (`access --corner tt --at vdd=1.2 --at temp=27`) | 1.7299, 192 | 1.6596, 192 |
-| access, ff 1.32 V 85 C (`access --corner ff --at vdd=1.32 --at temp=85`) | 192 | FF_RESULT |
+| access, ff 1.32 V 85 C (`access --corner ff --at vdd=1.32 --at temp=85`) | 1.2107 at ff 1.32 V (README, CI run), 192 | 1.1712, 192 |
 | read_margin ss 0.9 V 0 C, 10 samples: least read_margin_mv (margin0 / margin1 least) | | 137.10 (137.10 / 445.3) |
 | read_margin ss 0.9 V 85 C, 10 samples | 208.24 | 134.04 (134.04 / 437.8) |
 | read_margin ff 1.32 V 85 C, 10 samples | 295.76 | 180.51 (180.51 / 696.5) |
