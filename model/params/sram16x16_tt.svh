@@ -9,17 +9,17 @@ function automatic real p_tt(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.4353; 33: return 0.3223; 34: return 0.253; 35: return 0.2075; 36: return 0.1708;
+    32: return 0.4353; 33: return 0.3223; 34: return 0.2527; 35: return 0.2082; 36: return 0.1711;
     // t_dec
-    64: return 1.124; 65: return 0.8291; 66: return 0.6518; 67: return 0.5366; 68: return 0.4469;
+    64: return 1.201; 65: return 0.8788; 66: return 0.691; 67: return 0.5676; 68: return 0.4707;
     // t_bl
-    96: return 1.545; 97: return 1.09; 98: return 0.8346; 99: return 0.6759; 100: return 0.5543;
+    96: return 1.348; 97: return 0.9554; 98: return 0.728; 99: return 0.5882; 100: return 0.4788;
     // t_sq_rise
-    128: return 0.688; 129: return 0.5087; 130: return 0.3911; 131: return 0.3105; 132: return 0.2472;
+    128: return 0.6644; 129: return 0.4833; 130: return 0.3751; 131: return 0.3018; 132: return 0.2445;
     // t_sq_fall
-    160: return 0.5855; 161: return 0.4284; 162: return 0.3323; 163: return 0.2698; 164: return 0.2185;
+    160: return 0.5678; 161: return 0.4178; 162: return 0.3277; 163: return 0.2667; 164: return 0.2185;
     // e_read
-    192: return 1.084; 193: return 1.353; 194: return 1.651; 195: return 1.983; 196: return 2.422;
+    192: return 0.9817; 193: return 1.224; 194: return 1.495; 195: return 1.793; 196: return 2.188;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;
