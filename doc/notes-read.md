@@ -282,3 +282,9 @@ read-margin column on cell schematics), 2026-12-26:
 
 The '0' margin lost about 70 mV at ss and 115 mV at ff with XK1: the kick it returned. The access
 gained 0.27 ns at ss with the lighter bitlines (each line about 3.6 fF less).
+
+The model's tt table (model/params/sram16x16_tt.svh) was remade on this netlist (`MODEL_TABLE_ONLY=1
+signoff sim signoff/sram16x16.toml model --corner tt`, 2026-12-26; its block read gives e_read
+1.793 pJ at 1.2 V, t_bl 0.588 ns against 0.676); `make model-tb` passes on it (979 checks). The
+ss, ff, sf and fs tables are from the netlist before and are not remade; the model bench's access
+agreement (model_access) was not run on this netlist.
