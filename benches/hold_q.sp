@@ -276,6 +276,18 @@ VW17 t_end 0 {tend/1n}
 + v(OUT3) v(OUTB3)
 + v(ws_idle) v(we_idle) v(tw_idle) v(ws_ret) v(we_ret) v(tw_ret) v(ws_read) v(we_read) v(tw_read)
 + v(ws_write) v(we_write) v(tw_write) v(ws_low) v(we_low) v(tw_low) v(t_retf) v(t_end)
+* step pacer over the power-up (no connection to the macro; as benches/rettrip.sp): gate x sin and
+* gate x cos of 2 pi fpace t, each on 1 pF, hold the step near tcyc/50 from 0 to t0 (the supply
+* ramp and VREF's settling) and let TMAX rule after it. With the periphery's RET-gated rails
+* (ctrl, rowdec) a 2 ns step crossed an event of the ramp at ss 0.9 V 0 C and the run stopped at
+* 13.3 ns ('timestep too small', node vref, 2026-12-26); the same 16 ns cut deck with a 0.2 ns
+* step limit ran through, as did the deck with a 100 ns ramp.
+.param fpace={8/tcyc}
+VPG pgate 0 pwl(0 1 {t0} 1 {t0+2n} 0)
+BPACES paces 0 V = v(pgate)*sin(6.283185307*{fpace}*time)
+CPACES paces 0 1p
+BPACEC pacec 0 V = v(pgate)*cos(6.283185307*{fpace}*time)
+CPACEC pacec 0 1p
 * TMAX tcyc/10 (2 ns): with tcyc/2 (10 ns) the ss 0.9 V 0 C run stopped in its 20 ns supply ramp
 * (11.5 ns, 'timestep too small', node vref); with tcyc/50, the whole-macro time base, the four
 * 10 us stops take 25,000 steps each and a run did not end in 20 minutes; at tcyc/10 every corner

@@ -2,8 +2,8 @@ retention_macro: retention current of the whole sram16x16 macro, both supply pin
 * The whole macro (real decoder, control, registers, sense and output latches; the extracted array
 * through the configuration) from a supply ramp to vw = max(0.9 V, vdd): four clocked writes
 * (rows 0..3, 0xAAAA and 0x5555: both values in every column), then the retention sequence of the
-* README: an idle cycle (CE low for one CLK rise), RET high, CLK stopped low, VDD = VDDA ramped to
-* vdd at 1 V/us, held thold. Figures, averaged over the last tavg of the hold: i_periphery_na (the
+* README (review N7): an idle cycle (CE low for one CLK rise), CLK stopped low, VDD = VDDA ramped to
+* vdd at 1 V/us, then RET high, held thold. Figures, averaged over the last tavg of the hold: i_periphery_na (the
 * VDD pin: decoder, control, registers, write drivers, sense and output latches), i_array_na (the
 * VDDA pin: array, replica column, precharge), i_macro_na (both); each current's change from the
 * window before it (*_slope_pct_us) and VSSA's (vssa_slope_mv_us) say whether the hold has settled.
@@ -11,8 +11,8 @@ retention_macro: retention current of the whole sram16x16 macro, both supply pin
 * the supply parameter vdd. At vdd = 0.7 V that is the 24 ns cycle of 0.8 V; the writes run at
 * vw = 0.9 V, whose own cycle is 16 ns, so they have more room than at their supply's point.
 * Step: TMAX tcyc, with the step pacer of benches/rettrip.sp holding the clocked window (power-up,
-* writes, idle cycle, RET's rise) near tcyc/50; from the ramp on the clock is stopped and the step
-* grows to TMAX.
+* writes, idle cycle) and 50 ns either side of RET's rise near tcyc/50; elsewhere the clock is
+* stopped and the step grows to TMAX.
 * Known answer, checked in every run: RKREF (7 MOhm) from its own source on VDD's waveform, metered
 * by the same code over the same windows: 100 nA at 0.7 V (vdd / 7 MOhm) within 2 %, else the
 * figures fail. A run that ends short, a measure that fails, a current or VSSA still moving
@@ -22,10 +22,10 @@ retention_macro: retention current of the whole sram16x16 macro, both supply pin
 .include cells/sram16x16.sp
 .include benches/macro_harness.sp
 .param vw={max(0.9, vdd)} thold=10u tavg=1u
-* the clock runs cycles 0..6 (writes 2..5, idle 6); RET rises where cycle 7 would start, the
-* ramp starts a cycle later (as in benches/rettrip.sp) and takes (vw - vdd) x 1 us
-.param tret={t0+7*tcyc} tdown={t0+8*tcyc} tramp={max((vw-vdd)*1u, 10n)}
-.param ths={tdown+tramp} tstop={tdown+tramp+thold}
+* the clock runs cycles 0..6 (writes 2..5, idle 6); the ramp starts where cycle 7 would start and
+* takes (vw - vdd) x 1 us; RET rises a cycle after the ramp's end; the hold is counted from RET
+.param tdown={t0+7*tcyc} tramp={max((vw-vdd)*1u, 10n)} tret={tdown+tramp+tcyc}
+.param ths={tret} tstop={tret+thold}
 VDD vdd 0 pwl(0 0 100n {vw} {tdown} {vw} {tdown+tramp} {vdd})
 VDDA vdda 0 pwl(0 0 100n {vw} {tdown} {vw} {tdown+tramp} {vdd})
 VDRV vdrv 0 pwl(0 0 100n {vw} {tdown} {vw} {tdown+tramp} {vdd})
@@ -36,7 +36,7 @@ RKREF vkref 0 7meg
 VCLK s_clk 0 pulse(0 {vw} {t0} {tr} {tr} {tcyc/2-tr} {tcyc} 7)
 VCE s_ce 0 pwl(0 0 {t0+1.5*tcyc} 0 {t0+1.5*tcyc+tr} {vw} {t0+5.5*tcyc} {vw} {t0+5.5*tcyc+tr} 0)
 VWE s_we 0 pwl(0 0 {t0+1.5*tcyc} 0 {t0+1.5*tcyc+tr} {vw} {t0+5.5*tcyc} {vw} {t0+5.5*tcyc+tr} 0)
-VRET s_ret 0 pwl(0 0 {tret} 0 {tret+tr} {vw} {tdown} {vw} {tdown+tramp} {vdd})
+VRET s_ret 0 pwl(0 0 {tret} 0 {tret+tr} {vdd})
 * address n - 2 in cycles 2..5: A0 high in cycles 3 and 5, A1 in 4 and 5
 VA0 s_a0 0 pulse(0 {vw} {t0+2.5*tcyc} {tr} {tr} {tcyc-tr} {2*tcyc} 2)
 VA1 s_a1 0 pwl(0 0 {t0+3.5*tcyc} 0 {t0+3.5*tcyc+tr} {vw} {t0+5.5*tcyc} {vw} {t0+5.5*tcyc+tr} 0)
@@ -60,9 +60,10 @@ XDG13 s_d13 s_a0 vdrv 0 sg13g2_inv_1
 XDG14 s_d14 s_a0 vdrv 0 sg13g2_buf_1
 XDG15 s_d15 s_a0 vdrv 0 sg13g2_inv_1
 * step pacer (no connection to the macro), as benches/rettrip.sp: gate x sin and gate x cos of
-* 2 pi 8/tcyc t on 1 pF each hold the step near tcyc/50 while the gate is 1 (to the ramp's start)
+* 2 pi 8/tcyc t on 1 pF each hold the step near tcyc/50 while the gate is 1 (to the ramp's start,
+* and 50 ns either side of RET's rise)
 .param fpace={8/tcyc}
-VPG pgate 0 pwl(0 1 {tdown} 1 {tdown+2n} 0)
+VPG pgate 0 pwl(0 1 {tdown} 1 {tdown+2n} 0 {tret-50n} 0 {tret-48n} 1 {tret+50n} 1 {tret+52n} 0)
 BPACES paces 0 V = v(pgate)*sin(6.283185307*{fpace}*time)
 CPACES paces 0 1p
 BPACEC pacec 0 V = v(pgate)*cos(6.283185307*{fpace}*time)
