@@ -288,3 +288,6 @@ signoff sim signoff/sram16x16.toml model --corner tt`, 2026-12-26; its block rea
 1.793 pJ at 1.2 V, t_bl 0.588 ns against 0.676); `make model-tb` passes on it (979 checks). The
 ss, ff, sf and fs tables are from the netlist before and are not remade; the model bench's access
 agreement (model_access) was not run on this netlist.
+
+Pattern at tt 0.9 V 27 C on the e3 netlist (`pattern --corner tt --at vdd=0.9 --at temp=27`,
+extracted array, 2026-12-26): 512 of 512 bits.
