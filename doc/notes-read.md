@@ -291,3 +291,6 @@ agreement (model_access) was not run on this netlist.
 
 Pattern at tt 0.9 V 27 C on the e3 netlist (`pattern --corner tt --at vdd=0.9 --at temp=27`,
 extracted array, 2026-12-26): 512 of 512 bits.
+Read margin with 50 fixed-seed samples at ss 0.9 V 85 C (`read_margin --samples 50 --corner ss
+--at temp=85`, column schematic, 2026-12-26): least 131.90 mV (sample 40), mean 137.0 mV. The 50
+samples at ss 0 C and ff 1.32 V 85 C were not run (time).
