@@ -470,6 +470,21 @@ block's runs shared the machine with others, so their CPU is rough). Trap unless
   replica's SAE against the smaller sense and output latch at the highest supply is the first
   suspect). Not mended in this step: the fault stays as it is, a listed miss in signoff/pending.
 
+- **Read energy over 2 pJ on the worst word (review B2; energy, tt 1.2 V, extracted array).**
+  Seen: with the worst word in the bench (0xFFFF after 0x0000, every address bit moving)
+  e_read_pj = 2.4495 pJ (2026-12-26), against 1.9568 on the half-ones word: 8 more '1' bitlines
+  +0.28, two predecode lines +0.085, four address registers +0.065, 16 rising Q +0.063 pJ. Cause:
+  every '1' bitline swung the full 1.2 V: det crosses VDD/2 with RBLR at 0.51 V, SAE 0.2 ns later,
+  and RWL fell 0.7 ns after SAE; the sense latch's RBL coupler XK1 put 3.6 fF on each line of about
+  23 fF. Fix (partial): RWL ends at SAE's gate (ctrl, and3 with sae_n); XK1 removed and the tail
+  1.5 um (sense): 2.1663 pJ, read margin 134.04 mV (ss 85 C, was 208.24), access 5.4409 ns (ss
+  0.9 V 0 C). Still over 2 pJ (pending). With RWL ending at SAE it still falls about 0.3 ns after
+  the detector (six gates, while a '1' bitline falls about 2 V/ns at tt); a detector tripping at
+  VREF would put the '1' bitline at VREF when SAE fires, which the read-margin row does not allow.
+- **The energy bench's first per-read figure was an echo error.** `echo "$&e_pj_c$k"` does not
+  expand the loop variable inside the vector name: the first run gave no figure; the figures
+  of the rerun are the same once each cycle's vector is named outright.
+
 ## Stopped clock and retention exit (review of the landed design, B1)
 
 - **Q rewritten in a cycle with no read (hold_q, ff 1.32 V 85 C, bitcells on their schematic with
@@ -559,3 +574,26 @@ block's runs shared the machine with others, so their CPU is rough). Trap unless
   2026-12-26). gmin is part of the configuration's one simulator setting and is not changed by a
   bench; the 0 C leakage figures (model tables, the datasheet's retention curve) are therefore
   upper bounds. The array leak bench's 0 C figures were not checked for it.
+
+## The whole macro in retention (review B3)
+
+- **The replica detector conducted in retention (retention_macro, ff 0.7 V 85 C, extracted
+  array).** Seen: the periphery's current 1326 nA and still falling 6 %/us at the end of the hold
+  (2026-12-26). Cause: RBLR floats with precharge off and droops to about 0.45 V, where the
+  detector's 2 um pull-up and 0.15 um pull-down both conduct (about 0.8 uA), growing as RBLR falls.
+  Fix: the detector's pull-up on ctrl's RET-gated rail VC; it reads 0 V at 0.44 V RBLR, and the
+  periphery settles.
+- **The first retention_macro runs probed no cell.** The extracted array is flat: the bench asked
+  for `xdut.xarr.xr0c0.q` and ngspice answered 'no such vector'. Fix: probe `xdut.xarr.xrRcC_q`.
+  (benches/retention.sp's probes `xarr.xr0c0.q` resolve: its hold check read every probe in the
+  runs of 2026-12-25.)
+- **A find at the transient's end fell out of its interval.** `find at=tstop` with tstop printed by
+  `$&` to too few digits lay past the last point. Fix: the finds read 1 ns before the end.
+- **The output latch's smaller driver missed its budget.** With the Q driver at 0.4 um SAE to Q
+  took 1.0147 ns at ss 0.9 V 0 C, over its 1.0 ns budget (sense bench). Fix: 0.5 um (0.9849 ns).
+- **hold_q stopped in its power-up with the gated rails (ss 0.9 V 0 C).** Seen: 'timestep too
+  small' at 13.3 ns, node vref, with ctrl or rowdec on its RET-gated header; the deck runs at TMAX
+  tcyc/10 (2 ns) for its 10 us stops. On a cut deck to 16 ns a 0.2 ns step limit ran through, and
+  so did the deck with a 100 ns ramp. Fix (bench): the step pacer of benches/rettrip.sp over the
+  power-up (0 to t0), which holds the step near tcyc/50 where the supply ramps: 0 and 0 flips at
+  ss (2026-12-26). The event the 2 ns step crossed was not traced.
