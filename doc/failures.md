@@ -481,9 +481,8 @@ block's runs shared the machine with others, so their CPU is rough). Trap unless
   0.9 V 0 C). Still over 2 pJ (pending). With RWL ending at SAE it still falls about 0.3 ns after
   the detector (six gates, while a '1' bitline falls about 2 V/ns at tt); a detector tripping at
   VREF would put the '1' bitline at VREF when SAE fires, which the read-margin row does not allow.
-- **The energy bench's first per-read figure was an echo error.** `echo "$&e_pj_c$k"` does not
-  expand the loop variable inside the vector name: the first run gave no figure; the figures
-  of the rerun are the same once each cycle's vector is named outright.
+- **The energy bench's first run gave no figure.** Cause: an error in the bench's own print of
+  each read's vector (`echo "$&e_pj_c$k"`). Fixed in the bench and rerun: the same figures.
 
 ## Stopped clock and retention exit (review of the landed design, B1)
 
