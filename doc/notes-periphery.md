@@ -131,7 +131,10 @@ they come back in a few ns with every register in any state; the cycle registers
 latch stay on VDD and reset, so no row enable, write enable or SAE follows (hold_q's RET case raises
 and lowers RET with CLK high; rettrip leaves RET with CLK low).
 
-Open: `hold_q --corner ss` on the final design stops in its power-up ('timestep too small' at
-13.3 ns, node named vref, 2026-12-26). Cut to 60 ns, the same deck runs through with ctrl and rowdec
-both at their netlists before the headers (commit f6a5cb9) and stops with either one gated; the
-regenerative event that the step carries has not been found yet. hold_q at tt was not run.
+`hold_q --corner ss` on the gated design first stopped in its power-up ('timestep too small' at
+13.3 ns, node named vref, 2026-12-26). Cut to 60 ns, the same deck ran through with ctrl and rowdec
+both at their netlists before the headers (commit f6a5cb9) and stopped with either one gated; the
+deck runs at TMAX tcyc/10 (2 ns) for its 10 us stops, and a 16 ns cut with a 0.2 ns step limit ran
+through. The bench now holds its power-up (0 to t0) near tcyc/50 with rettrip's step pacer: 0 and 0
+flips at ss 0.9 V 0 C (2026-12-26, with the read-energy changes merged). The event that the 2 ns
+step crossed was not traced.
