@@ -223,16 +223,27 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
      - the read-energy row is met on a half-ones word (0xAAAA / 0x5555, one address bit moving);
        0xFFFF after 0x0000 with every address bit moving is about 2.3 pJ against 2 pJ
      - high
-     - open: the worst word's read as the row's figure, then the energy designed for it
-     - ``energy`` (row ``e_read`` on today's half-ones schedule)
-     - open (signoff/pending ``b2_energy_worst_word``)
+     - the energy bench meters each read of a set on its own cycle (0xFFFF after 0x0000 with every
+       address bit moving, both orders, and the half-ones word); ``e_read_pj`` is the worst read,
+       ``e_half_pj`` beside it, the split for each. Designed toward it: RWL ends at SAE's gate, the
+       sense latch's RBL coupler removed and its tail 1.5 um
+     - ``energy`` (row ``e_read``); read margin, access, toggle-hold and pattern tt 0.9 V rerun
+       (doc/notes-read.md)
+     - built; the row is unmet: 2.1528 pJ worst, 1.7472 pJ half-ones (tt 1.2 V, 2026-12-26,
+       extracted array; 2.4495 pJ before the changes), pending after three recorded attempts
    * - B3
      - the macro's retention current is not measured: the retention bench holds the array,
        precharge and write drivers, with bench buffers for the decoder and the control
      - high
-     - open: the whole macro in retention at ff 0.7 V 85 C, both supply pins metered
-     - ``retention`` (array side only)
-     - open (signoff/pending ``b3_macro_retention``)
+     - bench ``retention_macro``: the whole macro written, entered into retention in the README's
+       order, both pins metered and settled at ff 0.7 V 85 C; the periphery designed for it: the
+       row decoder's predecoders and wordline pull-ups, the input registers and most of the control
+       (the replica detector too) on RET-gated headers, CS kept high and WWL, RWL low by devices on
+       VDD; the cycle registers, SAE's arm latch, sense and output latches stay on VDD (Q holds)
+     - ``retention_macro`` (row ``retention_macro_periphery`` <= 77 nA); access, hold_q, rettrip,
+       w1r0 and the pattern rerun on the gated periphery (doc/notes-periphery.md)
+     - built; the row is unmet: periphery 181.55 nA, array 60.65, macro 242.2 nA (2026-12-26;
+       1326 nA and unsettled before), pending after three recorded attempts
    * - B4
      - the model agrees by construction (table and row at the same points) and its delays ignore
        temperature (ss 0.9 V: 6.28 ns at 0 C, 5.49 ns at 85 C)
