@@ -263,6 +263,19 @@ proc model::figures {text} {
 # the name of a supply point in a folder: 0.9 -> v0p9
 proc model::pname {v} { return [string map {. p} $v] }
 
+# A DC sweep over the table's temperatures: {v0 dv nv sweep} for a sweep {v0 v1 dv} of WHAT, whose
+# v-sweep column must hold nv supplies at each temperature of LTPOINTS, in order; else an error.
+proc model::sweep_points {cols def what} {
+    variable LTPOINTS
+    lassign $def v0 v1 dv
+    set nv [expr {int(round(($v1 - $v0) / $dv)) + 1}]
+    set sweep [column $cols v-sweep]
+    if {[llength $sweep] != $nv * [llength $LTPOINTS]} {
+        error "$what: [llength $sweep] points, want $nv supplies x [llength $LTPOINTS] temperatures"
+    }
+    return [list $v0 $dv $nv $sweep]
+}
+
 # The leakage table from the leak bench's sweep (leak.txt): at every supply and temperature point,
 # {i_bit i_vdda}: i_bit (pA) the worst of the three stored patterns' (I(VDDA) + I(write drivers)) / 256
 # (as benches/retention.sp counts a bit) and i_vdda (nA) the worst pattern's VDDA current alone (cells,
@@ -273,12 +286,7 @@ proc model::leak_table {cols} {
     variable LVPOINTS
     variable LTPOINTS
     variable LSWEEP
-    lassign $LSWEEP v0 v1 dv
-    set nv [expr {int(round(($v1 - $v0) / $dv)) + 1}]
-    set sweep [column $cols v-sweep]
-    if {[llength $sweep] != $nv * [llength $LTPOINTS]} {
-        error "leak sweep: [llength $sweep] points, want $nv supplies x [llength $LTPOINTS] temperatures"
-    }
+    lassign [sweep_points $cols $LSWEEP "leak sweep"] v0 dv nv sweep
     set c [dict create]
     foreach name {i(va0) i(vw0) i(va1) i(vw1) i(vac) i(vwc) v(xa0.vssa) v(xa1.vssa) v(xac.vssa) v(hi) v(lo)} {
         dict set c $name [column $cols $name]
@@ -371,12 +379,7 @@ proc model::periph_table {cols latches states} {
     variable LVPOINTS
     variable LTPOINTS
     variable PSWEEP
-    lassign $PSWEEP v0 v1 dv
-    set nv [expr {int(round(($v1 - $v0) / $dv)) + 1}]
-    set sweep [column $cols v-sweep]
-    if {[llength $sweep] != $nv * [llength $LTPOINTS]} {
-        error "periphery sweep: [llength $sweep] points, want $nv supplies x [llength $LTPOINTS] temperatures"
-    }
+    lassign [sweep_points $cols $PSWEEP "periphery sweep"] v0 dv nv sweep
     set ipd [column $cols i(vpd)]
     set retn [column $cols v(xdut.ret_n)]
     set sae [column $cols v(xdut.sae)]
