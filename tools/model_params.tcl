@@ -276,6 +276,14 @@ proc model::sweep_points {cols def what} {
     return [list $v0 $dv $nv $sweep]
 }
 
+# The index in such a sweep of supply v at the kt-th temperature; the point must sit at v.
+proc model::sweep_at {v0 dv nv sweep kt v what} {
+    set k [expr {$kt * $nv + int(round(($v - $v0) / $dv))}]
+    set s [lindex $sweep $k]
+    if {abs($s - $v) > 1e-6} { error "$what: point $k is at $s V, want $v V" }
+    return $k
+}
+
 # The leakage table from the leak bench's sweep (leak.txt): at every supply and temperature point,
 # {i_bit i_vdda}: i_bit (pA) the worst of the three stored patterns' (I(VDDA) + I(write drivers)) / 256
 # (as benches/retention.sp counts a bit) and i_vdda (nA) the worst pattern's VDDA current alone (cells,
@@ -295,10 +303,7 @@ proc model::leak_table {cols} {
     set kt 0
     foreach tc $LTPOINTS {
         foreach v $LVPOINTS {
-            set kv [expr {int(round(($v - $v0) / $dv))}]
-            set k [expr {$kt * $nv + $kv}]
-            set s [lindex $sweep $k]
-            if {abs($s - $v) > 1e-6} { error "leak sweep: point $k is at $s V, want $v V" }
+            set k [sweep_at $v0 $dv $nv $sweep $kt $v "leak sweep"]
             set worst ""
             set worsta ""
             foreach {a w} {i(va0) i(vw0) i(va1) i(vw1) i(vac) i(vwc)} {
@@ -407,10 +412,7 @@ proc model::periph_table {cols latches states} {
     set kt 0
     foreach tc $LTPOINTS {
         foreach v $LVPOINTS {
-            set kv [expr {int(round(($v - $v0) / $dv))}]
-            set k [expr {$kt * $nv + $kv}]
-            set s [lindex $sweep $k]
-            if {abs($s - $v) > 1e-6} { error "periphery sweep: point $k is at $s V, want $v V" }
+            set k [sweep_at $v0 $dv $nv $sweep $kt $v "periphery sweep"]
             set i [expr {[lindex $ipd $k] * 1e9}]
             if {!($i > 0)} { error "periphery sweep: VDD current not positive at $v V, $tc C ($i nA)" }
             dict set out $v,$tc $i
