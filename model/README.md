@@ -108,27 +108,35 @@ the temperature layout: the model reads its delays at every `TEMP_C` as they are
 
 ## Agreement with the transistors
 
-Runs of the temperature layout (`signoff sim signoff/sram16x16.toml model --corner C`, MODEL_JOBS=2,
-extracted array, periphery schematic, 2026-12-26; tt made the committed tt table, the other corners'
-committed tables are still from the runs below, in the layout before temperature):
+Runs of the temperature layout on the committed netlist (`signoff sim signoff/sram16x16.toml model
+--corner C`, extracted array, periphery schematic with its RET-gated rails, 2026-12-26 from 01:46
+UTC; each made its corner's committed table; ss: see below):
 
-| corner | at | model access (ns) | transistor access (ns) | error (%) |
+| corner | at the corner's point | error (%) | off the table | error (%) |
 |---|---|---|---|---|
-| tt | 1.2 V 27 C (between the table's 0 and 85 C) | 1.7350 | 1.7299 | 0.295 (access_error_pct) |
-| tt | 1.05 V 85 C (off the table's supply points) | 2.4050 | 2.3685 | 1.541 (access_error_off_pct) |
+| tt | 1.2 V 27 C: model 1.820, transistors 1.8107 ns | 0.514 | 1.05 V 85 C: model 2.514, transistors 2.478 ns | 1.453 |
+| ff | 1.32 V 85 C: transistors 1.2676 ns | 0.426 | 1.05 V 0 C: transistors 1.9389 ns | 1.604 |
+| sf | 0.9 V: transistors 4.2343 ns | 0.007 | 1.05 V 85 C: transistors 2.496 ns | 1.563 |
+| fs | 1.32 V: transistors 1.4651 ns | 0.403 | 1.05 V 85 C: transistors 2.4797 ns | 1.545 |
 
-Block read bench at tt (rise / fall access, ns): 1.2 V 1.7197 / 1.6415 at 0 C, 1.7655 / 1.6842 at
-85 C; 0.9 V 3.9301 / 3.7186 at 0 C, 3.5601 / 3.3808 at 85 C (the delay rises with temperature at
-1.2 V and falls at 0.9 V). Retention at tt 0.7 V 85 C: 111.3 nA the macro, of which 101.4 nA the
-periphery's VDD and 9.9 nA the array's VDDA (worst pattern); a bit 48.44 pA.
-ss (same date, run /work/runs/model/m_ss): 0.9 V 0 C model 5.7180 ns against 5.7122 ns on transistors,
-access_error_pct 0.102; off the table, 1.05 V 85 C, 3.1630 against 3.1129 ns, access_error_off_pct
-1.609. Block read bench at ss 0.9 V: 5.7176 / 5.3893 ns at 0 C, 5.0750 / 4.8015 ns at 85 C. (The ss
-table of that run is not committed: the committed one stays in the older layout until the tables
-are made again together.)
+ss: the periphery's DC bench did not converge at ss in that run (gmin and source stepping failed,
+the transient operating point did not finish in the time given), so the committed ss table is the
+one of the layout before temperature (read as one temperature; the model says so at time 0). An
+earlier ss run of the temperature layout, on the netlist before the periphery's gated rails
+(2026-12-26, MODEL_JOBS=2): 0.9 V 0 C model 5.7180 ns against 5.7122 ns, access_error_pct 0.102;
+off the table, 1.05 V 85 C, 3.1630 against 3.1129 ns, 1.609 %. The block read bench at tt on that
+netlist: 1.2 V 1.7197 / 1.6415 ns (rise / fall) at 0 C, 1.7655 / 1.6842 at 85 C; 0.9 V 3.9301 /
+3.7186 at 0 C, 3.5601 / 3.3808 at 85 C (the delay rises with temperature at 1.2 V and falls at
+0.9 V).
+
+Retention on the committed tables at 0.7 V 85 C (DC): tt macro 57.1 nA (periphery 47.2 nA); ff macro
+368.9 nA (periphery 301.7 nA). The whole macro in a transient (benches/retention_macro.sp, ff 0.7 V
+85 C, 2026-12-26) reads 242.2 nA (periphery 181.55 nA, array 60.65 nA): the DC table is 52 % over the
+transient at that point. The cause is not traced (the DC bench's stand-in array and its held latch
+states are the first suspects); signoff/pending, model_macro_leakage_gap.
 
 The periphery in retention (`benches/model_periph.sp`, DC, schematic periphery, stand-in array,
-2026-12-26): 101.4 nA at tt 0.7 V 85 C against the array's 9.9 nA on VDDA; 653 nA at ff 0.7 V 85 C
+2026-12-26, on the netlist before the gated rails): 101.4 nA at tt 0.7 V 85 C against the array's 9.9 nA on VDDA; 653 nA at ff 0.7 V 85 C
 (the deck alone with the ff header, run /work/runs/model/periph_ff), against about 77 nA of array
 (256 x 300 pA): the periphery, not the array, sets the macro's retention current. The replica bitline
 floats in retention (precharge off) and settles at DC where the replica column's leakage and its
