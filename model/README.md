@@ -120,7 +120,7 @@ UTC; each made its corner's committed table; ss: see below):
 | fs | 1.32 V: transistors 1.4651 ns | 0.403 | 1.05 V 85 C: transistors 2.4797 ns | 1.545 |
 
 ss: the periphery's DC bench did not converge at ss in that run (gmin and source stepping failed,
-the transient operating point did not finish in the time given), so the committed ss table is the
+the sweep at 0 C had not finished after 40 minutes and was stopped), so the committed ss table is the
 one of the layout before temperature (read as one temperature; the model says so at time 0). An
 earlier ss run of the temperature layout, on the netlist before the periphery's gated rails
 (2026-12-26, MODEL_JOBS=2): 0.9 V 0 C model 5.7180 ns against 5.7122 ns, access_error_pct 0.102;
