@@ -119,7 +119,7 @@ UTC; each made its corner's committed table; ss: see below):
 | sf | 0.9 V: transistors 4.2343 ns | 0.007 | 1.05 V 85 C: transistors 2.496 ns | 1.563 |
 | fs | 1.32 V: transistors 1.4651 ns | 0.403 | 1.05 V 85 C: transistors 2.4797 ns | 1.545 |
 
-ss: the periphery's DC bench did not converge at ss in that run (gmin and source stepping failed,
+ss: the periphery's DC bench did not finish at ss in that run (gmin and source stepping failed,
 the sweep at 0 C had not finished after 40 minutes and was stopped), so the committed ss table is the
 one of the layout before temperature (read as one temperature; the model says so at time 0). An
 earlier ss run of the temperature layout, on the netlist before the periphery's gated rails
