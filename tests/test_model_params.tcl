@@ -439,9 +439,13 @@ test latches-1.2 {a cell without its held node, or a top without the latches, fa
 } -result {1 {the dff cell has no node s} 1 1}
 
 test compose-1.3 {a temperature sets the header's .temp; a header without one fails when one is asked} -body {
-    set text [model::compose [file join $tmp deck.sp] "* tt\n.temp 27\n.param vdd=1.2\n" /x/cells.spice 1.05 {} 85]
+    set d [file join $tmp deck_temp.sp]
+    set f [open $d w]
+    puts $f "title line\n.include cells/sram16x16.sp\nV1 a 0 {vdd}\n.end"
+    close $f
+    set text [model::compose $d "* tt\n.temp 27\n.param vdd=1.2\n" /x/cells.spice 1.05 {} 85]
     list [regexp {\n\.temp 85\n} $text] [regexp {\.temp 27} $text] [regexp {\.param vdd=1\.05} $text] \
-        [catch {model::compose [file join $tmp deck.sp] "* tt\n.param vdd=1.2\n" /x/cells.spice 0.9 {} 0} m] $m
+        [catch {model::compose $d "* tt\n.param vdd=1.2\n" /x/cells.spice 0.9 {} 0} m] $m
 } -result {1 0 1 1 {the header has no .temp line}}
 
 # the table's layout: read terms at point = temperature point * 5 + supply point, known values

@@ -596,3 +596,7 @@ block's runs shared the machine with others, so their CPU is rough). Trap unless
   so did the deck with a 100 ns ramp. Fix (bench): the step pacer of benches/rettrip.sp over the
   power-up (0 to t0), which holds the step near tcyc/50 where the supply ramps: 0 and 0 flips at
   ss (2026-12-26). The event the 2 ns step crossed was not traced.
+- **A model test passed only on a used tree (make check, CI on a clean clone of d06c2c3, 2026-12-26).**
+  compose-1.3 read the deck file that compose-1.1, later in the file, writes; in a tree where an
+  earlier run had left it the case passed, and on the clean clone it failed with 'no such file'.
+  Fix: the case writes its own deck. make check on a clean export of the tree: every case passes.
