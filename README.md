@@ -32,12 +32,14 @@ by precharge or RET, so a cycle with no read never fires it) -> 16
 clocked latches compare RBL with VREF -> NAND set-reset output latches -> Q. SAE ends the
 wordline; precharge returns only when CLK is low and the row is released. Write: CLK rise ->
 WREN, CS[r] low, WWL[r] high until CLK falls; then CS high, WWL low, WREN low. Retention: RET
-high turns the footer's switch off; the clamps hold VSSA between 0.05 and 0.15 V. The cycle and
+high turns the footer's switch off; the clamps hold VSSA between 0.05 and 0.15 V. The row decoder's predecoders and wordline pull-ups, the input registers and most of the control
+draw from RET-gated headers, which open in retention; CS stays high and WWL, RWL low from VDD, and
+the sense and output latches keep Q (doc/notes-periphery.md). The cycle and
 block contract is in `doc/design-notes.md`.
 
 ## Results
 
-Figures from the CI run of 2026-12-25 from 19:49 on a clean clone (commit 7238cd0: the step control of trtol 1, the armed SAE of review B1, SAE from an inv_4) of this tree's sign-off configuration
+Figures from the CI run of 2026-12-26 from 02:15 on a clean clone (commit d06c2c3: the worst-word energy bench, the periphery's RET-gated rails, the model in temperature, the N7 entry order) of this tree's sign-off configuration
 (`bash .ci/run`: `signoff run` on signoff/array.toml and signoff/sram16x16.toml; each run's
 deck, log and figures under build/signoff/), except where a line names another run. **Netlist**:
 every whole-macro and array bench simulates the **extracted array** (Magic, capacitance only,
@@ -52,23 +54,25 @@ macro.
 | function_corners | 512 bits, every corner, own supply | tt 512, ss 512, ff 512, sf 512, fs 512 | extracted array | met |
 | pattern_0v9 | 512 bits at 0.9 V at tt, ff, fs (ss, sf in function_corners) | tt 512, ff 512, fs 512 (with trtol 7 tt, ff and fs stopped with 'timestep too small'; doc/failures.md, step control; more 0.9 V points in doc/robust.md) | extracted array | met |
 | pattern_0v8_ss (stretch) | 512 bits, ss 0.8 V | 512 | extracted array | met |
-| t_access | <= 8 ns, ss 0.9 V, 0 and 85 C | 5.7122 ns (0 C), 5.0649 ns (85 C); tt 1.2 V 1.7299 ns, ff 1.32 V 1.2107 ns (the access bench's own points) | extracted array | met (plan target 6 ns: met) |
+| t_access | <= 8 ns, ss 0.9 V, 0 and 85 C | 5.9342 ns (0 C), 5.2670 ns (85 C); tt 1.2 V 1.8107 ns, ff 1.32 V 1.2676 ns (the access bench's own points); 5.7122 ns at ss 0 C before the periphery's gated rails | extracted array | met (plan target 6 ns: met) |
 | hsnm_mean, hsnm_sigma, goal | mean - 4 sigma >= 50 mV at 0.7 V, VSSA at its bound 0.15 V | worst mean 0.2100 V (fs 85 C), worst sigma 10.0 mV (sf 0 C): 0.170 V | bitcell schematic, 5 corners x 0/85 C x 50 samples | met |
 | wm_mean, wm_sigma, goal | mean - 4 sigma >= 100 mV at 0.9 V | worst mean 0.2847 V (ss 0 C), worst sigma 22.8 mV (ff 85 C): 0.194 V | bitcell schematic, same | met |
 | i_retention | <= 600 pA a bit, ff 0.7 V 85 C | 299.2 pA (checkerboard, the worst pattern) | extracted array | met (target 450 pA) |
-| e_read | <= 2 pJ, tt 1.2 V | 1.957 pJ (control and registers 0.914, sense and output 0.573, array 0.325, decoder 0.145 pJ) | extracted array | met (plan target 1.6 pJ: pending) |
-| model_access | <= 10 %, tt (plan target 5 % at every corner) | 0.064 % at tt (model 1.731 ns, transistors 1.730 ns); the model bench at the other corners (`signoff sim ... model`, 2026-12-25 on the same netlist, whose tables are model/params/): ss 0.102, ff 0.273, sf 0.297, fs 0.38 % | model against extracted array | met |
+| e_read | <= 2 pJ, tt 1.2 V, the worst read (review B2) | 2.15279 pJ: 0xFFFF read after 0x0000 with every address bit moving (control and registers 0.860, sense and output 0.616, array 0.447, decoder 0.229 pJ); half-ones 1.74719 pJ; 2.4495 pJ on the worst word before this netlist's changes, 1.957 pJ on the half-ones schedule of the earlier bench | extracted array | **not met** (pending after three recorded attempts) |
+| model_access | <= 10 %, tt (plan target 5 % at every corner) | 0.514 % at tt (model 1.82 ns, transistors 1.8107 ns); the model bench at the other corners (`signoff sim ... model`, 2026-12-26 on the same netlist, whose tables are model/params/): ff 0.426, sf 0.007, fs 0.403 % (ss: its table is not remade, pending model_table_ss) | model against extracted array | met |
+| model_access_off_table (own, B4) | <= 5 %, tt at 1.05 V 85 C | 1.453 % (model 2.514, transistors 2.478 ns); ff 1.604 (1.05 V 0 C), sf 1.563, fs 1.545 % (1.05 V 85 C) | model against extracted array | met |
+| retention_macro_periphery (own, B3) | <= 77 nA (the array's share), ff 0.7 V 85 C | 181.553 nA (array 60.65, macro 242.20 nA; 1326 nA and unsettled before the RET-gated rails) | extracted array, periphery schematic | **not met** (pending after three recorded attempts) |
 | words_tt (own, R1) | 512 bits | 512 | extracted array | met |
 | toggle_hold_tt, _corners (own, F1) | 192 bits | tt, ff 1.32 V, ss 0.9 V: 192 each | extracted array | met |
-| short_clk_high_tt, _ss (own, F6) | 96 bits | 96 at tt (access 1.729 ns) and ss 0.9 V (5.698 ns against 1 ns of CLK high) | extracted array | met |
+| short_clk_high_tt, _ss (own, F6) | 96 bits | 96 at tt (access 1.8134 ns) and ss 0.9 V (5.9715 ns against 1 ns of CLK high) | extracted array | met |
 | write_1to0_read_tt (own, F7) | 48 bits | 48 | extracted array | met |
-| hold_q_clk_stop, hold_q_ret_fall (own, B1) | 0 flips | 0 and 0 at ff 1.32 V 85 C, tt 1.2 V and ss 0.9 V 0 C (before the armed SAE: 6 of 16 and 3 of 4 at ff; doc/failures.md) | column: cell schematics, real ctrl and row decoder | met |
-| write_1to0_read_mc, write_1to0_margin0_mc (own, F7) | every sample right; '0' margin >= 40 mV | 20 samples each at ff, fs 1.32 V and ss 0.9 V: all right, least margin 260.65 mV (ss) | column: cell schematics, extracted loads | met |
-| idle_wordlines_tt, _corners (own, R2) | <= 0.1 V | 1.70 mV (tt), 1.02 mV (ss), 2.46 mV (ff); 48 bits at each | extracted array | met |
-| read_margin_ss, read_margin_ff (own) | >= 0 after the 40 mV offset budget, every sample | least 208.24 mV (ss 85 C), 295.76 mV (ff), 10 samples each (TMAX 0.4 ns, the time base's rule) | column: schematic | met |
+| hold_q_clk_stop, hold_q_ret_fall (own, B1) | 0 flips | 0 and 0 at ff 1.32 V 85 C, tt 1.2 V and ss 0.9 V 0 C (before the armed SAE: 6 of 16 and 3 of 4 at ff; with the gated rails the deck's power-up runs under a step pacer; doc/failures.md) | column: cell schematics, real ctrl and row decoder | met |
+| write_1to0_read_mc, write_1to0_margin0_mc (own, F7) | every sample right; '0' margin >= 40 mV | 20 samples each at ff, fs 1.32 V and ss 0.9 V: all right, least margin 166.917 mV (ss; 260.65 before the sense latch's coupler was removed) | column: cell schematics, extracted loads | met |
+| idle_wordlines_tt, _corners (own, R2) | <= 0.1 V | 1.86 mV (tt), 1.08 mV (ss), 2.72 mV (ff); 48 bits at each | extracted array | met |
+| read_margin_ss, read_margin_ff (own) | >= 0 after the 40 mV offset budget, every sample | least 134.621 mV (ss 85 C), 185.111 mV (ff), 10 samples each (TMAX 0.4 ns, the time base's rule); 208.24 and 295.76 mV before the sense latch's coupler was removed | column: schematic | met |
 | vssa_lift_min, vssa_lift_max (own, A1, A2) | 0.05 V <= lift <= 0.15 V | all ten points (five corners, 0 and 85 C, three patterns): lowest 0.0625 V (fs 0 C), highest 0.1269 V (ss 0 C) (with the bench's power-up step pacers, doc/failures.md N4) | extracted array | met |
 | vssa_bounce (own, A4) | <= 30 mV, ff 1.32 V 0 C | 17.7 mV | extracted array | met |
-| retention_round_trip_tt, _ff (own, A3) | 256 bits | tt 1.2 V 256, ff 1.32 V 85 C 256 (with the bench's step pacer); at tt VSSA stays below VSS through the 3 us hold, so only the ff row reads back from the lifted state | extracted array | met |
+| retention_round_trip_tt, _ff (own, A3) | 256 bits | tt 1.2 V 256, ff 1.32 V 85 C 256 (with the bench's step pacer), in the N7 order (RET at 0.7 V): VSSA from -6.2 mV to 0.05 mV at tt 27 C (the lift does not build in 3 us there), to 0.098 V at ff 85 C | extracted array | met |
 | rbl_half (array configuration) | <= 1.5 ns | tt 0.280, ss 0.932, ff 0.212, sf 0.748, fs 0.209 ns | extracted array | met; DRC 0, LVS match, planted layout fault caught: SIGNOFF PASS |
 | LU.b, wide-metal spacing (array configuration) | kit bounds | LU 13.74 um (bound 20), Metal1 0.36 um (0.22), Metal2 0.50 um (0.24) | drawn array | met |
 
@@ -77,7 +81,7 @@ and footer 70.2 x 59.4 um (doc/layout.md); detector trip 0.50 V at ss 0.9 V 0 C,
 (doc/notes-read.md); lift 0.055 to 0.129 V over every corner, temperature and pattern on the
 schematic (doc/notes-footer.md). The crossings (`make crossings`, 2026-12-25) ran once: 22 runs, each to its end and within its budget (doc/crossings.md); the wire-load crossings do not reach the extracted array (pending).
 
-CI time: the clean-clone run of 2026-12-25 from 19:49 (`.ci/run`, 8 cores, commit 7238cd0; the commits after it change docs, the pending list and a message of tools/robust.tcl, outside CI) took 73 minutes for make test and printed 551.0 CPU-minutes; the limits are 60 minutes and 200 CPU-minutes: neither is met (signoff/pending, ci_time). A second clean-clone run on commit a917a02 (docs and that message only after 7238cd0; 2026-12-25 from 21:06) took 72 minutes and 544.3 CPU-minutes with the same figures. The run before these cuts (2026-12-25 from 14:21, commit 6b20428) took 103 minutes and 694.6 CPU-minutes. It ended SIGNOFF PASS on both configurations: every spec row met (30 of 30 items), both planted faults caught (the replica fault at 14.457 % against 10 %).
+CI time: the clean-clone run of 2026-12-26 from 02:15 (`.ci/run`, 8 cores, commit d06c2c3) took 75 minutes for make test and printed 562.5 CPU-minutes; the limits are 60 minutes and 200 CPU-minutes: neither is met (signoff/pending, ci_time). Its sign-off ended SIGNOFF OPEN on sram16x16: 30 of 32 spec items met, the two misses (e_read on the worst word, retention_macro_periphery) on the pending list, both planted faults caught (the replica fault at 13.823 % against 10 %); SIGNOFF PASS on the array. Its `make check` failed in one case of tests/test_model_params.tcl (compose-1.3 read a file that a later case writes; doc/failures.md); the commit after it fixes the case, and make check on a clean export of that tree passes every case (the sign-off's inputs are unchanged by it). The runs before: 2026-12-25 from 19:49 (commit 7238cd0) 73 minutes and 551.0 CPU-minutes, SIGNOFF PASS; from 14:21 103 minutes and 694.6.
 
 ## Ports and timing
 
