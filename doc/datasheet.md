@@ -3,7 +3,7 @@
 16 words x 16 bits, synchronous, one port, on IHP SG13G2 (sg13_lv devices only). First cut: every
 figure names the run that made it and whether it is **extracted** (the drawn array extracted by
 Magic, capacitance only, with the periphery on its schematic: the periphery is not drawn),
-**schematic** or **model**. The rows' table below names its runs: most from the CI run of 2026-12-25 from 19:49 (commit 7238cd0, step control trtol 1, SAE from an inv_4; with trtol 7 before it the access at tt 1.2 V read 10 % longer, doc/failures.md, step control; the text's figures outside the tables and the sweeps are from trtol 7). Other whole-macro figures come from `signoff sim` runs of 2026-12-25 on
+**schematic** or **model**. The rows' table below names its runs: most from the CI run of 2026-12-26 from 02:15 (commit d06c2c3: the worst-word energy bench, the periphery's RET-gated rails, the read-energy changes, the model in temperature; before it, the CI run of 2026-12-25 from 19:49, commit 7238cd0, step control trtol 1, SAE from an inv_4; with trtol 7 before it the access at tt 1.2 V read 10 % longer, doc/failures.md, step control; the text's figures outside the tables and the sweeps are from trtol 7). Other whole-macro figures come from `signoff sim` runs of 2026-12-25 on
 this netlist (with the input-register, control and sense changes of the read-energy work), named
 in each row; the recorded sweeps and plots (doc/sweeps) are from the netlist before those changes
 and are to be remade (`make sweeps` then `make datasheet`).
@@ -161,11 +161,11 @@ CSV's first line).
 
 | row | condition | limit | figure | run | netlist | status |
 |---|---|---|---|---|---|---|
-| function_tt | checkerboard and inverse, 16 words each, tt 1.2 V 27 C | 512 bits | 512 | CI 2026-12-25 (19:49, commit 7238cd0) | extracted | met |
-| function_corners | as function_tt, each corner at its own supply and temperature | 512 bits | ff 512, fs 512, ss 512, sf 512, tt 512 | CI 2026-12-25 (19:49, commit 7238cd0) | extracted | met |
-| pattern_0v9 | as function_tt at 0.9 V, tt, ff, fs (ss, sf at 0.9 V in function_corners) | 512 bits | tt 512, ff 512, fs 512 | CI 2026-12-25 (19:49, commit 7238cd0) | extracted | met |
-| pattern_0v8_ss (stretch) | as function_tt, ss 0.8 V | 512 bits | 512 | CI 2026-12-25 (19:49, commit 7238cd0) | extracted | met (stretch) |
-| t_access | CLK rise to last Q, ss 0.9 V, 0 and 85 C | <= 8 ns | 5.7122 ns (0 C), 5.0649 ns (85 C); sweeps (trtol 7, an older netlist): 6.097 ns (0 C) | CI 2026-12-25 (19:49, commit 7238cd0); sweeps `access_ss` | extracted | met (plan target 6 ns: met) |
+| function_tt | checkerboard and inverse, 16 words each, tt 1.2 V 27 C | 512 bits | 512 | CI 2026-12-26 (02:15, commit d06c2c3) | extracted | met |
+| function_corners | as function_tt, each corner at its own supply and temperature | 512 bits | ff 512, fs 512, ss 512, sf 512, tt 512 | CI 2026-12-26 (02:15, commit d06c2c3) | extracted | met |
+| pattern_0v9 | as function_tt at 0.9 V, tt, ff, fs (ss, sf at 0.9 V in function_corners) | 512 bits | tt 512, ff 512, fs 512 | CI 2026-12-26 (02:15, commit d06c2c3) | extracted | met |
+| pattern_0v8_ss (stretch) | as function_tt, ss 0.8 V | 512 bits | 512 | CI 2026-12-26 (02:15, commit d06c2c3) | extracted | met (stretch) |
+| t_access | CLK rise to last Q, ss 0.9 V, 0 and 85 C | <= 8 ns | 5.9342 ns (0 C), 5.2670 ns (85 C); sweeps (trtol 7, an older netlist): 6.097 ns (0 C) | CI 2026-12-26 (02:15, commit d06c2c3); sweeps `access_ss` | extracted | met (plan target 6 ns: met) |
 | hsnm_mean | hold margin at 0.7 V, VSSA at its bound 0.15 V, 50 samples, every corner, 0 and 85 C | >= 0.05 V | worst 0.2100 V (fs 85 C) | CI | schematic (bitcell) | met |
 | hsnm_sigma | as hsnm_mean | <= 0.075 V | worst 0.0100 V (sf 0 C) | CI | schematic (bitcell) | met |
 | goal hsnm_mean - 4 hsnm_sigma | worst mean less 4 x worst sigma | >= 0.05 V | 0.170 V | CI | schematic (bitcell) | met |
@@ -173,24 +173,25 @@ CSV's first line).
 | wm_sigma | as wm_mean | <= 0.2 V | worst 0.0227 V; sweeps: 0.0224 V (ss 0 C) | CI; sweeps `wm_ss` | schematic (bitcell) | met |
 | goal wm_mean - 4 wm_sigma | worst mean less 4 x worst sigma | >= 0.1 V | 0.194 V | CI | schematic (bitcell) | met |
 | i_retention | leakage a bit, read port included, worst stored pattern, ff 0.7 V 85 C | <= 600 pA | 299.1 pA (checkerboard; VSSA 0.110 V); sweeps: 299.1 pA | CI; sweeps `retention_ff` | extracted (array, precharge, write drivers) | met (target 450 pA) |
-| e_read | read energy a 16-bit word, tt 1.2 V | <= 2 pJ | 1.957 pJ (control and registers 0.914, sense and output 0.573, array 0.325, decoder 0.145 pJ) | CI 2026-12-25 (19:49, commit 7238cd0) | extracted | met (plan target 1.6 pJ: pending) |
-| model_access | model's read access against the extracted macro's, tt | <= 10 % | 0.064 % (model 1.731 ns, transistors 1.730 ns) | CI 2026-12-25 (19:49, commit 7238cd0) | model against extracted | met |
+| e_read | read energy a 16-bit word, tt 1.2 V, the worst read: 0xFFFF after 0x0000, every address bit moving | <= 2 pJ | 2.153 pJ (control and registers 0.860, sense and output 0.616, array 0.447, decoder 0.229 pJ); half-ones word 1.747 pJ | CI 2026-12-26 (02:15, commit d06c2c3) | extracted | **not met** (pending after three recorded attempts) |
+| model_access | model's read access against the extracted macro's, tt | <= 10 % | 0.514 % (model 1.82 ns, transistors 1.8107 ns); off the table, 1.05 V 85 C: 1.453 % | CI 2026-12-26 (02:15, commit d06c2c3) | model against extracted | met |
 
 ### The project's own rows (not locked), for reference
 
 | row | limit | figure | netlist |
 |---|---|---|---|
-| words_tt | 512 bits (distinct words) | 512 (CI 2026-12-25 (19:49, commit 7238cd0)) | extracted |
-| toggle_hold_tt, _corners | 192 bits | tt, ff 1.32 V, ss 0.9 V: 192 each (CI 2026-12-25 (19:49, commit 7238cd0)); sweeps: 192 at all 15 access points | extracted |
-| short_clk_high_tt, _ss | 96 bits with CLK high 1 ns | 96 at tt and ss 0.9 V (access 5.698 ns) (CI 2026-12-25 (19:49, commit 7238cd0)) | extracted |
-| write_1to0_read_tt | 48 bits | 48 (CI 2026-12-25 (19:49, commit 7238cd0)) | extracted |
-| write_1to0_read_mc, write_1to0_margin0_mc | every sample right; '0' margin >= 40 mV | 20 samples at ff, fs 1.32 V and ss 0.9 V: all right, least margin 260.5 mV | schematic column, extracted line loads |
-| hold_q_clk_stop, hold_q_ret_fall | 0 flips | 0 and 0 at ff 1.32 V 85 C, tt 1.2 V and ss 0.9 V 0 C (CI 2026-12-25 (19:49, commit 7238cd0)) | schematic column, real ctrl and row decoder |
-| idle_wordlines_tt, _corners | <= 0.1 V | 1.70 mV (tt), 1.02 mV (ss), 2.46 mV (ff) (CI 2026-12-25 (19:49, commit 7238cd0)) | extracted |
-| read_margin_ss, _ff | >= 0 after the 40 mV offset budget | least 208.24 mV (ss 85 C), 295.76 mV (ff) (CI 2026-12-25 (19:49, commit 7238cd0)) | schematic column |
+| words_tt | 512 bits (distinct words) | 512 (CI 2026-12-26 (02:15, commit d06c2c3)) | extracted |
+| retention_macro_periphery | periphery <= 77 nA, ff 0.7 V 85 C, whole macro in retention | 181.55 nA (array 60.65, macro 242.20 nA) (CI 2026-12-26 (02:15, commit d06c2c3)): **not met** | extracted array, periphery schematic |
+| toggle_hold_tt, _corners | 192 bits | tt, ff 1.32 V, ss 0.9 V: 192 each (CI 2026-12-26 (02:15, commit d06c2c3)); sweeps (older netlist): 192 at all 15 access points | extracted |
+| short_clk_high_tt, _ss | 96 bits with CLK high 1 ns | 96 at tt and ss 0.9 V (access 5.9715 ns) (CI 2026-12-26 (02:15, commit d06c2c3)) | extracted |
+| write_1to0_read_tt | 48 bits | 48 (CI 2026-12-26 (02:15, commit d06c2c3)) | extracted |
+| write_1to0_read_mc, write_1to0_margin0_mc | every sample right; '0' margin >= 40 mV | 20 samples at ff, fs 1.32 V and ss 0.9 V: all right, least margin 166.9 mV (CI 2026-12-26 (02:15, commit d06c2c3)) | schematic column, extracted line loads |
+| hold_q_clk_stop, hold_q_ret_fall | 0 flips | 0 and 0 at ff 1.32 V 85 C, tt 1.2 V and ss 0.9 V 0 C (CI 2026-12-26 (02:15, commit d06c2c3)) | schematic column, real ctrl and row decoder |
+| idle_wordlines_tt, _corners | <= 0.1 V | 1.86 mV (tt), 1.08 mV (ss), 2.72 mV (ff) (CI 2026-12-26 (02:15, commit d06c2c3)) | extracted |
+| read_margin_ss, _ff | >= 0 after the 40 mV offset budget | least 134.62 mV (ss 85 C), 185.11 mV (ff), 10 samples a point (CI 2026-12-26 (02:15, commit d06c2c3)) | schematic column |
 | vssa_lift_min, _max | 0.05 V <= lift <= 0.15 V | extracted: 0.0625 V (fs 0 C) to 0.1258 V (ss 0 C) at all ten points (vssa_lift, 2026-12-25); schematic: 0.055 to 0.129 V | extracted / schematic |
 | vssa_bounce | <= 30 mV, ff 1.32 V 0 C | 17.7 mV | extracted |
-| retention_round_trip_tt, _ff | 256 bits | 256 at tt 1.2 V and ff 1.32 V 85 C (CI 2026-12-25 (19:49, commit 7238cd0)) | extracted |
+| retention_round_trip_tt, _ff | 256 bits | 256 at tt 1.2 V and ff 1.32 V 85 C, RET at 0.7 V (CI 2026-12-26 (02:15, commit d06c2c3)) | extracted |
 | rbl_half (array) | <= 1.5 ns | tt 0.280, ss 0.932, ff 0.212, sf 0.748, fs 0.209 ns | extracted |
 
 ## Curves
@@ -281,7 +282,7 @@ layout/png.tcl`; doc/layout.md). DRC clean, LVS match (signoff/array.toml, SIGNO
   CLK-high for a write.
 - Input capacitance of the pins, Q drive strength and its delay against load.
 - Supply current in operation: standby leakage at full supply, write energy, read energy other than
-  at tt 1.2 V (e_read: 1.956 pJ).
-- The retention entry and exit times (the round trip's schedule is fixed: 1 V/us ramps, RET one
-  cycle after the idle rise and 100 ns after the supply's return).
+  at tt 1.2 V (e_read: 2.153 pJ worst word, 1.747 pJ half-ones).
+- The retention entry and exit times (the round trip's schedule is fixed: 1 V/us ramps, RET high a
+  cycle after the ramp down, low a cycle before the ramp back).
 - Mismatch of the array source lift; the periphery's layout and the macro's area.
