@@ -428,7 +428,7 @@ proc model::periph_table {cols latches states} {
 # 10 kOhm resistor from the latch node to the rail it holds (the macro's own VDD net, or ground),
 # not by .nodeset: ngspice's first Newton solve of the whole macro fails, and the gmin and source
 # stepping after it drop the nodesets and landed every output latch at its balance point (0.34 V at
-# 0.7 V, tt 0 C: 846 nA on VDD; /work/runs/model/periph_tt, 2026-12-25). At the held state the node
+# 0.7 V, tt 0 C: 846 nA on VDD; the deck at tt run by hand, 2026-12-25). At the held state the node
 # sits at its rail, so the resistor carries only the node's offset from it, and that current comes
 # from the same VDD pin and ends in the same ground as the leakage it replaces (10 and 100 kOhm gave
 # the same pin current to 4 digits at every point but the sweep's first, tt, 2026-12-25); the balance

@@ -137,14 +137,14 @@ states are the first suspects); signoff/pending, model_macro_leakage_gap.
 
 The periphery in retention (`benches/model_periph.sp`, DC, schematic periphery, stand-in array,
 2026-12-26, on the netlist before the gated rails): 101.4 nA at tt 0.7 V 85 C against the array's 9.9 nA on VDDA; 653 nA at ff 0.7 V 85 C
-(the deck alone with the ff header, run /work/runs/model/periph_ff), against about 77 nA of array
+(the deck alone with the ff header, run by hand), against about 77 nA of array
 (256 x 300 pA): the periphery, not the array, sets the macro's retention current. The replica bitline
 floats in retention (precharge off) and settles at DC where the replica column's leakage and its
 precharge device's meet; where that is far below VDD the replica detector (a strong-PMOS inverter on
 RBLR) conducts: at tt 1.32 V 28 C 1.09 uA, at tt 0 C from 57 nA at 0.8 V to 14 uA at 1.32 V. At 0 C
 these figures depend on ngspice's gmin (1e-12 S, the default; the configuration sets none): with
 gmin 1e-15 the tt 0 C periphery is 3.2 nA at 0.7 V (11.8 nA at the default), 260 nA at 1.0 V (1213),
-12.0 uA at 1.32 V (14.0); from 28 C up the two agree to 4 digits (run /work/runs/model/gmin). The
+12.0 uA at 1.32 V (14.0); from 28 C up the two agree to 4 digits (copies of the deck with gmin set, run by hand). The
 0 C leakage figures of the table are therefore the default gmin's, not the circuit's alone.
 
 CPU of the tt run: 19.1 CPU-minutes (1148 s; 10.3 minutes at 2 cores), against 8.6 (518 s) for the
