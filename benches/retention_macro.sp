@@ -149,248 +149,26 @@ if settled eq 0
   echo "retention_macro: not settled at the end of the hold"
   let ok = 0
 end
-* wordlines and CS through the hold (from the ramp's end)
+* wordlines and CS through the hold (from the ramp's end); a measure that finds nothing leaves
+* 1e9 (a wordline) or -1e9 (a CS line), which fails the check below
 let wlmax = -1
 let csmin = 1e9
-let m = 1e9
-meas tran m max v(xdut.wwl0) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.wwl1) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.wwl2) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.wwl3) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.wwl4) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.wwl5) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.wwl6) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.wwl7) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.wwl8) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.wwl9) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.wwl10) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.wwl11) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.wwl12) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.wwl13) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.wwl14) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.wwl15) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.rwl0) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.rwl1) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.rwl2) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.rwl3) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.rwl4) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.rwl5) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.rwl6) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.rwl7) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.rwl8) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.rwl9) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.rwl10) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.rwl11) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.rwl12) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.rwl13) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.rwl14) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = 1e9
-meas tran m max v(xdut.rwl15) from=$&ths to=$&tstop
-if m gt wlmax
-  let wlmax = m
-end
-let m = -1e9
-meas tran m min v(xdut.cs0) from=$&ths to=$&tstop
-if m lt csmin
-  let csmin = m
-end
-let m = -1e9
-meas tran m min v(xdut.cs1) from=$&ths to=$&tstop
-if m lt csmin
-  let csmin = m
-end
-let m = -1e9
-meas tran m min v(xdut.cs2) from=$&ths to=$&tstop
-if m lt csmin
-  let csmin = m
-end
-let m = -1e9
-meas tran m min v(xdut.cs3) from=$&ths to=$&tstop
-if m lt csmin
-  let csmin = m
-end
-let m = -1e9
-meas tran m min v(xdut.cs4) from=$&ths to=$&tstop
-if m lt csmin
-  let csmin = m
-end
-let m = -1e9
-meas tran m min v(xdut.cs5) from=$&ths to=$&tstop
-if m lt csmin
-  let csmin = m
-end
-let m = -1e9
-meas tran m min v(xdut.cs6) from=$&ths to=$&tstop
-if m lt csmin
-  let csmin = m
-end
-let m = -1e9
-meas tran m min v(xdut.cs7) from=$&ths to=$&tstop
-if m lt csmin
-  let csmin = m
-end
-let m = -1e9
-meas tran m min v(xdut.cs8) from=$&ths to=$&tstop
-if m lt csmin
-  let csmin = m
-end
-let m = -1e9
-meas tran m min v(xdut.cs9) from=$&ths to=$&tstop
-if m lt csmin
-  let csmin = m
-end
-let m = -1e9
-meas tran m min v(xdut.cs10) from=$&ths to=$&tstop
-if m lt csmin
-  let csmin = m
-end
-let m = -1e9
-meas tran m min v(xdut.cs11) from=$&ths to=$&tstop
-if m lt csmin
-  let csmin = m
-end
-let m = -1e9
-meas tran m min v(xdut.cs12) from=$&ths to=$&tstop
-if m lt csmin
-  let csmin = m
-end
-let m = -1e9
-meas tran m min v(xdut.cs13) from=$&ths to=$&tstop
-if m lt csmin
-  let csmin = m
-end
-let m = -1e9
-meas tran m min v(xdut.cs14) from=$&ths to=$&tstop
-if m lt csmin
-  let csmin = m
-end
-let m = -1e9
-meas tran m min v(xdut.cs15) from=$&ths to=$&tstop
-if m lt csmin
-  let csmin = m
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let m = 1e9
+  meas tran m max v(xdut.wwl$i) from=$&ths to=$&tstop
+  if m gt wlmax
+    let wlmax = m
+  end
+  let m = 1e9
+  meas tran m max v(xdut.rwl$i) from=$&ths to=$&tstop
+  if m gt wlmax
+    let wlmax = m
+  end
+  let m = -1e9
+  meas tran m min v(xdut.cs$i) from=$&ths to=$&tstop
+  if m lt csmin
+    let csmin = m
+  end
 end
 if (wlmax gt 0.1) or (wlmax lt -0.2) or (csmin lt 0.8*vset)
   echo "retention_macro: a wordline rose or a CS line fell in the hold"
@@ -401,54 +179,16 @@ end
 let hold_ok = 1
 let hi = vs2 + 0.8*(vend - vs2)
 let lo = vs2 + 0.2*(vend - vs2)
-let qc = -1
-meas tran qc find v(xdut.xarr.xr0c0_q) at=$&tfin
-let hold_ok = hold_ok and (qc lt lo) and (qc gt -0.2)
-let qc = -1
-meas tran qc find v(xdut.xarr.xr0c1_q) at=$&tfin
-let hold_ok = hold_ok and (qc gt hi)
-let qc = -1
-meas tran qc find v(xdut.xarr.xr0c14_q) at=$&tfin
-let hold_ok = hold_ok and (qc lt lo) and (qc gt -0.2)
-let qc = -1
-meas tran qc find v(xdut.xarr.xr0c15_q) at=$&tfin
-let hold_ok = hold_ok and (qc gt hi)
-let qc = -1
-meas tran qc find v(xdut.xarr.xr1c0_q) at=$&tfin
-let hold_ok = hold_ok and (qc gt hi)
-let qc = -1
-meas tran qc find v(xdut.xarr.xr1c1_q) at=$&tfin
-let hold_ok = hold_ok and (qc lt lo) and (qc gt -0.2)
-let qc = -1
-meas tran qc find v(xdut.xarr.xr1c14_q) at=$&tfin
-let hold_ok = hold_ok and (qc gt hi)
-let qc = -1
-meas tran qc find v(xdut.xarr.xr1c15_q) at=$&tfin
-let hold_ok = hold_ok and (qc lt lo) and (qc gt -0.2)
-let qc = -1
-meas tran qc find v(xdut.xarr.xr2c0_q) at=$&tfin
-let hold_ok = hold_ok and (qc lt lo) and (qc gt -0.2)
-let qc = -1
-meas tran qc find v(xdut.xarr.xr2c1_q) at=$&tfin
-let hold_ok = hold_ok and (qc gt hi)
-let qc = -1
-meas tran qc find v(xdut.xarr.xr2c14_q) at=$&tfin
-let hold_ok = hold_ok and (qc lt lo) and (qc gt -0.2)
-let qc = -1
-meas tran qc find v(xdut.xarr.xr2c15_q) at=$&tfin
-let hold_ok = hold_ok and (qc gt hi)
-let qc = -1
-meas tran qc find v(xdut.xarr.xr3c0_q) at=$&tfin
-let hold_ok = hold_ok and (qc gt hi)
-let qc = -1
-meas tran qc find v(xdut.xarr.xr3c1_q) at=$&tfin
-let hold_ok = hold_ok and (qc lt lo) and (qc gt -0.2)
-let qc = -1
-meas tran qc find v(xdut.xarr.xr3c14_q) at=$&tfin
-let hold_ok = hold_ok and (qc gt hi)
-let qc = -1
-meas tran qc find v(xdut.xarr.xr3c15_q) at=$&tfin
-let hold_ok = hold_ok and (qc lt lo) and (qc gt -0.2)
+foreach n xr0c1_q xr0c15_q xr1c0_q xr1c14_q xr2c1_q xr2c15_q xr3c0_q xr3c14_q
+  let qc = -1
+  meas tran qc find v(xdut.xarr.$n) at=$&tfin
+  let hold_ok = hold_ok and (qc gt hi)
+end
+foreach n xr0c0_q xr0c14_q xr1c1_q xr1c15_q xr2c0_q xr2c14_q xr3c1_q xr3c15_q
+  let qc = -1
+  meas tran qc find v(xdut.xarr.$n) at=$&tfin
+  let hold_ok = hold_ok and (qc lt lo) and (qc gt -0.2)
+end
 if hold_ok eq 0
   echo "retention_macro: a written cell lost its state"
   let ok = 0
