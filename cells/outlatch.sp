@@ -18,5 +18,5 @@ XNB2 QBI QI   NB  VSS sg13_lv_nmos w=0.4u l=0.13u  $ as XNA2
 XNB1 NB  OUT  VSS VSS sg13_lv_nmos w=0.4u l=0.13u  $ as XNA1: OUT and OUTB see equal loads in either state
 * output driver
 XPO  Q   QBI  VDD VDD sg13_lv_pmos w=0.5u l=0.13u  $ driver: buf_1 input (~2.5 fF) + 5 fF + wire; off whenever Q = 0, so as narrow as the SAE-to-Q budget allows: 0.4 um gave 1.0147 ns at ss 0.9 V 0 C (sense bench, 2026-12-26), over the 1.0 ns budget; 0.8 um leaked about 1 nA more a latch in retention (ff 0.7 V 85 C)
-XNO  Q   QBI  VSS VSS sg13_lv_nmos w=0.2u l=0.13u  $ driver pull-down, half the PMOS width (mobility ratio); off whenever Q = 1
+XNO  Q   QBI  VSS VSS sg13_lv_nmos w=0.2u l=0.13u  $ driver pull-down, 0.4x the pull-up (no longer half: the pull-up grew to 0.5 um for the rising edge); the sense bench's SAE to Q, 0.9849 ns at ss 0.9 V 0 C (2026-12-26), was measured with it; off whenever Q = 1
 .ends outlatch
