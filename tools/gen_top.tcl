@@ -80,6 +80,51 @@ for {set i 0} {$i < $N} {incr i} { lappend o "XD$i D$i wen cdp cdn DR$i VR VSS d
 lappend o ".ends inreg"
 write_file [file join $dir inreg.sp] $o
 
+# --- estimated wire loads of the routes between the periphery's blocks (the periphery is not drawn;
+# the array's own lines come from its extraction). The floorplan, the lengths and the capacitance
+# a um are derived in doc/design-notes.md ("Wire loads between blocks"): horizontal runs on Metal3,
+# vertical on Metal2, 0.2 um wide at 0.5 um from each neighbour, C/um from the kit's Magic
+# extraction rules as for the array's schematic estimate (tools/gen_array.tcl), each capacitor
+# times the kit's parasitic-capacitance corner factor cap_cpara; no series resistance.
+proc c_per_um {area perim side offset {w 0.2} {s 0.5}} {
+    expr {($area * $w + 2 * $perim + 2 * $side / ($s + $offset)) / 1000.0}
+}
+set C_M2 [c_per_um 18.180 34.798 40.981 -0.033]
+set C_M3 [c_per_um 11.994 31.352 37.679 -0.045]
+# x of data column c's centre from the array's left edge (um): 3.39 um pitch, 1.0 um tie columns
+# before column 0 and after column 7
+proc col_x {c} { expr {1.0 + 3.39 * ($c + 0.5) + ($c >= 8 ? 1.0 : 0.0)} }
+# net, Metal2 um, Metal3 um, the route; ctrl and inreg leave at x = -5 um, the replica column's
+# foot is at x = 59.9 um, the footer at x = 68 um, the array 59.4 um high, precharge 3 um above it
+set ROUTES {}
+lappend ROUTES [list RBLR 5 [expr {59.9 + 5}] "replica column's foot along the channel to the detector in ctrl"]
+lappend ROUTES [list PRE_N [expr {5 + 59.4 + 3}] [expr {59.9 + 5}] "ctrl up the decoder's side, across the precharge row to the replica column"]
+lappend ROUTES [list SAE 5 [expr {[col_x 15] + 5}] "ctrl along the sense latches to column 15"]
+lappend ROUTES [list WREN 5 [expr {[col_x 15] + 5}] "ctrl along the write drivers to column 15"]
+foreach n {ROWEN WLEN_R WLEN_W} {
+    lappend ROUTES [list $n [expr {5 + 59.4}] 0 "ctrl up the decoder to row 15"]
+}
+lappend ROUTES [list RET_N 5 [expr {68 + 5}] "ctrl along the channel to the footer"]
+lappend ROUTES [list RET 30 0 "pin to ctrl, inreg and the decoder's header"]
+lappend ROUTES [list VREF 5 [expr {[col_x 15] + 5}] "pin along the sense latches to column 15"]
+lappend ROUTES [list CKA 15 0 "ctrl to the address registers"]
+lappend ROUTES [list CKD 25 0 "ctrl to the data registers' clock phases"]
+for {set i 0} {$i < 4} {incr i} { lappend ROUTES [list AR$i 15 0 "inreg to the decoder's predecoders"] }
+for {set c 0} {$c < $N} {incr c} {
+    lappend ROUTES [list DR$c 5 [expr {[col_x $c] + 5}] "inreg along the channel to write driver $c"]
+}
+proc wire_loads {} {
+    global ROUTES C_M2 C_M3
+    set o [list "* estimated wire loads of the routes between blocks (tools/gen_top.tcl, doc/design-notes.md):"]
+    lappend o [format "* Metal2 %.4f fF/um, Metal3 %.4f fF/um, times cap_cpara" $C_M2 $C_M3]
+    foreach r $ROUTES {
+        lassign $r net m2 m3 what
+        set c [expr {$m2 * $C_M2 + $m3 * $C_M3}]
+        lappend o [format "CW_%s %s VSS {%.2ff*cap_cpara}  \$ %.1f um: %s" $net $net $c [expr {$m2 + $m3}] $what]
+    }
+    return $o
+}
+
 # --- top. The same body is written twice: cells/sram16x16.sp with one periphery supply VDD, and
 # benches/sram16x16_split.sp, whose subcircuit sram16x16_split has one supply pin a block group
 # (ctrl + inreg, rowdec, write drivers, sense + output latches) so that the energy bench can meter
@@ -103,6 +148,7 @@ proc top_body {name vc vr vw vs} {
     lappend o "* replica bitline: a sense latch held in reset loads RBLR as a latch input loads each RBL"
     lappend o "XSAR VSS RBLR VREF OUTR OUTBR $vs VSS sense"
     lappend o "XVC VREF VSS vrefcap"
+    set o [concat $o [wire_loads]]
     lappend o ".ends $name"
     return $o
 }

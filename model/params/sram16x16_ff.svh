@@ -12,23 +12,23 @@ function automatic real p_ff(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.3273; 33: return 0.2478; 34: return 0.1976; 35: return 0.1645; 36: return 0.1371; 37: return 0.2997;
-    38: return 0.2378; 39: return 0.1953; 40: return 0.1664; 41: return 0.1419;
+    32: return 0.3263; 33: return 0.2471; 34: return 0.1971; 35: return 0.1641; 36: return 0.137; 37: return 0.2989;
+    38: return 0.2362; 39: return 0.1949; 40: return 0.166; 41: return 0.1411;
     // t_dec
-    64: return 1.019; 65: return 0.7689; 66: return 0.6154; 67: return 0.5138; 68: return 0.43; 69: return 0.9553;
-    70: return 0.7531; 71: return 0.6227; 72: return 0.5303; 73: return 0.4529;
+    64: return 1.063; 65: return 0.8042; 66: return 0.644; 67: return 0.5374; 68: return 0.4495; 69: return 0.997;
+    70: return 0.7877; 71: return 0.6494; 72: return 0.5535; 73: return 0.473;
     // t_bl
-    96: return 1.036; 97: return 0.7706; 98: return 0.6104; 99: return 0.5046; 100: return 0.4227; 101: return 0.963;
-    102: return 0.7505; 103: return 0.6183; 104: return 0.5255; 105: return 0.4472;
+    96: return 1.414; 97: return 1.051; 98: return 0.8289; 99: return 0.6876; 100: return 0.5737; 101: return 1.309;
+    102: return 1.023; 103: return 0.838; 104: return 0.7134; 105: return 0.6084;
     // t_sq_rise
-    128: return 0.5438; 129: return 0.4069; 130: return 0.3224; 131: return 0.2655; 132: return 0.2173; 133: return 0.5099;
-    134: return 0.4001; 135: return 0.325; 136: return 0.2737; 137: return 0.231;
+    128: return 0.5576; 129: return 0.4144; 130: return 0.3281; 131: return 0.2681; 132: return 0.2188; 133: return 0.5164;
+    134: return 0.4043; 135: return 0.3288; 136: return 0.2758; 137: return 0.2309;
     // t_sq_fall
-    160: return 0.4756; 161: return 0.3616; 162: return 0.2873; 163: return 0.2385; 164: return 0.1975; 165: return 0.4515;
-    166: return 0.3558; 167: return 0.2926; 168: return 0.2487; 169: return 0.2113;
+    160: return 0.4924; 161: return 0.3704; 162: return 0.2939; 163: return 0.2433; 164: return 0.2008; 165: return 0.4629;
+    166: return 0.365; 167: return 0.2971; 168: return 0.2519; 169: return 0.2129;
     // e_read
-    192: return 0.9995; 193: return 1.246; 194: return 1.52; 195: return 1.823; 196: return 2.227; 197: return 1.026;
-    198: return 1.279; 199: return 1.554; 200: return 1.864; 201: return 2.279;
+    192: return 1.069; 193: return 1.332; 194: return 1.625; 195: return 1.948; 196: return 2.379; 197: return 1.096;
+    198: return 1.366; 199: return 1.659; 200: return 1.992; 201: return 2.433;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;

@@ -12,23 +12,23 @@ function automatic real p_fs(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.472; 33: return 0.3395; 34: return 0.2616; 35: return 0.2117; 36: return 0.1717; 37: return 0.4252;
-    38: return 0.3197; 39: return 0.2569; 40: return 0.212; 41: return 0.1765;
+    32: return 0.4712; 33: return 0.3384; 34: return 0.2604; 35: return 0.211; 36: return 0.1708; 37: return 0.4234;
+    38: return 0.3204; 39: return 0.2555; 40: return 0.2112; 41: return 0.1759;
     // t_dec
-    64: return 1.393; 65: return 1.009; 66: return 0.7834; 67: return 0.6404; 68: return 0.5253; 69: return 1.288;
-    70: return 0.983; 71: return 0.7885; 72: return 0.6601; 73: return 0.554;
+    64: return 1.481; 65: return 1.07; 66: return 0.8305; 67: return 0.6779; 68: return 0.5563; 69: return 1.363;
+    70: return 1.039; 71: return 0.8348; 72: return 0.6982; 73: return 0.5852;
     // t_bl
-    96: return 1.414; 97: return 1.01; 98: return 0.7727; 99: return 0.624; 100: return 0.5101; 101: return 1.297;
-    102: return 0.9749; 103: return 0.776; 104: return 0.6472; 105: return 0.5415;
+    96: return 2.002; 97: return 1.418; 98: return 1.084; 99: return 0.8744; 100: return 0.7119; 101: return 1.819;
+    102: return 1.367; 103: return 1.088; 104: return 0.9053; 105: return 0.7572;
     // t_sq_rise
-    128: return 0.7642; 129: return 0.5397; 130: return 0.4126; 131: return 0.3301; 132: return 0.2639; 133: return 0.6938;
-    134: return 0.5223; 135: return 0.4147; 136: return 0.3389; 137: return 0.2782;
+    128: return 0.7771; 129: return 0.5519; 130: return 0.4192; 131: return 0.3348; 132: return 0.2666; 133: return 0.7053;
+    134: return 0.5303; 135: return 0.4172; 136: return 0.3421; 137: return 0.2789;
     // t_sq_fall
-    160: return 0.6573; 161: return 0.4751; 162: return 0.3646; 163: return 0.2949; 164: return 0.2383; 165: return 0.6077;
-    166: return 0.4606; 167: return 0.3659; 168: return 0.3049; 169: return 0.2505;
+    160: return 0.6828; 161: return 0.4886; 162: return 0.3743; 163: return 0.3003; 164: return 0.2426; 165: return 0.6222;
+    166: return 0.4709; 167: return 0.3722; 168: return 0.3077; 169: return 0.2531;
     // e_read
-    192: return 0.9703; 193: return 1.21; 194: return 1.476; 195: return 1.771; 196: return 2.159; 197: return 0.9835;
-    198: return 1.226; 199: return 1.494; 200: return 1.793; 201: return 2.189;
+    192: return 1.048; 193: return 1.306; 194: return 1.592; 195: return 1.908; 196: return 2.326; 197: return 1.062;
+    198: return 1.323; 199: return 1.611; 200: return 1.932; 201: return 2.357;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;

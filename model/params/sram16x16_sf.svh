@@ -12,23 +12,23 @@ function automatic real p_sf(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.4337; 33: return 0.3156; 34: return 0.246; 35: return 0.2007; 36: return 0.1649; 37: return 0.3947;
-    38: return 0.3011; 39: return 0.2424; 40: return 0.203; 41: return 0.1704;
+    32: return 0.4324; 33: return 0.3157; 34: return 0.246; 35: return 0.2004; 36: return 0.1644; 37: return 0.3947;
+    38: return 0.2993; 39: return 0.2411; 40: return 0.203; 41: return 0.1702;
     // t_dec
-    64: return 1.396; 65: return 0.9994; 66: return 0.7698; 67: return 0.6239; 68: return 0.5108; 69: return 1.278;
-    70: return 0.9618; 71: return 0.7686; 72: return 0.6407; 73: return 0.536;
+    64: return 1.463; 65: return 1.048; 66: return 0.8082; 67: return 0.6572; 68: return 0.537; 69: return 1.335;
+    70: return 1.009; 71: return 0.8071; 72: return 0.6721; 73: return 0.5627;
     // t_bl
-    96: return 1.623; 97: return 1.102; 98: return 0.8211; 99: return 0.6497; 100: return 0.522; 101: return 1.429;
-    102: return 1.035; 103: return 0.8076; 104: return 0.6594; 105: return 0.5443;
+    96: return 2.326; 97: return 1.569; 98: return 1.16; 99: return 0.916; 100: return 0.7348; 101: return 2.02;
+    102: return 1.461; 103: return 1.136; 104: return 0.93; 105: return 0.7675;
     // t_sq_rise
-    128: return 0.7812; 129: return 0.5561; 130: return 0.4185; 131: return 0.3341; 132: return 0.2676; 133: return 0.7091;
-    134: return 0.535; 135: return 0.4182; 136: return 0.347; 137: return 0.2849;
+    128: return 0.806; 129: return 0.5647; 130: return 0.4291; 131: return 0.3415; 132: return 0.2714; 133: return 0.7282;
+    134: return 0.5442; 135: return 0.4275; 136: return 0.3491; 137: return 0.2853;
     // t_sq_fall
-    160: return 0.6858; 161: return 0.4944; 162: return 0.3759; 163: return 0.3052; 164: return 0.2492; 165: return 0.6292;
-    166: return 0.4791; 167: return 0.383; 168: return 0.3174; 169: return 0.264;
+    160: return 0.7099; 161: return 0.5074; 162: return 0.3887; 163: return 0.3143; 164: return 0.2542; 165: return 0.6538;
+    166: return 0.4929; 167: return 0.3926; 168: return 0.3248; 169: return 0.2687;
     // e_read
-    192: return 0.9678; 193: return 1.208; 194: return 1.474; 195: return 1.767; 196: return 2.155; 197: return 0.9821;
-    198: return 1.225; 199: return 1.492; 200: return 1.79; 201: return 2.187;
+    192: return 1.045; 193: return 1.302; 194: return 1.588; 195: return 1.904; 196: return 2.321; 197: return 1.059;
+    198: return 1.32; 199: return 1.608; 200: return 1.928; 201: return 2.354;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;

@@ -12,23 +12,23 @@ function automatic real p_tt(input int i);
     // vdd
     0: return 0.9; 1: return 1; 2: return 1.1; 3: return 1.2; 4: return 1.32;
     // t_reg
-    32: return 0.451; 33: return 0.3279; 34: return 0.255; 35: return 0.2081; 36: return 0.1691; 37: return 0.409;
-    38: return 0.3111; 39: return 0.2501; 40: return 0.2078; 41: return 0.1738;
+    32: return 0.4478; 33: return 0.3265; 34: return 0.2532; 35: return 0.2062; 36: return 0.1687; 37: return 0.4068;
+    38: return 0.3102; 39: return 0.2483; 40: return 0.2074; 41: return 0.1734;
     // t_dec
-    64: return 1.387; 65: return 0.9978; 66: return 0.7755; 67: return 0.6319; 68: return 0.518; 69: return 1.271;
-    70: return 0.9688; 71: return 0.7767; 72: return 0.6489; 73: return 0.5448;
+    64: return 1.458; 65: return 1.056; 66: return 0.8176; 67: return 0.6664; 68: return 0.5475; 69: return 1.341;
+    70: return 1.017; 71: return 0.8176; 72: return 0.6832; 73: return 0.5732;
     // t_bl
-    96: return 1.496; 97: return 1.047; 98: return 0.7921; 99: return 0.6344; 100: return 0.5117; 101: return 1.353;
-    102: return 0.9957; 103: return 0.7871; 104: return 0.6498; 105: return 0.5404;
+    96: return 2.136; 97: return 1.485; 98: return 1.113; 99: return 0.8892; 100: return 0.719; 101: return 1.894;
+    102: return 1.4; 103: return 1.103; 104: return 0.9103; 105: return 0.7562;
     // t_sq_rise
-    128: return 0.7648; 129: return 0.5411; 130: return 0.4142; 131: return 0.3317; 132: return 0.2676; 133: return 0.6951;
-    134: return 0.5234; 135: return 0.4149; 136: return 0.3418; 137: return 0.2804;
+    128: return 0.782; 129: return 0.5575; 130: return 0.4257; 131: return 0.3385; 132: return 0.27; 133: return 0.714;
+    134: return 0.535; 135: return 0.422; 136: return 0.3461; 137: return 0.2828;
     // t_sq_fall
-    160: return 0.668; 161: return 0.4808; 162: return 0.3716; 163: return 0.3021; 164: return 0.2451; 165: return 0.614;
-    166: return 0.4693; 167: return 0.3729; 168: return 0.3105; 169: return 0.258;
+    160: return 0.6925; 161: return 0.4957; 162: return 0.3828; 163: return 0.3078; 164: return 0.2492; 165: return 0.6361;
+    166: return 0.4806; 167: return 0.3826; 168: return 0.3162; 169: return 0.2614;
     // e_read
-    192: return 0.9683; 193: return 1.208; 194: return 1.475; 195: return 1.769; 196: return 2.157; 197: return 0.9828;
-    198: return 1.226; 199: return 1.493; 200: return 1.791; 201: return 2.187;
+    192: return 1.047; 193: return 1.305; 194: return 1.591; 195: return 1.905; 196: return 2.324; 197: return 1.061;
+    198: return 1.322; 199: return 1.609; 200: return 1.929; 201: return 2.355;
     // lv
     224: return 0.7; 225: return 0.8; 226: return 0.9; 227: return 1; 228: return 1.1; 229: return 1.2;
     230: return 1.32;
@@ -43,7 +43,7 @@ function automatic real p_tt(input int i);
     // i_macro
     320: return 2.04509; 321: return 4.8178; 322: return 17.1278; 323: return 57.0846; 324: return 2.55926; 325: return 5.59632;
     326: return 18.913; 327: return 61.836; 328: return 3.26812; 329: return 6.61634; 330: return 21.026; 331: return 67.023;
-    332: return 4.26789; 333: return 7.97437; 334: return 23.5943; 335: return 72.8076; 336: return 5.6794; 337: return 9.80539;
+    332: return 4.2679; 333: return 7.97437; 334: return 23.5943; 335: return 72.8076; 336: return 5.6794; 337: return 9.80539;
     338: return 26.8077; 339: return 79.4276; 340: return 7.6898; 341: return 12.4003; 342: return 30.9364; 343: return 87.2303;
     344: return 11.2829; 345: return 17.0279; 346: return 37.6422; 347: return 98.8877;
     // rt

@@ -89,6 +89,58 @@ follows in two stages gated by the precharge state: t_access 6.08 ns at ss 0.9 V
 schematic array with estimated wires, before the array was extracted). The read-margin row with
 mismatch (`read_margin`) holds the '1' margin at 489 mV or more in every sample run so far.
 
+## Wire loads between blocks
+
+The array's lines come from its extraction; the periphery is not drawn, so the routes between its
+blocks carry estimated wire loads, one capacitor a net to VSS, written into the top
+(`cells/sram16x16.sp` and the energy bench's `benches/sram16x16_split.sp`) by `tools/gen_top.tcl`
+from its route table. Every whole-macro bench, the energy bench and the model's table benches
+(`benches/model_read.sp` includes the top) simulate them. The column benches (`read_margin`,
+`hold_q`, `w1r0_col`) build their own column from the blocks and carry none of these routes.
+
+Floorplan (the top's note; the drawn array of `doc/layout.md`): the array 70.2 x 59.4 um, data
+column c centred at x = 1.0 + 3.39 (c + 0.5) um from its left edge (1.0 um more past the tie
+column after column 7), the replica column at x = 59.9 um with its bitline joined below the array,
+the footer at the right edge (x = 68 um); the row decoder left of the array, precharge in a row
+above it, the column periphery (sense latches, output latches, write drivers) below it, ctrl and
+inreg in the lower left corner. Their routes leave the corner at x = -5 um into a 5 um channel
+between the array and the column periphery. Horizontal runs are on Metal3, vertical ones on
+Metal2, 0.2 um wide and 0.5 um from each neighbour, as the array's schematic estimate was
+(`tools/gen_array.tcl -wires 1`). The capacitance a um comes from the kit's Magic extraction rules
+(`libs.tech/magic/ihp-sg13g2-extract.tech`, nominal): C/um = area x W + 2 x perimeter + 2 x
+sidewall / (spacing + offset), the neighbours counted to ground:
+
+| layer | area (aF/um2) | perimeter (aF/um) | sidewall (aF/um), offset | C/um |
+|---|---|---|---|---|
+| Metal2 | 18.180 | 34.798 | 40.981, -0.033 um | 0.2487 fF/um |
+| Metal3 | 11.994 | 31.352 | 37.679, -0.045 um | 0.2307 fF/um |
+
+Each capacitor is multiplied by the kit's parasitic-capacitance corner factor `cap_cpara` (0.9 at
+the bcs corner (ff), 1.0 typical, 1.1 at wcs (ss)). Series resistance is left out: the longest
+route, PRE_N's 132 um, is about 60 Ohm (88 mOhm/sq, 0.2 um wide) against 32 fF, 2 ps. Stubs inside
+a column's stack (RBL to its sense latch, OUT/OUTB to the output latch, a write driver to its
+bitlines) and the decoder's row lines into the array are a few um (about 1 fF) and are left out.
+The figures at `cap_cpara` = 1 (tools/gen_top.tcl, as generated):
+
+| net | route | length (um) | C (fF) |
+|---|---|---|---|
+| RBLR | the replica column's foot along the channel to the detector in ctrl | 69.9 | 16.22 |
+| PRE_N | ctrl up the decoder's side (67.4 um) and across the precharge row to the replica column (64.9 um) | 132.3 | 31.74 |
+| SAE | ctrl along the sense latches to column 15 | 64.5 | 14.98 |
+| WREN | ctrl along the write drivers to column 15 | 64.5 | 14.98 |
+| ROWEN, WLEN_R, WLEN_W | ctrl up the decoder to row 15 | 64.4 each | 16.02 each |
+| RET_N | ctrl along the channel to the footer | 78.0 | 18.09 |
+| RET | the pin to ctrl, inreg and the decoder's header | 30.0 | 7.46 |
+| VREF | the pin along the sense latches to column 15 | 64.5 | 14.98 |
+| CKA | ctrl to the address registers | 15.0 | 3.73 |
+| CKD | ctrl to the data registers' clock phases | 25.0 | 6.22 |
+| AR0..AR3 | inreg to the decoder's predecoders | 15.0 each | 3.73 each |
+| DR0..DR15 | inreg along the channel to write driver c | 12.7 (DR0) to 64.5 (DR15) | 3.02 to 14.98, 144.0 together |
+
+335.4 fF in all. What they cost is in the README's results and `doc/failures.md` ("Wire loads
+between blocks"): the replica bitline's route sits on the read's slowest node, since SAE waits for
+RBLR to fall to the detector's trip, while the data bitlines keep their short stubs.
+
 ## Retention study (F3)
 
 The per-device Ioff table and the first cut's levers are in `notes-cell.md`; the raised array

@@ -600,3 +600,27 @@ block's runs shared the machine with others, so their CPU is rough). Trap unless
   compose-1.3 read the deck file that compose-1.1, later in the file, writes; in a tree where an
   earlier run had left it the case passed, and on the clean clone it failed with 'no such file'.
   Fix: the case writes its own deck. make check on a clean export of the tree: every case passes.
+
+## Wire loads between blocks
+
+- **The periphery's routes carried no load, and the model was fitted to that netlist.** Seen: the
+  top written by tools/gen_top.tcl joined ctrl, inreg, rowdec, the precharge devices, write
+  drivers, sense and output latches with nets that carried only their devices (the estimated
+  loads had left the netlists with the array's schematic estimate when the array was drawn). The
+  access, energy, pattern, model-table and model benches all simulated that netlist, so the model
+  agreed with it (model_access 0.514 % at tt, CI run of 2026-12-26 from 02:15). With the estimated
+  wire loads of doc/design-notes.md ("Wire loads between blocks", 335 fF at cap_cpara 1) in the
+  top, the model bench at tt (`signoff sim signoff/sram16x16.toml model --corner tt`, 2026-12-26
+  from 15:35 UTC, extracted array, periphery schematic) timed the transistors at 2.1071 ns (tt 1.2 V
+  27 C) and 2.8823 ns (1.05 V 85 C); the model with the committed tt table at the same two points
+  (model/bench_access.sv in Icarus, the bench's step 2 run by hand on model/params) gave 1.8200 and
+  2.5140 ns: 13.6 % and 12.8 % fast, over model_access's 10 % and model_access_off_table's 5 %.
+  The access at ss 0.9 V went from 5.9342 to 7.2175 ns at 0 C and from 5.2670 to 6.3482 ns at 85 C
+  (`signoff sim ... access`, same netlist). Cause: RBLR's route (16.2 fF) lies on the read's
+  slowest node: SAE waits for the replica bitline to fall to the detector's trip, and that line's
+  load nearly doubled, while the data bitlines keep their short stubs. Fix: the loads stay in the
+  top, and every row is measured on them; the model's tables at tt, ff, sf and fs were remade on
+  that netlist (model/README.md), which brings the model back within 0.41 % at tt. The ss table is
+  not remade (signoff/pending, model_table_ss). The access still meets its 8 ns row; the plan's
+  6 ns target is missed (signoff/pending, t_access_target), and the worst read's energy rose from
+  2.15279 to 2.31055 pJ (signoff/pending, sram16x16:spec:e_read).

@@ -66,8 +66,8 @@ timing (a write lands at its rise), setup and hold, the supply ramp rate, precha
 `params/sram16x16_<corner>.svh` are GENERATED: `make model` runs the sign-off configuration's
 `model` bench at each corner (`tools/model_bench.tcl`), which
 1. runs the block benches at the table's points (`tools/model_params.tcl`):
-   `benches/model_read.sp`, the macro (its real top and the access bench's harness) with the array
-   reduced to rows 14 and 15, each line loaded by its wire capacitance read from the extracted
+   `benches/model_read.sp`, the macro (its real top, with the estimated wire loads between the
+   periphery's blocks, and the access bench's harness) with the array reduced to rows 14 and 15, each line loaded by its wire capacitance read from the extracted
    array, reads of 15, 14, 15 timed from the waveforms, at 0 and at 85 C; `benches/model_leak.sp`,
    the array in retention for the three patterns, and `benches/model_periph.sp`, the periphery in
    retention, both DC over supply and temperature;
@@ -108,26 +108,30 @@ the temperature layout: the model reads its delays at every `TEMP_C` as they are
 
 ## Agreement with the transistors
 
-Runs of the temperature layout on the committed netlist (`signoff sim signoff/sram16x16.toml model
---corner C`, extracted array, periphery schematic with its RET-gated rails, 2026-12-26 from 01:46
-UTC; each made its corner's committed table; ss: see below):
+The netlist of every figure below: the extracted array with the periphery on its schematic and the
+estimated wire loads of the routes between the periphery's blocks (`tools/gen_top.tcl`,
+`doc/design-notes.md`, "Wire loads between blocks"), in the whole-macro access deck and in the
+read bench alike. Runs that made the committed tables of tt, ff, sf and fs (`signoff sim
+signoff/sram16x16.toml model --corner C`, 2026-12-26 from 15:35 UTC (tt) and 15:44 UTC (ff, sf, fs,
+MODEL_JOBS=2 each)):
 
 | corner | at the corner's point | error (%) | off the table | error (%) |
 |---|---|---|---|---|
-| tt | 1.2 V 27 C: model 1.820, transistors 1.8107 ns | 0.514 | 1.05 V 85 C: model 2.514, transistors 2.478 ns | 1.453 |
-| ff | 1.32 V 85 C: transistors 1.2676 ns | 0.426 | 1.05 V 0 C: transistors 1.9389 ns | 1.604 |
-| sf | 0.9 V: transistors 4.2343 ns | 0.007 | 1.05 V 85 C: transistors 2.496 ns | 1.563 |
-| fs | 1.32 V: transistors 1.4651 ns | 0.403 | 1.05 V 85 C: transistors 2.4797 ns | 1.545 |
+| tt | 1.2 V 27 C: model 2.115, transistors 2.1071 ns | 0.375 | 1.05 V 85 C: model 2.927, transistors 2.8823 ns | 1.551 |
+| ff | 1.32 V 85 C: model 1.453, transistors 1.4471 ns | 0.408 | 1.05 V 0 C: model 2.257, transistors 2.221 ns | 1.621 |
+| sf | 0.9 V 0 C: model 5.027, transistors 5.0146 ns | 0.247 | 1.05 V 85 C: model 2.963, transistors 2.9164 ns | 1.598 |
+| fs | 1.32 V 0 C: model 1.706, transistors 1.7007 ns | 0.312 | 1.05 V 85 C: model 2.926, transistors 2.8818 ns | 1.534 |
 
-ss: the periphery's DC bench did not finish at ss in that run (gmin and source stepping failed,
-the sweep at 0 C had not finished after 40 minutes and was stopped), so the committed ss table is the
-one of the layout before temperature (read as one temperature; the model says so at time 0). An
-earlier ss run of the temperature layout, on the netlist before the periphery's gated rails
-(2026-12-26, MODEL_JOBS=2): 0.9 V 0 C model 5.7180 ns against 5.7122 ns, access_error_pct 0.102;
-off the table, 1.05 V 85 C, 3.1630 against 3.1129 ns, 1.609 %. The block read bench at tt on that
-netlist: 1.2 V 1.7197 / 1.6415 ns (rise / fall) at 0 C, 1.7655 / 1.6842 at 85 C; 0.9 V 3.9301 /
-3.7186 at 0 C, 3.5601 / 3.3808 at 85 C (the delay rises with temperature at 1.2 V and falls at
-0.9 V).
+Read energy of the model's block read at each corner's point (the read bench's reads of 15, 14, 15,
+not the `energy` bench's worst word): tt 1.913 pJ, ff 2.433 pJ, sf 1.045 pJ, fs 2.326 pJ.
+
+ss: the committed ss table is older than the wire loads and is in the layout before temperature
+(read as one temperature; the model says so at time 0): the periphery's DC bench did not finish at
+ss on the RET-gated rails (gmin and source stepping failed; the sweep at 0 C had not finished after
+40 minutes and was stopped, 2026-12-26), so no ss table was made since (signoff/pending,
+model_table_ss). The run that made it (layout before temperature, no wire loads between blocks, a
+netlist before the read-energy and retention changes): model 6.010 ns against 6.0786 ns at ss 0.9 V
+0 C, 1.13 %; block read 6.0099 / 5.7649 ns (rise / fall).
 
 Retention on the committed tables at 0.7 V 85 C (DC): tt macro 57.1 nA (periphery 47.2 nA); ff macro
 368.9 nA (periphery 301.7 nA). The whole macro in a transient (benches/retention_macro.sp, ff 0.7 V
@@ -146,39 +150,6 @@ these figures depend on ngspice's gmin (1e-12 S, the default; the configuration 
 gmin 1e-15 the tt 0 C periphery is 3.2 nA at 0.7 V (11.8 nA at the default), 260 nA at 1.0 V (1213),
 12.0 uA at 1.32 V (14.0); from 28 C up the two agree to 4 digits (copies of the deck with gmin set, run by hand). The
 0 C leakage figures of the table are therefore the default gmin's, not the circuit's alone.
-
-CPU of the tt run: 19.1 CPU-minutes (1148 s; 10.3 minutes at 2 cores), against 8.6 (518 s) for the
-bench before the temperature layout (same machine, same day): ten read-bench runs instead of five,
-the second whole-macro access and the periphery bench (about 40 s).
-
-Runs that made the other committed tables (layout before temperature; the model holds their delays
-at every TEMP_C; the tt row is the tt table before this one):
-
-`signoff sim signoff/sram16x16.toml model --corner C` (each corner at its own supply and
-temperature; the transistor access is `benches/access.sp` on the extracted array with the
-periphery's schematic, the same deck as the `access` bench), the runs that made the committed
-tables:
-
-| corner | model access (ns) | transistor access (ns) | access_error_pct | block bench, rise / fall (ns) |
-|---|---|---|---|---|
-| tt 1.2 V 27 C | 1.784 | 1.8186 | 1.90 | 1.7816 / 1.7519 |
-| ss 0.9 V 0 C | 6.010 | 6.0786 | 1.13 | 6.0099 / 5.7649 |
-| ff 1.32 V 85 C | 1.262 | 1.2866 | 1.91 | 1.2598 / 1.2352 |
-| fs 1.32 V 0 C | 1.448 | 1.4434 | 0.32 | 1.4451 / 1.3900 |
-| sf 0.9 V 0 C | 4.420 | 4.3173 | 2.38 | 4.4202 / 4.1471 |
-
-The locked row `model_access` (at most 10 %) is judged at typical; the plan's 5 % holds at each
-corner run. The model is a little fast at tt, ss and ff, a little slow at sf and fs; the read bench differs from the whole macro in two ways: the read bench's lines are lumped
-capacitors to ground (the extraction's coupling capacitance, to lines that also move, counts
-once), and it starts its reads after a 10 ns power-up instead of 100 ns.
-
-Other figures of those runs: read energy (block bench) 2.21 pJ at tt 1.2 V (the `energy` bench's
-own figure is the reference for the e_read row; the model's is not compared with it yet);
-retention leakage a bit at ff 0.7 V 85 C 320 pA from the leak bench, against 299.1 pA from
-`benches/retention.sp` on the extracted array (README): the leak bench's cells are schematic and
-its 16 columns share one set of lines.
-
-The sf run made its 1.0 V point with a step limit of tcyc/80: at tcyc/50 ngspice stopped early in the read bench (the bench's CLK buffer, 70.3 ns; logs kept in the run folder), and tools/model_params.tcl made the point again and printed so.
 
 CPU: about 8 minutes of block benches (ten read-bench runs of 40 to 60 s, the leak bench 2 s, the
 periphery bench about 40 s) and 8 to 10 minutes of whole-macro access (two runs) a corner (tt).
