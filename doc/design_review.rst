@@ -3,7 +3,7 @@ Design review table of sram16x16
 
 Every finding of the plan's design review (F1 to F7), of the second review of the plan (R1 to
 R3), of the first cut (N1 to N3), of the review of the change after the first landing (A1 to
-A5), of the step that added the model (N4, M1), of the retention round trip and the power-up pacers (N5 to N7) and of the review of the landed design (B1 to B5), with its failing case, its severity, the fix in the design (or the reason for none) and the
+A5), of the step that added the model (N4, M1), of the retention round trip and the power-up pacers (N5 to N7), of the review of the landed design (B1 to B5) and of the periphery's wire loads (W1), with its failing case, its severity, the fix in the design (or the reason for none) and the
 test or run that covers it. "Status" says what has been run, at which corners and on which netlist;
 until the array is extracted every figure here is from the schematic (estimated wire loads).
 Figures name their run in ``README.md`` and the notes in ``doc/``.
@@ -278,3 +278,9 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
        its nine, the access is within 0.48 % of the chosen control in each of its twelve
        (doc/robust.md)
 
+   * - W1
+     - periphery routes unloaded; model fitted to it, 13.6 % fast once loaded
+     - medium
+     - estimated route loads in the top; four model tables remade
+     - ``model``, ``access``, ``energy``, pattern rows
+     - model_access 0.375 %; access 7.2175 ns (ss 0 C)

@@ -39,40 +39,48 @@ block contract is in `doc/design-notes.md`.
 
 ## Results
 
-Figures from the CI run of 2026-12-26 from 02:15 on a clean clone (commit d06c2c3: the worst-word energy bench, the periphery's RET-gated rails, the model in temperature, the N7 entry order) of this tree's sign-off configuration
-(`bash .ci/run`: `signoff run` on signoff/array.toml and signoff/sram16x16.toml; each run's
-deck, log and figures under build/signoff/), except where a line names another run. **Netlist**:
-every whole-macro and array bench simulates the **extracted array** (Magic, capacitance only,
-from `layout/array.tcl`) with the periphery on its **schematic** (the periphery is not drawn);
+Figures of the rows whose benches simulate the top (pattern, access, energy, model, words,
+shortclk, w1r0, rettrip, retention_macro) come from `signoff sim signoff/sram16x16.toml BENCH
+--corner C` runs of 2026-12-26 from 15:35 UTC, one bench at one corner a run, on this tree's
+netlist (commit e44f19e: the estimated wire loads of the routes between the periphery's blocks);
+the other rows' benches (the bitcell, the array alone, the column benches, the footer's lift and
+bounce) do not simulate the top, and their figures are from the CI run of 2026-12-26 from 02:15 on
+a clean clone (commit d06c2c3; `bash .ci/run`: `signoff run` on signoff/array.toml and
+signoff/sram16x16.toml, each run's deck, log and figures under build/signoff/), except where a
+line names another run. **Netlist**: every whole-macro and array bench simulates the **extracted
+array** (Magic, capacitance only, from `layout/array.tcl`) with the periphery on its
+**schematic** (the periphery is not drawn), whose routes between blocks carry **estimated wire
+loads** from a floorplan around the drawn array and the kit's extraction rules (335 fF in all,
+written into the top by `tools/gen_top.tcl`; `doc/design-notes.md`, "Wire loads between blocks");
 hsnm and wm run on the bitcell's schematic; column benches use the cells' schematics with the
-extracted line loads. The model row compares the real-number model (model/) with the extracted
-macro.
+extracted line loads and none of the top's routes. The model row compares the real-number model
+(model/) with the extracted macro, and the model's tables come from the same netlist.
 
 | row | limit | figure | netlist | status |
 |---|---|---|---|---|
 | function_tt | 512 bits, tt 1.2 V | 512 | extracted array | met |
 | function_corners | 512 bits, every corner, own supply | tt 512, ss 512, ff 512, sf 512, fs 512 | extracted array | met |
-| pattern_0v9 | 512 bits at 0.9 V at tt, ff, fs (ss, sf in function_corners) | tt 512, ff 512, fs 512 (with trtol 7 tt, ff and fs stopped with 'timestep too small'; doc/failures.md, step control; more 0.9 V points in doc/robust.md) | extracted array | met |
+| pattern_0v9 | 512 bits at 0.9 V at tt, ff, fs (ss, sf in function_corners) | tt 512, ff 512, fs 512 (with trtol 7 tt, ff and fs stopped with 'timestep too small'; doc/failures.md, step control; more 0.9 V points in doc/robust.md, before the wire loads) | extracted array | met |
 | pattern_0v8_ss (stretch) | 512 bits, ss 0.8 V | 512 | extracted array | met |
-| t_access | <= 8 ns, ss 0.9 V, 0 and 85 C | 5.9342 ns (0 C), 5.2670 ns (85 C); tt 1.2 V 1.8107 ns, ff 1.32 V 1.2676 ns (the access bench's own points); 5.7122 ns at ss 0 C before the periphery's gated rails | extracted array | met (plan target 6 ns: met) |
+| t_access | <= 8 ns, ss 0.9 V, 0 and 85 C | 7.2175 ns (0 C), 6.3482 ns (85 C); tt 1.2 V 2.1071 ns, ff 1.32 V 1.4471 ns (the model bench's runs of the access deck at each corner's point); 5.9342 and 5.2670 ns at ss before the wire loads (CI run of 02:15) | extracted array | met (plan target 6 ns: **not met**, signoff/pending t_access_target) |
 | hsnm_mean, hsnm_sigma, goal | mean - 4 sigma >= 50 mV at 0.7 V, VSSA at its bound 0.15 V | worst mean 0.2100 V (fs 85 C), worst sigma 10.0 mV (sf 0 C): 0.170 V | bitcell schematic, 5 corners x 0/85 C x 50 samples | met |
 | wm_mean, wm_sigma, goal | mean - 4 sigma >= 100 mV at 0.9 V | worst mean 0.2847 V (ss 0 C), worst sigma 22.8 mV (ff 85 C): 0.194 V | bitcell schematic, same | met |
 | i_retention | <= 600 pA a bit, ff 0.7 V 85 C | 299.2 pA (checkerboard, the worst pattern) | extracted array | met (target 450 pA) |
-| e_read | <= 2 pJ, tt 1.2 V, the worst read (review B2) | 2.15279 pJ: 0xFFFF read after 0x0000 with every address bit moving (control and registers 0.860, sense and output 0.616, array 0.447, decoder 0.229 pJ); half-ones 1.74719 pJ; 2.4495 pJ on the worst word before this netlist's changes, 1.957 pJ on the half-ones schedule of the earlier bench | extracted array | **not met** (pending after three recorded attempts) |
-| model_access | <= 10 %, tt (plan target 5 % at every corner) | 0.514 % at tt (model 1.82 ns, transistors 1.8107 ns); the model bench at the other corners (`signoff sim ... model`, 2026-12-26 on the same netlist, whose tables are model/params/): ff 0.426, sf 0.007, fs 0.403 % (ss: its table is not remade, pending model_table_ss) | model against extracted array | met |
-| model_access_off_table (own, B4) | <= 5 %, tt at 1.05 V 85 C | 1.453 % (model 2.514, transistors 2.478 ns); ff 1.604 (1.05 V 0 C), sf 1.563, fs 1.545 % (1.05 V 85 C) | model against extracted array | met |
-| retention_macro_periphery (own, B3) | <= 77 nA (the array's share), ff 0.7 V 85 C | 181.553 nA (array 60.65, macro 242.20 nA; 1326 nA and unsettled before the RET-gated rails) | extracted array, periphery schematic | **not met** (pending after three recorded attempts) |
+| e_read | <= 2 pJ, tt 1.2 V, the worst read (review B2) | 2.31055 pJ: 0xFFFF read after 0x0000 with every address bit moving (control and registers 1.0007, sense and output 0.6081, array 0.4683, decoder 0.2334 pJ); half-ones 1.88349 pJ; 2.15279 pJ before the wire loads (CI run of 02:15) | extracted array | **not met** (pending after three recorded attempts) |
+| model_access | <= 10 %, tt (plan target 5 % at every corner) | 0.375 % at tt (model 2.115 ns, transistors 2.1071 ns); ff 0.408, sf 0.247, fs 0.312 % (ss: its table is not remade, pending model_table_ss); with the tt table made before the wire loads the model read 1.820 ns, 13.6 % fast | model against extracted array | met |
+| model_access_off_table (own, B4) | <= 5 %, tt at 1.05 V 85 C | 1.551 % (model 2.927, transistors 2.8823 ns); ff 1.621 (1.05 V 0 C), sf 1.598, fs 1.534 % (1.05 V 85 C) | model against extracted array | met |
+| retention_macro_periphery (own, B3) | <= 77 nA (the array's share), ff 0.7 V 85 C | 181.589 nA (array 60.651, macro 242.241 nA; 1326 nA and unsettled before the RET-gated rails) | extracted array, periphery schematic | **not met** (pending after three recorded attempts) |
 | words_tt (own, R1) | 512 bits | 512 | extracted array | met |
 | toggle_hold_tt, _corners (own, F1) | 192 bits | tt, ff 1.32 V, ss 0.9 V: 192 each | extracted array | met |
-| short_clk_high_tt, _ss (own, F6) | 96 bits | 96 at tt (access 1.8134 ns) and ss 0.9 V (5.9715 ns against 1 ns of CLK high) | extracted array | met |
+| short_clk_high_tt, _ss (own, F6) | 96 bits | 96 at tt (access 2.1078 ns) and ss 0.9 V (7.2555 ns against 1 ns of CLK high) | extracted array | met |
 | write_1to0_read_tt (own, F7) | 48 bits | 48 | extracted array | met |
 | hold_q_clk_stop, hold_q_ret_fall (own, B1) | 0 flips | 0 and 0 at ff 1.32 V 85 C, tt 1.2 V and ss 0.9 V 0 C (before the armed SAE: 6 of 16 and 3 of 4 at ff; with the gated rails the deck's power-up runs under a step pacer; doc/failures.md) | column: cell schematics, real ctrl and row decoder | met |
 | write_1to0_read_mc, write_1to0_margin0_mc (own, F7) | every sample right; '0' margin >= 40 mV | 20 samples each at ff, fs 1.32 V and ss 0.9 V: all right, least margin 166.917 mV (ss; 260.65 before the sense latch's coupler was removed) | column: cell schematics, extracted loads | met |
-| idle_wordlines_tt, _corners (own, R2) | <= 0.1 V | 1.86 mV (tt), 1.08 mV (ss), 2.72 mV (ff); 48 bits at each | extracted array | met |
+| idle_wordlines_tt, _corners (own, R2) | <= 0.1 V | 1.11 mV (tt), 0.60 mV (ss), 1.75 mV (ff); 48 bits at each | extracted array | met |
 | read_margin_ss, read_margin_ff (own) | >= 0 after the 40 mV offset budget, every sample | least 134.621 mV (ss 85 C), 185.111 mV (ff), 10 samples each (TMAX 0.4 ns, the time base's rule); 208.24 and 295.76 mV before the sense latch's coupler was removed | column: schematic | met |
 | vssa_lift_min, vssa_lift_max (own, A1, A2) | 0.05 V <= lift <= 0.15 V | all ten points (five corners, 0 and 85 C, three patterns): lowest 0.0625 V (fs 0 C), highest 0.1269 V (ss 0 C) (with the bench's power-up step pacers, doc/failures.md N4) | extracted array | met |
 | vssa_bounce (own, A4) | <= 30 mV, ff 1.32 V 0 C | 17.7 mV | extracted array | met |
-| retention_round_trip_tt, _ff (own, A3) | 256 bits | tt 1.2 V 256, ff 1.32 V 85 C 256 (with the bench's step pacer), in the N7 order (RET at 0.7 V): VSSA from -6.2 mV to 0.05 mV at tt 27 C (the lift does not build in 3 us there), to 0.098 V at ff 85 C | extracted array | met |
+| retention_round_trip_tt, _ff (own, A3) | 256 bits | tt 1.2 V 256, ff 1.32 V 85 C 256 (with the bench's step pacer), in the N7 order (RET at 0.7 V): VSSA from -6.1 mV to 0.03 mV at tt 27 C (the lift does not build in 3 us there), from -5.0 mV to 0.098 V at ff 85 C | extracted array | met |
 | rbl_half (array configuration) | <= 1.5 ns | tt 0.280, ss 0.932, ff 0.212, sf 0.748, fs 0.209 ns | extracted array | met; DRC 0, LVS match, planted layout fault caught: SIGNOFF PASS |
 | LU.b, wide-metal spacing (array configuration) | kit bounds | LU 13.74 um (bound 20), Metal1 0.36 um (0.22), Metal2 0.50 um (0.24) | drawn array | met |
 
@@ -158,8 +166,11 @@ clamps are diodes), so no stability or start-up row exists.
   `doc/sweeps/`, `doc/img/`).
 - `tests/faults/`: the planted faults, patches that `signoff` applies to a copy (a layout fault in
   signoff/array.toml; two circuit faults in signoff/sram16x16.toml: the replica cell's read device
-  typed five times too long, caught by the model's agreement row on the netlist before the read-energy changes (12.1 % against 10 % at tt: the model bench run on a patched copy, model against extracted array); on this netlist not caught: the model's block read bench reads wrong at 1.32 V and gives no figure (a listed miss, signoff/pending); the bitcell's read gate on the
-  write wordline, caught by read_margin_ff).
+  typed five times too long, caught by the model's agreement row (17.65 % against 10 % at tt:
+  `signoff sim ... model --corner tt` on a patched copy of the tree with the wire loads between
+  blocks, 2026-12-26, model against extracted array; 13.823 % in the CI run of 2026-12-26 from
+  02:15, before those loads); the bitcell's read gate on the write wordline, caught by
+  read_margin_ff).
 - `signoff/`: the two configurations (`sram16x16.toml`, kind models; `array.toml`, kind analog),
   equal copies of the locked limits, and the pending list.
 - `crossings/`: the crossings configuration, run by `make crossings` (not a sign-off).

@@ -2,11 +2,16 @@
 
 16 words x 16 bits, synchronous, one port, on IHP SG13G2 (sg13_lv devices only). First cut: every
 figure names the run that made it and whether it is **extracted** (the drawn array extracted by
-Magic, capacitance only, with the periphery on its schematic: the periphery is not drawn),
-**schematic** or **model**. The rows' table below names its runs: most from the CI run of 2026-12-26 from 02:15 (commit d06c2c3: the worst-word energy bench, the periphery's RET-gated rails, the read-energy changes, the model in temperature; before it, the CI run of 2026-12-25 from 19:49, commit 7238cd0, step control trtol 1, SAE from an inv_4; with trtol 7 before it the access at tt 1.2 V read 10 % longer, doc/failures.md, step control; the text's figures outside the tables and the sweeps are from trtol 7). Other whole-macro figures come from `signoff sim` runs of 2026-12-25 on
-this netlist (with the input-register, control and sense changes of the read-energy work), named
-in each row; the recorded sweeps and plots (doc/sweeps) are from the netlist before those changes
-and are to be remade (`make sweeps` then `make datasheet`).
+Magic, capacitance only, with the periphery on its schematic: the periphery is not drawn, and the
+routes between its blocks carry estimated wire loads, doc/design-notes.md, "Wire loads between
+blocks"), **schematic** or **model**. The rows' table below names its runs: the rows whose benches simulate
+the top (pattern, access, energy, model, words, shortclk, w1r0, rettrip, retention_macro) from
+`signoff sim` runs of 2026-12-26 from 15:35 UTC on the netlist with the wire loads between blocks
+(commit e44f19e, "sim 2026-12-26" below), the others from the CI run of 2026-12-26 from 02:15
+(commit d06c2c3), whose benches do not simulate the top. The text's figures outside the tables and
+the recorded sweeps and plots (doc/sweeps) are from older netlists (trtol 7, no wire loads between
+blocks) and are to be remade (`make sweeps` then `make datasheet`; signoff/pending,
+datasheet_text_figures).
 
 ## What it is
 
@@ -20,7 +25,8 @@ ends the wordline. In retention a switch and clamps inside the array (`footer`) 
 NMOS sources (VSSA) by 0.05 to 0.15 V, so every off device sees a negative gate-source voltage.
 
 Array with its ties and footer: 70.2 x 59.4 um (4170 um2, drawn); bitcell 3.39 x 3.60 um
-(12.20 um2). The periphery is not drawn: no macro area or pin placement exists yet.
+(12.20 um2). The periphery is not drawn: no macro area or pin placement exists yet; its routes'
+loads are estimated from a floorplan around the drawn array (335 fF in all, doc/design-notes.md).
 
 ## Block diagram
 
@@ -92,7 +98,7 @@ PRE_N  _____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\__________  precharge (PRE_N low) off
   and ff against the supply).
 - The read is timed from the registered enable, not from CLK: a CLK fall before the end of the read
   changes nothing. Least CLK-high for a read: **1 ns** (rows short_clk_high_tt and _ss: every bit
-  right with CLK high 1 ns, at tt 1.2 V and at ss 0.9 V where the access is 5.95 ns). Shorter CLK
+  right with CLK high 1 ns, at tt 1.2 V and at ss 0.9 V where the access is 7.2555 ns, sim 2026-12-26). Shorter CLK
   high was not run.
 - The precharge of the read bitlines returns in the CLK-low phase, once the row is released: the
   CLK-low time must cover it. The least CLK-low time and the least cycle are not measured; the
@@ -154,18 +160,20 @@ from -5.9 mV to 0.098 V at ff 85 C.
 ## Characteristics: the locked rows
 
 Every row of `signoff/sram16x16.limits.toml`. Netlist: *extracted* = the drawn array extracted
-(capacitance only) with the periphery's schematic; *schematic* = the cells' SPICE. "CI" is the run
-of 2026-12-24 named in the README (`signoff run` on a clean clone, build/signoff/). "sweeps" is
+(capacitance only) with the periphery's schematic and its estimated wire loads between blocks;
+*schematic* = the cells' SPICE. "CI" is the run of 2026-12-26 from 02:15 named in the README
+(`signoff run` on a clean clone, build/signoff/); "sim 2026-12-26" the `signoff sim` runs of that
+day from 15:35 UTC on the netlist with the wire loads between blocks (README). "sweeps" is
 `make sweeps` of this datasheet (doc/sweeps/, runs on the working tree of 2026-12-24: see each
 CSV's first line).
 
 | row | condition | limit | figure | run | netlist | status |
 |---|---|---|---|---|---|---|
-| function_tt | checkerboard and inverse, 16 words each, tt 1.2 V 27 C | 512 bits | 512 | CI 2026-12-26 (02:15, commit d06c2c3) | extracted | met |
-| function_corners | as function_tt, each corner at its own supply and temperature | 512 bits | ff 512, fs 512, ss 512, sf 512, tt 512 | CI 2026-12-26 (02:15, commit d06c2c3) | extracted | met |
-| pattern_0v9 | as function_tt at 0.9 V, tt, ff, fs (ss, sf at 0.9 V in function_corners) | 512 bits | tt 512, ff 512, fs 512 | CI 2026-12-26 (02:15, commit d06c2c3) | extracted | met |
-| pattern_0v8_ss (stretch) | as function_tt, ss 0.8 V | 512 bits | 512 | CI 2026-12-26 (02:15, commit d06c2c3) | extracted | met (stretch) |
-| t_access | CLK rise to last Q, ss 0.9 V, 0 and 85 C | <= 8 ns | 5.9342 ns (0 C), 5.2670 ns (85 C); sweeps (trtol 7, an older netlist): 6.097 ns (0 C) | CI 2026-12-26 (02:15, commit d06c2c3); sweeps `access_ss` | extracted | met (plan target 6 ns: met) |
+| function_tt | checkerboard and inverse, 16 words each, tt 1.2 V 27 C | 512 bits | 512 | sim 2026-12-26 | extracted | met |
+| function_corners | as function_tt, each corner at its own supply and temperature | 512 bits | ff 512, fs 512, ss 512, sf 512, tt 512 | sim 2026-12-26 | extracted | met |
+| pattern_0v9 | as function_tt at 0.9 V, tt, ff, fs (ss, sf at 0.9 V in function_corners) | 512 bits | tt 512, ff 512, fs 512 | sim 2026-12-26 | extracted | met |
+| pattern_0v8_ss (stretch) | as function_tt, ss 0.8 V | 512 bits | 512 | sim 2026-12-26 | extracted | met (stretch) |
+| t_access | CLK rise to last Q, ss 0.9 V, 0 and 85 C | <= 8 ns | 7.2175 ns (0 C), 6.3482 ns (85 C); 5.9342 and 5.2670 ns before the wire loads between blocks (CI 2026-12-26, 02:15) | sim 2026-12-26 | extracted | met (plan target 6 ns: not met) |
 | hsnm_mean | hold margin at 0.7 V, VSSA at its bound 0.15 V, 50 samples, every corner, 0 and 85 C | >= 0.05 V | worst 0.2100 V (fs 85 C) | CI | schematic (bitcell) | met |
 | hsnm_sigma | as hsnm_mean | <= 0.075 V | worst 0.0100 V (sf 0 C) | CI | schematic (bitcell) | met |
 | goal hsnm_mean - 4 hsnm_sigma | worst mean less 4 x worst sigma | >= 0.05 V | 0.170 V | CI | schematic (bitcell) | met |
@@ -173,25 +181,25 @@ CSV's first line).
 | wm_sigma | as wm_mean | <= 0.2 V | worst 0.0227 V; sweeps: 0.0224 V (ss 0 C) | CI; sweeps `wm_ss` | schematic (bitcell) | met |
 | goal wm_mean - 4 wm_sigma | worst mean less 4 x worst sigma | >= 0.1 V | 0.194 V | CI | schematic (bitcell) | met |
 | i_retention | leakage a bit, read port included, worst stored pattern, ff 0.7 V 85 C | <= 600 pA | 299.1 pA (checkerboard; VSSA 0.110 V); sweeps: 299.1 pA | CI; sweeps `retention_ff` | extracted (array, precharge, write drivers) | met (target 450 pA) |
-| e_read | read energy a 16-bit word, tt 1.2 V, the worst read: 0xFFFF after 0x0000, every address bit moving | <= 2 pJ | 2.153 pJ (control and registers 0.860, sense and output 0.616, array 0.447, decoder 0.229 pJ); half-ones word 1.747 pJ | CI 2026-12-26 (02:15, commit d06c2c3) | extracted | **not met** (pending after three recorded attempts) |
-| model_access | model's read access against the extracted macro's, tt | <= 10 % | 0.514 % (model 1.82 ns, transistors 1.8107 ns); off the table, 1.05 V 85 C: 1.453 % | CI 2026-12-26 (02:15, commit d06c2c3) | model against extracted | met |
+| e_read | read energy a 16-bit word, tt 1.2 V, the worst read: 0xFFFF after 0x0000, every address bit moving | <= 2 pJ | 2.311 pJ (control and registers 1.001, sense and output 0.608, array 0.468, decoder 0.233 pJ); half-ones word 1.883 pJ | sim 2026-12-26 | extracted | **not met** (pending after three recorded attempts) |
+| model_access | model's read access against the extracted macro's, tt | <= 10 % | 0.375 % (model 2.115 ns, transistors 2.1071 ns); off the table, 1.05 V 85 C: 1.551 % | sim 2026-12-26 | model against extracted | met |
 
 ### The project's own rows (not locked), for reference
 
 | row | limit | figure | netlist |
 |---|---|---|---|
-| words_tt | 512 bits (distinct words) | 512 (CI 2026-12-26 (02:15, commit d06c2c3)) | extracted |
-| retention_macro_periphery | periphery <= 77 nA, ff 0.7 V 85 C, whole macro in retention | 181.55 nA (array 60.65, macro 242.20 nA) (CI 2026-12-26 (02:15, commit d06c2c3)): **not met** | extracted array, periphery schematic |
-| toggle_hold_tt, _corners | 192 bits | tt, ff 1.32 V, ss 0.9 V: 192 each (CI 2026-12-26 (02:15, commit d06c2c3)); sweeps (older netlist): 192 at all 15 access points | extracted |
-| short_clk_high_tt, _ss | 96 bits with CLK high 1 ns | 96 at tt and ss 0.9 V (access 5.9715 ns) (CI 2026-12-26 (02:15, commit d06c2c3)) | extracted |
-| write_1to0_read_tt | 48 bits | 48 (CI 2026-12-26 (02:15, commit d06c2c3)) | extracted |
+| words_tt | 512 bits (distinct words) | 512 (sim 2026-12-26) | extracted |
+| retention_macro_periphery | periphery <= 77 nA, ff 0.7 V 85 C, whole macro in retention | 181.59 nA (array 60.65, macro 242.24 nA) (sim 2026-12-26): **not met** | extracted array, periphery schematic |
+| toggle_hold_tt, _corners | 192 bits | tt, ff 1.32 V, ss 0.9 V: 192 each (sim 2026-12-26); sweeps (older netlist): 192 at all 15 access points | extracted |
+| short_clk_high_tt, _ss | 96 bits with CLK high 1 ns | 96 at tt (access 2.1078 ns) and ss 0.9 V (access 7.2555 ns) (sim 2026-12-26) | extracted |
+| write_1to0_read_tt | 48 bits | 48 (sim 2026-12-26) | extracted |
 | write_1to0_read_mc, write_1to0_margin0_mc | every sample right; '0' margin >= 40 mV | 20 samples at ff, fs 1.32 V and ss 0.9 V: all right, least margin 166.9 mV (CI 2026-12-26 (02:15, commit d06c2c3)) | schematic column, extracted line loads |
 | hold_q_clk_stop, hold_q_ret_fall | 0 flips | 0 and 0 at ff 1.32 V 85 C, tt 1.2 V and ss 0.9 V 0 C (CI 2026-12-26 (02:15, commit d06c2c3)) | schematic column, real ctrl and row decoder |
-| idle_wordlines_tt, _corners | <= 0.1 V | 1.86 mV (tt), 1.08 mV (ss), 2.72 mV (ff) (CI 2026-12-26 (02:15, commit d06c2c3)) | extracted |
+| idle_wordlines_tt, _corners | <= 0.1 V | 1.11 mV (tt), 0.60 mV (ss), 1.75 mV (ff) (sim 2026-12-26) | extracted |
 | read_margin_ss, _ff | >= 0 after the 40 mV offset budget | least 134.62 mV (ss 85 C), 185.11 mV (ff), 10 samples a point (CI 2026-12-26 (02:15, commit d06c2c3)) | schematic column |
 | vssa_lift_min, _max | 0.05 V <= lift <= 0.15 V | extracted: 0.0625 V (fs 0 C) to 0.1258 V (ss 0 C) at all ten points (vssa_lift, 2026-12-25); schematic: 0.055 to 0.129 V | extracted / schematic |
 | vssa_bounce | <= 30 mV, ff 1.32 V 0 C | 17.7 mV | extracted |
-| retention_round_trip_tt, _ff | 256 bits | 256 at tt 1.2 V and ff 1.32 V 85 C, RET at 0.7 V (CI 2026-12-26 (02:15, commit d06c2c3)) | extracted |
+| retention_round_trip_tt, _ff | 256 bits | 256 at tt 1.2 V and ff 1.32 V 85 C, RET at 0.7 V (sim 2026-12-26) | extracted |
 | rbl_half (array) | <= 1.5 ns | tt 0.280, ss 0.932, ff 0.212, sf 0.748, fs 0.209 ns | extracted |
 
 ## Curves
@@ -282,7 +290,7 @@ layout/png.tcl`; doc/layout.md). DRC clean, LVS match (signoff/array.toml, SIGNO
   CLK-high for a write.
 - Input capacitance of the pins, Q drive strength and its delay against load.
 - Supply current in operation: standby leakage at full supply, write energy, read energy other than
-  at tt 1.2 V (e_read: 2.153 pJ worst word, 1.747 pJ half-ones).
+  at tt 1.2 V (e_read: 2.311 pJ worst word, 1.883 pJ half-ones, sim 2026-12-26).
 - The retention entry and exit times (the round trip's schedule is fixed: 1 V/us ramps, RET high a
   cycle after the ramp down, low a cycle before the ramp back).
 - Mismatch of the array source lift; the periphery's layout and the macro's area.

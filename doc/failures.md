@@ -620,7 +620,7 @@ block's runs shared the machine with others, so their CPU is rough). Trap unless
   slowest node: SAE waits for the replica bitline to fall to the detector's trip, and that line's
   load nearly doubled, while the data bitlines keep their short stubs. Fix: the loads stay in the
   top, and every row is measured on them; the model's tables at tt, ff, sf and fs were remade on
-  that netlist (model/README.md), which brings the model back within 0.41 % at tt. The ss table is
+  that netlist (model/README.md), which brings the model back within 0.41 % (tt 0.375 %, ff, sf, fs). The ss table is
   not remade (signoff/pending, model_table_ss). The access still meets its 8 ns row; the plan's
   6 ns target is missed (signoff/pending, t_access_target), and the worst read's energy rose from
   2.15279 to 2.31055 pJ (signoff/pending, sram16x16:spec:e_read).
