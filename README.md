@@ -89,7 +89,7 @@ and footer 70.2 x 59.4 um (doc/layout.md); detector trip 0.50 V at ss 0.9 V 0 C,
 (doc/notes-read.md); lift 0.055 to 0.129 V over every corner, temperature and pattern on the
 schematic (doc/notes-footer.md). The crossings (`make crossings`, 2026-12-25) ran once: 22 runs, each to its end and within its budget (doc/crossings.md); the wire-load crossings do not reach the extracted array (pending).
 
-CI time: the clean-clone run of 2026-12-26 from 02:15 (`.ci/run`, 8 cores, commit d06c2c3) took 75 minutes for make test and printed 562.5 CPU-minutes; the limits are 60 minutes and 200 CPU-minutes: neither is met (signoff/pending, ci_time). Its sign-off ended SIGNOFF OPEN on sram16x16: 30 of 32 spec items met, the two misses (e_read on the worst word, retention_macro_periphery) on the pending list, both planted faults caught (the replica fault at 13.823 % against 10 %); SIGNOFF PASS on the array. Its `make check` failed in one case of tests/test_model_params.tcl (compose-1.3 read a file that a later case writes; doc/failures.md); the commit after it fixes the case, and make check on a clean export of that tree passes every case (the sign-off's inputs are unchanged by it). The runs before: 2026-12-25 from 19:49 (commit 7238cd0) 73 minutes and 551.0 CPU-minutes, SIGNOFF PASS; from 14:21 103 minutes and 694.6.
+CI time: the clean-clone run of 2026-12-26 from 17:17 UTC (`.ci/run` with an empty HOME, 8 cores, commit 972f51a: the wire loads between blocks) took 125 minutes for make test and printed 933.8 CPU-minutes; the limits are 60 minutes and 200 CPU-minutes: neither is met (signoff/pending, ci_time). Its sign-off ended SIGNOFF OPEN on sram16x16: 30 of 32 spec items met, the two misses (e_read 2.31055 pJ, retention_macro_periphery 181.589 nA) on the pending list, both planted faults caught (the replica fault at 17.65 % against 10 %); SIGNOFF PASS on the array; make check passed every case. Its figures equal those of the `signoff sim` runs in the table above. That machine was of the slower kind: a calibration deck (the CI run's pattern deck at ff 1.32 V 85 C cut to 300 ns, run by hand beside the run's end) took 562.4 CPU-seconds there without the wire loads between blocks (the same cut read 613 on the slowest machine seen before) and 603.0 with them (7.2 % more: 4090 against 3874 time points). The run before, 2026-12-26 from 02:15 (commit d06c2c3, before the wire loads, on a faster machine), took 75 minutes and 562.5 CPU-minutes.
 
 ## Ports and timing
 
