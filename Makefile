@@ -16,9 +16,9 @@ comma := ,
 all: netlists
 
 netlists: $(GENERATED)
-cells/inreg.sp cells/sram16x16.sp benches/sram16x16_split.sp: tools/gen_top.tcl
+cells/inreg.sp cells/sram16x16.sp benches/sram16x16_split.sp: tools/gen_top.tcl tools/wirecap.tcl
 	tclsh tools/gen_top.tcl
-cells/array.sp: tools/gen_array.tcl
+cells/array.sp: tools/gen_array.tcl tools/wirecap.tcl
 	tclsh tools/gen_array.tcl
 
 sim: netlists

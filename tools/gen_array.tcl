@@ -10,12 +10,9 @@
 # is compared with (LVS) and that extraction replaces; -wires 1 adds one estimated wire capacitor
 # a line, the schematic estimate that served until the array was drawn (kept for comparison runs).
 # Wire loads (schematic only): cell pitch 4.0 um along a row x 3.0 um along a column (12 um2,
-# the plan's cell budget). Capacitance a um from the kit's Magic extraction rules
-# (libs.tech/magic/ihp-sg13g2-extract.tech, nominal):
-#   C/um = area * W + 2 * perimeter + 2 * sidewall / (spacing + offset)
-# (sidewall coupling to the neighbouring lines counted to ground: they are quiet or supplies)
-#   bit lines on Metal2, W 0.2 um, spacing 0.5 um: 18.180, 34.798, 40.981 / (0.5 - 0.033)
-#   word lines on Metal3, W 0.2 um, spacing 0.5 um: 11.994, 31.352, 37.679 / (0.5 - 0.045)
+# the plan's cell budget). Capacitance a um from the kit's Magic extraction rules (tools/wirecap.tcl;
+# sidewall coupling to the neighbouring lines counted to ground: they are quiet or supplies):
+# bit lines on Metal2, word lines on Metal3, each W 0.2 um at 0.5 um spacing,
 # plus 0.05 fF a cell for the via stack down to the device. Each capacitor is scaled by the kit's
 # parasitic-capacitance corner factor cap_cpara (cornerCAP.lib: 0.9 at bcs, 1.0 typical, 1.1 at
 # wcs), so the estimated wires follow the run's capacitance corner. Series resistance is left out:
@@ -39,12 +36,9 @@ foreach {k v} $argv {
     }
 }
 
-# aF/um of a line of width w at spacing s to both neighbours
-proc c_per_um {area perim side offset {w 0.2} {s 0.5}} {
-    expr {$area * $w + 2 * $perim + 2 * $side / ($s + $offset)}
-}
-set c_bl_seg [expr {[c_per_um 18.180 34.798 40.981 -0.033] * $PITCH_Y / 1000 + $VIA}]
-set c_wl_seg [expr {[c_per_um 11.994 31.352 37.679 -0.045] * $PITCH_X / 1000 + $VIA}]
+source [file join [file dirname [file normalize [info script]]] wirecap.tcl]
+set c_bl_seg [expr {[wirecap::af_per_um Metal2] * $PITCH_Y / 1000 + $VIA}]
+set c_wl_seg [expr {[wirecap::af_per_um Metal3] * $PITCH_X / 1000 + $VIA}]
 
 proc bus {name n} {
     set l {}

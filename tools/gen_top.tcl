@@ -84,13 +84,11 @@ write_file [file join $dir inreg.sp] $o
 # the array's own lines come from its extraction). The floorplan, the lengths and the capacitance
 # a um are derived in doc/design-notes.md ("Wire loads between blocks"): horizontal runs on Metal3,
 # vertical on Metal2, 0.2 um wide at 0.5 um from each neighbour, C/um from the kit's Magic
-# extraction rules as for the array's schematic estimate (tools/gen_array.tcl), each capacitor
+# extraction rules (tools/wirecap.tcl, as for the array's schematic estimate), each capacitor
 # times the kit's parasitic-capacitance corner factor cap_cpara; no series resistance.
-proc c_per_um {area perim side offset {w 0.2} {s 0.5}} {
-    expr {($area * $w + 2 * $perim + 2 * $side / ($s + $offset)) / 1000.0}
-}
-set C_M2 [c_per_um 18.180 34.798 40.981 -0.033]
-set C_M3 [c_per_um 11.994 31.352 37.679 -0.045]
+source [file join [file dirname [file normalize [info script]]] wirecap.tcl]
+set C_M2 [expr {[wirecap::af_per_um Metal2] / 1000.0}]
+set C_M3 [expr {[wirecap::af_per_um Metal3] / 1000.0}]
 # x of data column c's centre from the array's left edge (um): 3.39 um pitch, 1.0 um tie columns
 # before column 0 and after column 7
 proc col_x {c} { expr {1.0 + 3.39 * ($c + 0.5) + ($c >= 8 ? 1.0 : 0.0)} }

@@ -107,7 +107,7 @@ inreg in the lower left corner. Their routes leave the corner at x = -5 um into 
 between the array and the column periphery. Horizontal runs are on Metal3, vertical ones on
 Metal2, 0.2 um wide and 0.5 um from each neighbour, as the array's schematic estimate was
 (`tools/gen_array.tcl -wires 1`). The capacitance a um comes from the kit's Magic extraction rules
-(`libs.tech/magic/ihp-sg13g2-extract.tech`, nominal): C/um = area x W + 2 x perimeter + 2 x
+(`libs.tech/magic/ihp-sg13g2-extract.tech`, nominal; `tools/wirecap.tcl`, shared with the array's estimate): C/um = area x W + 2 x perimeter + 2 x
 sidewall / (spacing + offset), the neighbours counted to ground:
 
 | layer | area (aF/um2) | perimeter (aF/um) | sidewall (aF/um), offset | C/um |
