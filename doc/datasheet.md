@@ -75,7 +75,7 @@ loads are estimated from a floorplan around the drawn array (335 fF in all, doc/
 | inputs, as characterised | through kit buffers (sg13g2_buf_1, 100 ps source edges), changed at the CLK fall before the sampling rise | setup and hold times are not measured |
 | process corners | tt (1.2 V, 27 C), ss (0.9 V, 0 C), ff (1.32 V, 85 C), sf (0.9 V, 0 C), fs (1.32 V, 0 C); rows move supply and temperature | signoff/sram16x16.limits.toml |
 
-0.8 V at the slow corner is a stretch goal, not met (pattern_0v8_ss below).
+0.8 V at the slow corner is a stretch goal, met (pattern_0v8_ss below).
 
 ## Timing
 
@@ -106,8 +106,8 @@ PRE_N  _____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\__________  precharge (PRE_N low) off
 - Q holds its word until the next read's output latches change it (row toggle_hold: every Q
   toggles and holds through the latch reset), also through a clock stopped high or low and
   through RET's fall with CLK high: only a read arms the sense latches (rows hold_q_clk_stop,
-  hold_q_ret_fall: stops of 10 us, no flip at ff 1.32 V 85 C and tt; at ss 0.9 V the bench
-  stops in its supply ramp; longer stops and the other corners were not run).
+  hold_q_ret_fall: stops of 10 us, no flip at ff 1.32 V 85 C, tt 1.2 V and ss 0.9 V 0 C, CI
+  2026-12-26 (02:15, commit d06c2c3); longer stops and the other corners were not run).
 
 ### Write (CE = 1, WE = 1 at CLK rise)
 
