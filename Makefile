@@ -121,7 +121,8 @@ doc/img/write_margin.png: doc/sweeps/wm.csv tools/plot.tcl
 MODEL_CORNERS ?= tt ss ff sf fs
 # The model bench's runs side by side (tools/model_params.tcl, model::jobs): its two whole-macro
 # access runs first, then its ten read benches, the leak bench and the periphery bench (about 5, 1,
-# 0.1 and 0.7 minutes a run, one ngspice thread each), at most MODEL_JOBS at once. In the sign-off
+# 0.1 and 0.7 minutes a run, one ngspice thread each), at most MODEL_JOBS at once, each next run
+# starting as soon as one ends (a pool: the block runs go on beside the access runs). In the sign-off
 # the `model` row then holds up to six processes in one of signoff's slots; the table before the
 # sign-off and the faults at its end have the cores to themselves. MODEL_JOBS=1 runs them one after
 # another.

@@ -592,7 +592,8 @@ test post-1.2 {a bench without a post, or no such bench, fails} -body {
 # ---- block runs side by side (model::run_decks, model::jobs) ---------------------------------
 # A stand-in `ngspice` (a Tcl script first on PATH) copies its deck's first line to run.log, after
 # a pause read from the deck's second line; a deck whose first line says 'stop' logs a step-control
-# stop, one that says 'crash' exits 1. Each result must come back under its own key.
+# stop, one that says 'crash' exits 1. Each result must come back under its own key. Each run also
+# adds 'start FIRST' and 'end FIRST' to order.txt beside the run folders.
 set fakebin [file join $tmp fakebin]
 file mkdir $fakebin
 set f [open [file join $fakebin ngspice] w]
@@ -601,7 +602,9 @@ set f [open run.sp]
 set first [gets $f]
 set pause [gets $f]
 close $f
+set o [open ../order.txt a]; puts $o "start $first"; close $o
 after $pause
+set o [open ../order.txt a]; puts $o "end $first"; close $o
 puts $first
 if {$first eq "stop"} { puts "doAnalyses: TRAN:  Timestep too small; time = 1e-07" }
 if {$first eq "crash"} { exit 1 }}
@@ -631,6 +634,15 @@ proc fake_runs {jobs decks} {
 test jobs-1.1 {three decks, two at once, the slow one first: each log under its own key} -body {
     fake_runs 2 {alpha 300 beta 0 gamma 100}
 } -result {key0 0 alpha key1 0 beta key2 0 gamma}
+
+test jobs-1.4 {a pool: while one long run holds a place, the short ones go on in the other} -body {
+    file delete [file join $::tmp runs order.txt]
+    set r [fake_runs 2 {long 2000 s1 0 s2 0 s3 0}]
+    set f [open [file join $::tmp runs order.txt]]
+    set order [split [string trim [read $f]] \n]
+    close $f
+    list $r [lindex $order 0] [lindex $order end] [llength $order]
+} -result {{key0 0 long key1 0 s1 key2 0 s2 key3 0 s3} {start long} {end long} 8}
 
 test jobs-1.2 {a stop and a crash are errors of their own run only} -body {
     set r [fake_runs 3 {stop 0 fine 0 crash 0}]

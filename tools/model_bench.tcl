@@ -14,7 +14,7 @@
 #   3. the whole-macro access on transistors at both: benches/access.sp with the corner's header
 #      (its supply and .temp set to the point) and cells (the extracted array), measured by the
 #      access bench's own `post` command from the configuration -> t_access_ns, t_access_off_ns;
-#      these two runs go first in the block benches' queue (MODEL_JOBS at once, model::run_decks);
+#      these two runs go first in the block benches' queue (a pool of MODEL_JOBS, model::run_decks);
 #   4. access_error_pct and access_error_off_pct = |model - transistors| / transistors x 100,
 #      beside the times.
 # With MODEL_TABLE_ONLY=1 in the environment it stops after step 1 (make model-table).

@@ -553,40 +553,6 @@ proc model::compose {deck_path header_text netlist_path vdd {extra {}} {temp ""}
     return [join $out \n]
 }
 
-# ngspice on DIR/run.sp, started in DIR (its log DIR/run.log) and left running: returns the pipe
-# that model::finish_deck closes (opened for writing, so that ngspice's output can go to its log;
-# closing it ends ngspice's empty input). Several decks may run at once (model::run_decks).
-proc model::start_deck {dir text} {
-    file mkdir $dir
-    set f [open [file join $dir run.sp] w]
-    puts $f $text
-    close $f
-    set cwd [pwd]
-    cd $dir
-    set code [catch {open "|ngspice -b run.sp >& run.log" w} ch opts]
-    cd $cwd
-    if {$code} { return -options $opts $ch }
-    return $ch
-}
-
-# Waits for the run behind the pipe CH (model::start_deck); fails on a non-zero exit or an error
-# in DIR/run.log. Returns the log.
-proc model::finish_deck {dir ch} {
-    set code [catch {close $ch} msg]
-    set f [open [file join $dir run.log] r]
-    set log [read $f]
-    close $f
-    foreach pat {{(?i)timestep too small[^\n]*} {(?in)^\s*error\M[^\n]*} {(?i)simulation\(s\) aborted} {(?in)^\s*fatal[^\n]*}} {
-        if {[regexp $pat $log m]} { error "ngspice: '[string trim $m]' (run.log)" }
-    }
-    if {$code} { error "ngspice exited with an error ($msg; run.log)" }
-    return $log
-}
-
-proc model::run_deck {dir text} {
-    return [finish_deck $dir [start_deck $dir $text]]
-}
-
 # How many block runs model::run_decks keeps going at once: MODEL_JOBS (a whole number from 1),
 # 1 when it is not set. One ngspice thread a run; the Makefile sets it where cores are free.
 proc model::jobs {} {
@@ -597,26 +563,81 @@ proc model::jobs {} {
 }
 
 # Runs the decks of RUNS, a list of {key dir text}, at most JOBS at once, and returns a dict
-# key -> {code result}: code 0 with the log, or 1 with the error of that run. Every run started
-# is waited for, whatever the others did.
+# key -> {code result}: code 0 with the log, or 1 with the error of that run. A pool: the next
+# run starts as soon as any run ends, so one long run (a whole-macro access) holds one place
+# and the short block runs go on beside it. Every run started is waited for, whatever the
+# others did.
 proc model::run_decks {runs jobs} {
+    variable ended
+    # the keys in the order of RUNS, whatever order the runs end in
     set out [dict create]
-    for {set i 0} {$i < [llength $runs]} {incr i $jobs} {
-        set started {}
-        foreach r [lrange $runs $i [expr {$i + $jobs - 1}]] {
+    foreach r $runs { dict set out [lindex $r 0] {} }
+    set ended {}
+    set running 0
+    set queue $runs
+    while {[llength $queue] || $running} {
+        while {$running < $jobs && [llength $queue]} {
+            set queue [lassign $queue r]
             lassign $r key dir text
-            if {[catch {start_deck $dir $text} ch]} {
-                dict set out $key [list 1 $ch]
+            if {[catch {spawn_deck $key $dir $text} err]} {
+                dict set out $key [list 1 $err]
             } else {
-                lappend started $key $dir $ch
+                incr running
             }
         }
-        foreach {key dir ch} $started {
-            set code [catch {finish_deck $dir $ch} res]
+        if {!$running} { break }
+        while {![llength $ended]} { vwait ::model::ended }
+        foreach {key dir ch logf copied copy_err} $ended {
+            set code [catch {reap_deck $dir $ch $logf $copy_err} res]
             dict set out $key [list $code $res]
+            incr running -1
         }
+        set ended {}
     }
     return $out
+}
+
+# ngspice on DIR/run.sp (TEXT), started in DIR and left running, for model::run_decks: its output
+# (stderr with stdout) is copied to DIR/run.log in the background; at its end,
+# {key dir channel log-channel bytes error} is added to model::ended. ngspice's input is empty.
+proc model::spawn_deck {key dir text} {
+    file mkdir $dir
+    set f [open [file join $dir run.sp] w]
+    puts $f $text
+    close $f
+    set logf [open [file join $dir run.log] w]
+    set cwd [pwd]
+    cd $dir
+    set code [catch {open "|ngspice -b run.sp 2>@1" r+} ch opts]
+    cd $cwd
+    if {$code} { close $logf; return -options $opts $ch }
+    close $ch write
+    fconfigure $ch -translation binary
+    fconfigure $logf -translation binary
+    fcopy $ch $logf -command [list model::deck_ended $key $dir $ch $logf]
+    return $ch
+}
+
+proc model::deck_ended {key dir ch logf copied {err {}}} {
+    variable ended
+    lappend ended $key $dir $ch $logf $copied $err
+}
+
+# Closes a run of model::spawn_deck (its exit status) and its log; fails on a copy error, a
+# non-zero exit, or a step-control stop, an error or fatal line or an aborted simulation in
+# DIR/run.log. Returns the log.
+proc model::reap_deck {dir ch logf copy_err} {
+    set code [catch {close $ch} msg]
+    close $logf
+    if {$copy_err ne ""} { error "copying ngspice's output to run.log failed: $copy_err" }
+    set f [open [file join $dir run.log] r]
+    set log [read $f]
+    close $f
+    foreach pat {{(?i)timestep too small[^\n]*} {(?in)^\s*error\M[^\n]*} {(?i)simulation\(s\) aborted} {(?in)^\s*fatal[^\n]*}} {
+        if {[regexp $pat $log m]} { error "ngspice: '[string trim $m]' (run.log)" }
+    }
+    if {$code} { error "ngspice exited with an error ($msg; run.log)" }
+    return $log
 }
 
 # ---- the table file --------------------------------------------------------------------------

@@ -84,7 +84,8 @@ The block benches are: `benches/model_read.sp` at each supply point at 0 and 85 
 `benches/model_leak.sp` (the array in retention, DC over supply and temperature) and
 `benches/model_periph.sp` (the periphery in retention, DC, each held latch, input-register slaves
 and output latches, given a state by a 10 kOhm resistor to its rail and checked at every point);
-the two whole-macro access runs go first in the same queue, `MODEL_JOBS` at once.
+the two whole-macro access runs go first in the same queue, `MODEL_JOBS` at once, each next run
+starting as soon as one ends.
 `signoff run` builds the typical table again and `[[rebuilt]]` holds the committed one equal to it.
 
 Table layout (`params/*.svh`, index = quantity x 32 + point, `P_*` in `sram16x16.sv`): `P_VDD` the
