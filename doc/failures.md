@@ -624,3 +624,10 @@ block's runs shared the machine with others, so their CPU is rough). Trap unless
   not remade (signoff/pending, model_table_ss). The access still meets its 8 ns row; the plan's
   6 ns target is missed (signoff/pending, t_access_target), and the worst read's energy rose from
   2.15279 to 2.31055 pJ (signoff/pending, sram16x16:spec:e_read).
+- **The retention round trip's step pacer held twice the step bound's points (rettrip, tt and ff,
+  extracted array).** Seen in the CI run of 2026-12-26 from 21:51 (commit b10b15f): the largest
+  clocked step 0.086 ns against the time base's 0.2 ns, 16,726 and 17,038 points, 46 minutes a
+  run with eight at once. Cause: the pacer's 8/tcyc was chosen under trtol 7; trtol 1 (B5) tightens
+  its truncation bound seven times, and the step goes as its cube root. Fix: fpace 4/tcyc. signoff
+  sim rettrip at tt and ff (2026-12-26 from 23:56): 256 of 256 each, largest clocked step 0.173 and
+  0.186 ns, 11,409 and 11,537 points (32 % fewer).
