@@ -17,8 +17,8 @@ rettrip: retention round trip of sram16x16: write, RET and 0.7 V, read back
 * grows to tcyc. ngspice keeps one TMAX for a transient and breakpoints
 * cut the step after each one to a tenth of their spacing, so TMAX is tcyc and the step pacer below
 * holds the clocked windows' step; the deck prints the largest step of both kinds of window
-* (step_clocked_max_ns, step_hold_max_ns: tt 0.173 and ff 0.186 ns against 0.2 ns, 10 ns over the
-* excursion, signoff sim runs of 2026-12-26 from 23:56, about 30 minutes each). The inputs are parked low while CLK is stopped: their
+* (step_clocked_max_ns, step_hold_max_ns: just under tcyc/50 and tcyc; runs in doc/failures.md).
+* The inputs are parked low while CLK is stopped: their
 * edges would be breakpoints all through the excursion.
 .include cells/array.sp
 .include cells/sram16x16.sp
@@ -82,9 +82,8 @@ XDG15 s_d15 s_a0 vdrv 0 sg13g2_inv_1
 * step pacer (no connection to the macro): gate x sin and gate x cos of 2 pi fpace t, each on
 * 1 pF (1 pC, far above chgtol, so the truncation-error control acts on it). Trapezoidal
 * integration holds the step where either charge's third derivative is large; the two phases
-* keep the bound nearly even over a period. fpace = 4/tcyc under the configuration's trtol 1: the
-* largest clocked step 0.87 to 0.93 tcyc/50 (8/tcyc, chosen under trtol 7, held it at 0.43 tcyc/50
-* under trtol 1, with 47 % more points; doc/failures.md). The gate is 1 until the
+* keep the bound nearly even over a period. fpace = 4/tcyc: under the configuration's trtol 1 it
+* holds the largest clocked step just under tcyc/50 (doc/failures.md). The gate is 1 until the
 * excursion starts (tdown), 50 ns either side of each RET edge, and again from tup, a cycle and
 * 50 ns before the clock returns, ramped over 2 ns; 0 in between (ramps, hold, idle at the full
 * supply), where TMAX = tcyc rules.
