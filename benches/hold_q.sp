@@ -288,11 +288,9 @@ BPACES paces 0 V = v(pgate)*sin(6.283185307*{fpace}*time)
 CPACES paces 0 1p
 BPACEC pacec 0 V = v(pgate)*cos(6.283185307*{fpace}*time)
 CPACEC pacec 0 1p
-* TMAX tcyc/10 (2 ns): with tcyc/2 (10 ns) the ss 0.9 V 0 C run stopped in its 20 ns supply ramp
-* (11.5 ns, 'timestep too small', node vref); with tcyc/50, the whole-macro time base, the four
-* 10 us stops take 25,000 steps each and a run did not end in 20 minutes; at tcyc/10 every corner
-* ends in about 11 CPU-minutes (doc/failures.md, step control)
-.param tmaxdiv=10
+* TMAX tcyc/2 (10 ns) over the stops; the pacer above holds the power-up's step and the
+* configuration's step control the clocked cycles' edges (doc/failures.md, step control)
+.param tmaxdiv=2
 .tran 50p {tend} 0 {tcyc/tmaxdiv}
 .control
 set num_threads=1

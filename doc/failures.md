@@ -631,3 +631,10 @@ block's runs shared the machine with others, so their CPU is rough). Trap unless
   its truncation bound seven times, and the step goes as its cube root. Fix: fpace 4/tcyc. signoff
   sim rettrip at tt and ff (2026-12-26 from 23:56): 256 of 256 each, largest clocked step 0.173 and
   0.186 ns, 11,409 and 11,537 points (32 % fewer).
+- **hold_q held its 47 us of stopped clock at 2 ns steps (hold_q, ff, tt and ss).** Seen in the CI
+  run of 2026-12-26 from 21:51: 25,751 to 25,960 points, 19 minutes a run with eight at once. Cause:
+  TMAX tcyc/10 was chosen when tcyc/2 stopped in the supply ramp, before the power-up pacer held
+  that ramp's step. Fix: TMAX tcyc/2 over the stops, the pacer kept. `signoff sim ... hold_q
+  --corner ff,tt,ss --at tmaxdiv=2` (2026-12-27 from 04:30, three at once beside two other runs):
+  6,952 to 7,148 points, 7 to 7.5 minutes a run; 0 flips in every class, and the diagnostics
+  (rblr_*_v, sae_*_max_v) equal the CI run's at each corner to the digits printed.
