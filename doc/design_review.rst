@@ -24,7 +24,7 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
      - ``sense`` gives OUT and OUTB, both reset high; ``outlatch`` is a NAND set-reset latch with
        no clock, holding through the reset
      - ``access``: alternating reads, every Q toggles, checked before CLK falls and before the
-       next rise (rows ``toggle_hold_tt``, ``toggle_hold_corners`` at ff 1.32 V and ss 0.9 V)
+       next rise (rows ``toggle_hold_tt``, ``toggle_hold_ff`` at 1.32 V, ``toggle_hold_ss`` at 0.9 V, 0 and 85 C)
      - met at tt, ff 1.32 V, ss 0.9 V (192 of 192, extracted array; CI run of 2026-12-24)
    * - F2
      - write ratio sized on drawn width: write margin below zero at sf, 0 C, 0.9 V

@@ -71,7 +71,7 @@ extracted line loads and none of the top's routes. The model row compares the re
 | model_access_off_table (own, B4) | <= 5 %, tt at 1.05 V 85 C | 1.551 % (model 2.927, transistors 2.8823 ns); ff 1.621 (1.05 V 0 C), sf 1.598, fs 1.534 % (1.05 V 85 C) | model against extracted array | met |
 | retention_macro_periphery (own, B3) | <= 77 nA (the array's share), ff 0.7 V 85 C | 181.589 nA (array 60.651, macro 242.241 nA; 1326 nA and unsettled before the RET-gated rails) | extracted array, periphery schematic | **not met** (pending after three recorded attempts) |
 | words_tt (own, R1) | 512 bits | 512 | extracted array | met |
-| toggle_hold_tt, _corners (own, F1) | 192 bits | tt, ff 1.32 V, ss 0.9 V: 192 each | extracted array | met |
+| toggle_hold_tt, _ff, _ss (own, F1) | 192 bits | tt, ff 1.32 V, ss 0.9 V 0 C and 85 C: 192 each (85 C: the access run of the CI run of 2026-12-26 from 21:51) | extracted array | met |
 | short_clk_high_tt, _ss (own, F6) | 96 bits | 96 at tt (access 2.1078 ns) and ss 0.9 V (7.2555 ns against 1 ns of CLK high) | extracted array | met |
 | write_1to0_read_tt (own, F7) | 48 bits | 48 | extracted array | met |
 | hold_q_clk_stop, hold_q_ret_fall (own, B1) | 0 flips | 0 and 0 at ff 1.32 V 85 C, tt 1.2 V and ss 0.9 V 0 C (before the armed SAE: 6 of 16 and 3 of 4 at ff; with the gated rails the deck's power-up runs under a step pacer; doc/failures.md) | column: cell schematics, real ctrl and row decoder | met |

@@ -190,7 +190,7 @@ CSV's first line).
 |---|---|---|---|
 | words_tt | 512 bits (distinct words) | 512 (sim 2026-12-26) | extracted |
 | retention_macro_periphery | periphery <= 77 nA, ff 0.7 V 85 C, whole macro in retention | 181.59 nA (array 60.65, macro 242.24 nA) (sim 2026-12-26): **not met** | extracted array, periphery schematic |
-| toggle_hold_tt, _corners | 192 bits | tt, ff 1.32 V, ss 0.9 V: 192 each (sim 2026-12-26); sweeps (older netlist): 192 at all 15 access points | extracted |
+| toggle_hold_tt, _ff, _ss | 192 bits | tt, ff 1.32 V, ss 0.9 V 0 C: 192 each (sim 2026-12-26); ss 0.9 V 85 C: 192 (the access run of the CI run of 2026-12-26 from 21:51); sweeps (older netlist): 192 at all 15 access points | extracted |
 | short_clk_high_tt, _ss | 96 bits with CLK high 1 ns | 96 at tt (access 2.1078 ns) and ss 0.9 V (access 7.2555 ns) (sim 2026-12-26) | extracted |
 | write_1to0_read_tt | 48 bits | 48 (sim 2026-12-26) | extracted |
 | write_1to0_read_mc, write_1to0_margin0_mc | every sample right; '0' margin >= 40 mV | 20 samples at ff, fs 1.32 V and ss 0.9 V: all right, least margin 166.9 mV (CI 2026-12-26 (02:15, commit d06c2c3)) | schematic column, extracted line loads |
