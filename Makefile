@@ -35,14 +35,20 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/array.tcl </dev/null
 
 # Every configuration runs whole; SIGNOFF OPEN (all that fails is pending) passes, FAIL and ERROR
-# stop the build. The pending list is printed with the verdict.
-signoff: netlists layout model-table
-	@set -e; for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  MODEL_JOBS=$(MODEL_JOBS) $(SIGNOFF) run $$c | tee build/signoff-$$(basename $$c .toml).log; \
-	  last=$$(tail -n 1 build/signoff-$$(basename $$c .toml).log); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$c: $$last"; exit 1;; esac; \
-	done; echo "== signoff/pending"; cat signoff/pending
+# stop the build. The pending list is printed with the verdict. The configurations other than the
+# macro's need no model table, so they run beside its recipe (table-tt, make -j2, each one's output kept
+# together); the macro's runs after both, since signoff compares its [[rebuilt]] table first.
+EARLY := $(filter-out $(CONFIG),$(CONFIGS))
+signoff: netlists layout
+	@$(MAKE) --no-print-directory -j2 --output-sync=target table-tt $(EARLY:signoff/%.toml=signoff-%)
+	@$(MAKE) --no-print-directory $(CONFIG:signoff/%.toml=signoff-%)
+	@echo "== signoff/pending"; cat signoff/pending
+
+signoff-%:
+	@echo "== signoff run signoff/$*.toml"; \
+	MODEL_JOBS=$(MODEL_JOBS) $(SIGNOFF) run signoff/$*.toml | tee build/signoff-$*.log; \
+	last=$$(tail -n 1 build/signoff-$*.log); \
+	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "signoff/$*.toml: $$last"; exit 1;; esac
 
 check:
 	tclsh tests/test_readback.tcl
@@ -136,6 +142,11 @@ MODEL_JOBS ?= 6
 # the model bench's line 'model: table written to' (printed only when every block run gave its
 # figures) and a non-empty table are what must hold.
 model-table: netlists layout
+	@$(MAKE) --no-print-directory table-tt
+# the recipe alone, for a make that has built the netlists and the layout (signoff runs it beside
+# the other configurations, which read the layout)
+.PHONY: table-tt
+table-tt:
 	-MODEL_JOBS=$(MODEL_JOBS) MODEL_TABLE_ONLY=1 $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model-table/tt
 	@grep -q '^model: table written to' build/model-table/tt/spec/model/tt/command.log
 	@test -s build/model-table/tt/spec/model/tt/sram16x16_tt.svh
