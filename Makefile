@@ -44,9 +44,13 @@ signoff: netlists layout
 	@$(MAKE) --no-print-directory $(CONFIG:signoff/%.toml=signoff-%)
 	@echo "== signoff/pending"; cat signoff/pending
 
+# MODEL_TABLE_CACHE: the model row takes table-tt's block-run results where their key (decks,
+# netlist, measurement code) is its own (tools/model_params.tcl, model::cached_results); a
+# planted fault's copy has another netlist, so its runs are made again
 signoff-%:
 	@echo "== signoff run signoff/$*.toml"; \
-	MODEL_JOBS=$(MODEL_JOBS) $(SIGNOFF) run signoff/$*.toml | tee build/signoff-$*.log; \
+	MODEL_JOBS=$(MODEL_JOBS) MODEL_TABLE_CACHE=$(CURDIR)/build/model-table/tt/spec/model/tt \
+	  $(SIGNOFF) run signoff/$*.toml | tee build/signoff-$*.log; \
 	last=$$(tail -n 1 build/signoff-$*.log); \
 	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "signoff/$*.toml: $$last"; exit 1;; esac
 

@@ -641,8 +641,9 @@ test jobs-1.4 {a pool: while one long run holds a place, the short ones go on in
     set f [open [file join $::tmp runs order.txt]]
     set order [split [string trim [read $f]] \n]
     close $f
-    list $r [lindex $order 0] [lindex $order end] [llength $order]
-} -result {{key0 0 long key1 0 s1 key2 0 s2 key3 0 s3} {start long} {end long} 8}
+    # the long run and the first short one start together, in either order (two processes)
+    list $r [expr {[lsearch -exact [lrange $order 0 1] {start long}] >= 0}] [lindex $order end] [llength $order]
+} -result {{key0 0 long key1 0 s1 key2 0 s2 key3 0 s3} 1 {end long} 8}
 
 test jobs-1.2 {a stop and a crash are errors of their own run only} -body {
     set r [fake_runs 3 {stop 0 fine 0 crash 0}]
@@ -665,6 +666,86 @@ test jobs-1.3 {MODEL_JOBS: unset is 1; a number is taken; garbled, zero or negat
     if {$had} { set ::env(MODEL_JOBS) $keep } else { unset ::env(MODEL_JOBS) }
     set r
 } -result {1 6 1 1 1 1}
+
+# ---- the block runs' results, reused within a CI run (model::cache_key, model::cached_results)
+# two block runs in run folder DIR, one including the project file ::inc
+proc runs_in {dir} {
+    return [list [list 0.9,0 [file join $dir r1] "title\n.include $dir/cells_no_array.spice\n.include $::inc\nV1 a 0 1\n.end"] \
+        [list leak [file join $dir leak] "title\n.include $dir/cells_no_array.spice\nV2 b 0 1\n.end"]]
+}
+test cache-1.1 {the key: the same decks in another folder give the same key; another netlist or an included file's change another} -body {
+    set inc [file join $tmp cache_inc.sp]
+    set f [open $inc w]
+    puts $f "R1 a 0 1k"
+    close $f
+    set ::inc $inc
+    # run folders inside the project, as signoff makes them (their own cells file is the netlist's)
+    set one [file join $tmp cache_one]
+    set two [file join $tmp cache_two three]
+    foreach d [list $one $two] {
+        file mkdir $d
+        set f [open [file join $d cells_no_array.spice] w]
+        puts $f "netlist A, cut"
+        close $f
+    }
+    set a [model::cache_key [runs_in $one] $one "netlist A"]
+    set b [model::cache_key [runs_in $two] $two "netlist A"]
+    set c [model::cache_key [runs_in $one] $one "netlist B"]
+    set f [open $inc w]
+    puts $f "R1 a 0 2k"
+    close $f
+    set d [model::cache_key [runs_in $one] $one "netlist A"]
+    list [regexp {^[0-9a-f]{32}$} $a] [expr {$a eq $b}] [expr {$a ne $c}] [expr {$a ne $d}]
+} -result {1 1 1 1}
+
+proc cache_dir {name key results} {
+    set d [file join $::tmp $name]
+    file delete -force $d
+    file mkdir $d
+    if {$key ne ""} { model::write_results $d $key $results }
+    return $d
+}
+proc cache_results {} {
+    set reads [dict create]
+    foreach tc $::model::TPOINTS { foreach v $::model::VPOINTS { dict set reads $v,$tc [dict create t_reg 1e-10] } }
+    set table [dict create 0.7,0 {1 2 3} 0.7,85 {4 5 6}]
+    return [list $reads $table [dict create RBLR 1.5e-14]]
+}
+
+test cache-1.2 {the results: none without the variable, the folder's files or the same key; the same key gives them back} -body {
+    set had [info exists ::env(MODEL_TABLE_CACHE)]
+    if {$had} { set keep $::env(MODEL_TABLE_CACHE) }
+    set log [open [file join $tmp cache.log] w]
+    set r {}
+    unset -nocomplain ::env(MODEL_TABLE_CACHE)
+    lappend r [llength [model::cached_results k1 $log]]
+    set ::env(MODEL_TABLE_CACHE) [cache_dir cache_none "" {}]
+    lappend r [llength [model::cached_results k1 $log]]
+    set ::env(MODEL_TABLE_CACHE) [cache_dir cache_other k2 [cache_results]]
+    lappend r [llength [model::cached_results k1 $log]]
+    set ::env(MODEL_TABLE_CACHE) [cache_dir cache_same k1 [cache_results]]
+    set got [model::cached_results k1 $log]
+    lappend r [expr {$got eq [cache_results]}] [dict get [lindex $got 1] 0.7,85]
+    close $log
+    if {$had} { set ::env(MODEL_TABLE_CACHE) $keep } else { unset ::env(MODEL_TABLE_CACHE) }
+    set r
+} -result {0 0 0 1 {4 5 6}}
+
+test cache-1.3 {results under the same key that are garbled, or miss a read or retention point, fail} -body {
+    set had [info exists ::env(MODEL_TABLE_CACHE)]
+    if {$had} { set keep $::env(MODEL_TABLE_CACHE) }
+    set log [open [file join $tmp cache.log] w]
+    set r {}
+    lassign [cache_results] reads table caps
+    foreach {name results} [list two [list $reads $table] notdict [list $reads {a b c} $caps] \
+            noread [list [dict remove $reads 1.32,85] $table $caps] noret [list $reads [dict remove $table 0.7,0] $caps]] {
+        set ::env(MODEL_TABLE_CACHE) [cache_dir cache_$name k1 $results]
+        lappend r [catch {model::cached_results k1 $log} m] [string match "block-run results in *" $m]
+    }
+    close $log
+    if {$had} { set ::env(MODEL_TABLE_CACHE) $keep } else { unset ::env(MODEL_TABLE_CACHE) }
+    set r
+} -result {1 1 1 1 1 1 1 1}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 cleanupTests

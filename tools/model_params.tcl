@@ -19,7 +19,11 @@
 #
 # The measurement procedures are tested by tests/test_model_params.tcl.
 
+package require md5
+
 namespace eval model {
+    # this file, read into the key of the block runs' results (model::cache_key)
+    variable SELF [file normalize [info script]]
     # the table's points: the read terms at VDD = VDDA, the leakage over supply and temperature
     variable VPOINTS {0.9 1.0 1.1 1.2 1.32}
     # the read terms' temperature points (C): the operating range's ends
@@ -733,6 +737,89 @@ proc model::env {name} {
 }
 
 # Runs the block benches of the corner in dir and returns {reads leak caps more}: reads a dict
+# ---- the block runs' results, reused within a CI run ------------------------------------------
+
+# The key of a set of block runs: an MD5 over what decides their results. Each run's key and deck
+# text (its run folder and the project root written as @DIR@ and @ROOT@, so that the same decks in
+# another folder give the same key), the text of every project file those decks .include (read
+# now; the run folder's own cells file is a part of the netlist), the whole netlist and this
+# measurement code. The kit's files are named by path only.
+proc model::cache_key {runs dir netlist_text} {
+    set root [pwd]
+    variable SELF
+    set blob [list $netlist_text]
+    set f [open $SELF r]
+    lappend blob [read $f]
+    close $f
+    set incs {}
+    foreach r $runs {
+        lassign $r key rdir text
+        lappend blob $key [string map [list $dir @DIR@ $root @ROOT@] $text]
+        foreach {- inc} [regexp -all -inline -line {^\s*\.include\s+(\S+)} $text] {
+            # the run folder's own files (cells_no_array.spice) are cut from the netlist, hashed whole
+            if {[string first $dir/ $inc] == 0} { continue }
+            if {[string first $root/ $inc] == 0 && [lsearch -exact $incs $inc] < 0} { lappend incs $inc }
+        }
+    }
+    foreach inc [lsort $incs] {
+        set f [open $inc r]
+        lappend blob [string map [list $root @ROOT@] $inc] [read $f]
+        close $f
+    }
+    return [string tolower [md5::md5 -hex [encoding convertto utf-8 [join $blob \x00]]]]
+}
+
+# The block runs' results {reads table caps} beside their key, in DIR: block_runs.key and
+# block_runs.tcl (a Tcl list), written once every block run has given its figures.
+proc model::write_results {dir key results} {
+    set f [open [file join $dir block_runs.tcl] w]
+    puts $f $results
+    close $f
+    set f [open [file join $dir block_runs.key] w]
+    puts $f $key
+    close $f
+}
+
+# The results of block runs whose key is KEY, from the folder MODEL_TABLE_CACHE names (the Makefile
+# names make model-table's run folder for the sign-off): {reads table caps}, or {} where the
+# variable is unset, the folder holds no results or their key is another (other decks, netlist or
+# code: the runs are then made). Results under the same key that are not three dicts with every
+# read point, or a table without the 0.7 V point at 0 and 85 C, are an error.
+proc model::cached_results {key log} {
+    variable VPOINTS
+    variable TPOINTS
+    if {![info exists ::env(MODEL_TABLE_CACHE)] || $::env(MODEL_TABLE_CACHE) eq ""} { return {} }
+    set cdir $::env(MODEL_TABLE_CACHE)
+    set kpath [file join $cdir block_runs.key]
+    if {![file exists $kpath]} {
+        puts $log "model: no block-run results in $cdir: the block runs are made"
+        return {}
+    }
+    set f [open $kpath r]
+    set ckey [string trim [read $f]]
+    close $f
+    if {$ckey ne $key} {
+        puts $log "model: the block-run results in $cdir are of other decks, netlist or code (key $ckey, here $key): the block runs are made"
+        return {}
+    }
+    set f [open [file join $cdir block_runs.tcl] r]
+    set results [string trim [read $f]]
+    close $f
+    if {[catch {llength $results} n] || $n != 3} { error "block-run results in $cdir are garbled (not three parts)" }
+    lassign $results reads table caps
+    foreach d [list $reads $table $caps] {
+        if {[catch {dict size $d}]} { error "block-run results in $cdir are garbled (not a dict)" }
+    }
+    foreach tc $TPOINTS {
+        foreach v $VPOINTS {
+            if {![dict exists $reads $v,$tc]} { error "block-run results in $cdir have no read at $v V, $tc C" }
+        }
+        if {![dict exists $table 0.7,$tc]} { error "block-run results in $cdir have no retention point at 0.7 V, $tc C" }
+    }
+    puts $log "model: block runs of this netlist already made in this run: their results from $cdir (key $key)"
+    return $results
+}
+
 # "vdd,temp" -> terms (every supply point at each of TPOINTS), leak the retention table
 # (model::macro_table: point -> {i_bit i_macro i_periph}), caps the line loads, more the outcome of
 # the runs `more` (a list of {key dir text} run ahead of the block benches in the same queue, as
@@ -761,22 +848,34 @@ proc model::measure {dir header_path netlist_path {log stdout} {more {}}} {
     puts $log "model: extracted line loads (fF): [join [lmap {n c} $caps {format %s=%.2f $n [expr {$c * 1e15}]}] {, }]"
     # the whole-macro runs first (the longest), then the read benches at every supply and
     # temperature point, the leak bench and the periphery bench, MODEL_JOBS at once (model::jobs)
-    set runs $more
+    set blocks {}
     set dirs [dict create]
     foreach tc $TPOINTS {
         foreach v $VPOINTS {
             dict set dirs $v,$tc [file join $dir model_read_v[pname $v]_t$tc]
-            lappend runs [list $v,$tc [dict get $dirs $v,$tc] [compose benches/model_read.sp $header $cells $v $extra $tc]]
+            lappend blocks [list $v,$tc [dict get $dirs $v,$tc] [compose benches/model_read.sp $header $cells $v $extra $tc]]
         }
     }
     dict set dirs leak [file join $dir model_leak]
-    lappend runs [list leak [dict get $dirs leak] [compose benches/model_leak.sp $header $cells 0.7]]
+    lappend blocks [list leak [dict get $dirs leak] [compose benches/model_leak.sp $header $cells 0.7]]
     lassign [periph_deck $header $cells $rest] ptext latches states
     dict set dirs periph [file join $dir model_periph]
-    lappend runs [list periph [dict get $dirs periph] $ptext]
+    lappend blocks [list periph [dict get $dirs periph] $ptext]
+    # the same block runs already made in this CI run (make model-table): their results, not a rerun
+    set key [cache_key $blocks $dir $netlist]
+    set cached [cached_results $key $log]
     set t0 [clock milliseconds]
-    set done [run_decks $runs [jobs]]
+    set done [run_decks [expr {[llength $cached] ? $more : [concat $more $blocks]}] [jobs]]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set outmore [dict create]
+    foreach r $more {
+        set k [lindex $r 0]
+        dict set outmore $k [dict get $done $k]
+    }
+    if {[llength $cached]} {
+        lassign $cached reads table caps
+        return [list $reads $table $caps $outmore]
+    }
     set reads [dict create]
     set wrong {}
     foreach tc $TPOINTS {
@@ -815,11 +914,7 @@ proc model::measure {dir header_path netlist_path {log stdout} {more {}}} {
     puts $log [format "model: leak and periphery benches (runs of this step: %.0f s): i_bit %.2f pA at 0.7 V 85 C, %.2f pA at 0.7 V 0 C; macro %.3f nA at 0.7 V 85 C (array VDDA %.3f, periphery VDD %.3f), %.3f nA at 0.7 V 0 C (periphery %.3f)" \
         $secs [lindex [dict get $table 0.7,85] 0] [lindex [dict get $table 0.7,0] 0] [lindex [dict get $table 0.7,85] 1] \
         [lindex [dict get $leak 0.7,85] 1] [lindex [dict get $table 0.7,85] 2] [lindex [dict get $table 0.7,0] 1] [lindex [dict get $table 0.7,0] 2]]
-    set outmore [dict create]
-    foreach r $more {
-        set key [lindex $r 0]
-        dict set outmore $key [dict get $done $key]
-    }
+    write_results $dir $key [list $reads $table $caps]
     return [list $reads $table $caps $outmore]
 }
 

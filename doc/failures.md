@@ -638,3 +638,20 @@ block's runs shared the machine with others, so their CPU is rough). Trap unless
   --corner ff,tt,ss --at tmaxdiv=2` (2026-12-27 from 04:30, three at once beside two other runs):
   6,952 to 7,148 points, 7 to 7.5 minutes a run; 0 flips in every class, and the diagnostics
   (rblr_*_v, sae_*_max_v) equal the CI run's at each corner to the digits printed.
+- **A 20 ns supply ramp stopped the pattern at two corners (pattern, ss 0.9 V 0 C and fs 0.9 V 0 C,
+  cut decks).** Tried to cut CI time: the whole-macro benches' power-up at a 20 ns ramp and t0 = 50
+  ns (in place of 100 ns and 150 ns; a 12-cycle pattern cut at tt read 8.5 % fewer Newton
+  iterations). The decks of the CI run of 2026-12-26 from 21:51, cut to t0 + 5 cycles: 'timestep too
+  small' at 26.4 ns (ss 0.9 V 0 C) and 23.3 ns (fs 0.9 V 0 C), both at node xbclk.net1, just after
+  the ramp's end; the other cut decks that had ended by then ran through. Not kept: the 100 ns ramp
+  and t0 = 150 ns stay. Nor kept: the pattern's sixteen data gates as bench sources (three series
+  sources a parity, their edges at the address edges): the cut deck at tt ran longer than with the
+  gates and was stopped.
+- **A test of the model bench's pool could pass or fail with the machine's load (jobs-1.4, make
+  check).** Seen: one run of tests/test_model_params.tcl failed one case while eight simulations
+  ran (2026-12-27; its output was not kept, so the case was not named; six runs after it passed).
+  Reading the cases found a race in jobs-1.4: it asked that the long run's 'start' line come
+  first, but the long run and the first short one start together as two processes, so either may
+  write first. Fix: the long run's start is among the first two lines; the property the test
+  guards (the short runs go on while the long one holds its place, so the long run ends last) is
+  unchanged, and the batch code still fails it.

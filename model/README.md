@@ -86,7 +86,13 @@ The block benches are: `benches/model_read.sp` at each supply point at 0 and 85 
 and output latches, given a state by a 10 kOhm resistor to its rail and checked at every point);
 the two whole-macro access runs go first in the same queue, `MODEL_JOBS` at once, each next run
 starting as soon as one ends.
-`signoff run` builds the typical table again and `[[rebuilt]]` holds the committed one equal to it.
+`make test` builds the typical table before `signoff run` (`make model-table`), and `[[rebuilt]]`
+holds the committed one equal to it. The block runs' results are kept beside their key
+(`block_runs.key`, `block_runs.tcl`): an MD5 of the block decks, the project files they include,
+the whole netlist and `tools/model_params.tcl`. The sign-off's `model` row at tt takes them from
+there (`MODEL_TABLE_CACHE`, set by the Makefile) where the key is its own, so those ten read runs
+and two retention runs are made once a CI run; it still runs both whole-macro accesses and the
+model's bench. A planted fault's copy has another netlist, hence another key, and makes its own.
 
 Table layout (`params/*.svh`, index = quantity x 32 + point, `P_*` in `sram16x16.sv`): `P_VDD` the
 five read supply points; `P_TREG` .. `P_EREAD` the read terms at point = temperature point x 5 +
