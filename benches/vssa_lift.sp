@@ -4,7 +4,7 @@ vssa_lift: lift of the array source (VSSA) in retention, the DC crossing of the 
 * leakage minus switch and clamp, crosses zero at the lift. vssa_lift_v: highest, vssa_lift_low_v: lowest of the patterns;
 * a pattern with no crossing, or with a stored state lost, fails both (9 and -1). vssa_lift_drift_*_mv: how far the
 * crossing moved between 40-80 % and 80-100 % of its step (floating lines still settling).
-* Bench-only step pacers hold the step near 3 ns through the power-up and 0.5 ns through the writes, where
+* Bench-only step pacers hold the step near 2.4 ns through the power-up and under 0.8 ns through the writes, where
 * the run stopped on the extracted array (see the pacers below; doc/failures.md N4). Under the
 * configuration's trtol 1 the power-up still stops without them (tt, ss, sf and fs at 0 C, sf at
 * 85 C; doc/failures.md, step control), so they stay.
@@ -17,20 +17,22 @@ VDDW vddw 0 PWL(0 0 1u {vw} 1.4u {vw} 1.8u {vdd})
 VDRV vdrv 0 PWL(0 0 1u {vw} 1.4u {vw} 1.8u {vdd})
 * step pacer (bench only, no connection to the macro). On the extracted array the power-up's currents (pA to
 * nA) sit under the error estimate's floor, the step grew to TMAX (50 ns) and ngspice stopped ('timestep too
-* small', 0.28 to 0.53 us; doc/failures.md N4). trap follows this 1 V sine on 1 pF in about 7 steps a period,
-* so the step stays near tpace from 0 to 0.8 us; the gate turns it off over 2 ns and TMAX sets the hold's step.
+* small', 0.28 to 0.53 us; doc/failures.md N4). Under trtol 1 trap follows this 1 V sine on 1 pF in about 18
+* steps a period: at a period of 14 tpace the step stays near 2.4 ns (at most 4.8 ns) from 0 to 0.8 us, inside
+* the steps that ran through below; the gate turns it off over 2 ns and TMAX sets the hold's step.
 * tpace = 3 ns: on the short cases (to 1.3 us) 3, 4 and 5 ns ran through at the five lift points that had
 * stopped, and every step from 2 to 5 ns at ss 0 C; 3 ns at the five retention points that had stopped;
 * 6 and 10 ns still stopped at ss 0 C (0.63, 0.56 us).
-.param tpace=3n fpace={1/(7*tpace)}
+.param tpace=3n fpace={1/(14*tpace)}
 VPGATE pgate 0 PWL(0 1 0.8u 1 0.802u 0)
 BPACE pace 0 V = v(pgate)*sin(6.283185307*fpace*time)
 CPACE pace 0 1p
 * the same over the two write slots (1.14 to 1.2 us) at 0.5 ns: with the first pacer alone retention tt 55 C
-* stopped in the checkerboard's write (1.175 us, as with no pacer); its short case ran through at 0.2, 0.5, 1 ns
+* stopped in the checkerboard's write (1.175 us, as with no pacer); its short case ran through at 0.2, 0.5, 1 ns.
+* Period 14 tpace2: under trtol 1 the step stays at most 0.8 ns (the writes themselves hold it near 0.15 ns)
 .param tpace2=0.5n
 VPGATE2 pgate2 0 PWL(0 0 1.14u 0 1.142u 1 1.2u 1 1.202u 0)
-BPACE2 pace2 0 V = v(pgate2)*sin(6.283185307*time/(7*tpace2))
+BPACE2 pace2 0 V = v(pgate2)*sin(6.283185307*time/(14*tpace2))
 CPACE2 pace2 0 1p
 * bench drivers: PWL with 100 ps edges into kit buffers on VDRV (sg13g2_buf_*: output first)
 * RET_N (footer gate) high while the states are written, low (retention) from 1.3 us. WREN high and

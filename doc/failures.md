@@ -655,3 +655,18 @@ block's runs shared the machine with others, so their CPU is rough). Trap unless
   write first. Fix: the long run's start is among the first two lines; the property the test
   guards (the short runs go on while the long one holds its place, so the long run ends last) is
   unchanged, and the batch code still fails it.
+- **vssa_lift's pacers held half the step they were chosen for, and the hold's step moves the
+  figures (vssa_lift, extracted array).** Seen: under trtol 1 trap followed the power-up pacer in
+  about 18 steps a period (1.2 ns, 617 of a pattern's 2,163 points at tt 0 C). Tried first: TMAX
+  100, 150 or 250 ns over the holds, a third pacer keeping the set-up's step: ss 0 C all-0 read
+  0.1258 V / drift +5.7 mV, 0.1361 / +9.9 and 0.1267 / -7.0, against 0.1269 / -1.3 at 50 ns (the
+  third pacer alone: 0.1269 / -1.3). Cause: after each VSSA edge i(VSSAP) flips sign every step by
+  60 to 100 nA (trap leaves VSSA's charging current undamped, about 1 % less a step); the window's
+  average cancels it only to a term (about 10 pA at tt 0 C) that flips with the number of steps in
+  the window, and near the crossing at ss 0 C that is worth several mV. Kept: TMAX 50 ns; the two
+  pacers' periods doubled (2.4 ns, at most 4.8 ns; the writes at most 0.8 ns). Short cases (one
+  pattern to 1.3 us) at tt, ss, sf and fs 0 C and sf 85 C, the points that stop without pacers:
+  15 of 15 ran through. `signoff sim ... vssa_lift` at the ten points (2026-12-27 from 05:36,
+  three at once): every figure equals the CI run of 2026-12-26 from 21:51 to 0.001 mV, about
+  1,750 in place of 2,170 points a pattern, 404 in place of 540 CPU-s at tt 0 C. The step-parity
+  term stays open (signoff/pending, vssa_lift_step_parity).
