@@ -736,7 +736,6 @@ proc model::env {name} {
     return $::env($name)
 }
 
-# Runs the block benches of the corner in dir and returns {reads leak caps more}: reads a dict
 # ---- the block runs' results, reused within a CI run ------------------------------------------
 
 # The key of a set of block runs: an MD5 over what decides their results. Each run's key and deck
@@ -820,12 +819,15 @@ proc model::cached_results {key log} {
     return $results
 }
 
+# Runs the block benches of the corner in dir and returns {reads leak caps more}: reads a dict
 # "vdd,temp" -> terms (every supply point at each of TPOINTS), leak the retention table
 # (model::macro_table: point -> {i_bit i_macro i_periph}), caps the line loads, more the outcome of
 # the runs `more` (a list of {key dir text} run ahead of the block benches in the same queue, as
 # model::run_decks returns them: the model bench's whole-macro access runs). Where a read goes
 # wrong at a point (model::wrong_read), the other points still run and each wrong one is printed;
 # then the wrong reads are thrown together (error code {MODEL WRONG_READ}) and the leakage is not read.
+# Where MODEL_TABLE_CACHE holds results under these block runs' key (model::cached_results), only
+# the runs `more` are made; otherwise every run is made and the results are kept beside their key.
 proc model::measure {dir header_path netlist_path {log stdout} {more {}}} {
     variable VPOINTS
     variable TPOINTS
