@@ -118,7 +118,8 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
        at 0.3 to 0.45 V, after which no step converges
      - high (no figure at those points)
      - bench-only step pacers (a sine on 1 pF, no connection to the macro) hold the step near
-       3 ns through the power-up and 0.5 ns through the writes, TMAX the hold's; options,
+       3 ns through the power-up and 0.5 ns through the writes (vssa_lift's at about 2.4 ns and
+       under 0.8 ns since 2026-12-27, the same figures), TMAX the hold's; options,
        breakpoints and ramp shapes had each moved or cured single points only (doc/failures.md)
      - short cases (tests/cases/powerup_cut.tcl, about 30 s a run); ``vssa_lift`` at ten points,
        ``retention`` at 14

@@ -89,7 +89,7 @@ and footer 70.2 x 59.4 um (doc/layout.md); detector trip 0.50 V at ss 0.9 V 0 C,
 (doc/notes-read.md); lift 0.055 to 0.129 V over every corner, temperature and pattern on the
 schematic (doc/notes-footer.md). The crossings (`make crossings`, 2026-12-25) ran once: 22 runs, each to its end and within its budget (doc/crossings.md); the wire-load crossings do not reach the extracted array (pending).
 
-CI time: the clean-clone run of 2026-12-26 from 17:17 UTC (`.ci/run` with an empty HOME, 8 cores, commit 972f51a: the wire loads between blocks) took 125 minutes for make test and printed 933.8 CPU-minutes; the limits are 60 minutes and 200 CPU-minutes: neither is met (signoff/pending, ci_time). Its sign-off ended SIGNOFF OPEN on sram16x16: 30 of 32 spec items met, the two misses (e_read 2.31055 pJ, retention_macro_periphery 181.589 nA) on the pending list, both planted faults caught (the replica fault at 17.65 % against 10 %); SIGNOFF PASS on the array; make check passed every case. Its figures equal those of the `signoff sim` runs in the table above. That machine was of the slower kind: a calibration deck (the CI run's pattern deck at ff 1.32 V 85 C cut to 300 ns, run by hand beside the run's end) took 562.4 CPU-seconds there without the wire loads between blocks (the same cut read 613 on the slowest machine seen before) and 603.0 with them (7.2 % more: 4090 against 3874 time points). The run before, 2026-12-26 from 02:15 (commit d06c2c3, before the wire loads, on a faster machine), took 75 minutes and 562.5 CPU-minutes.
+CI time: the clean-clone run of 2026-12-27 from 06:09 UTC (`.ci/run` with an empty HOME, 8 cores, commit 53cf803) took 124 minutes for make test and printed 954.0 CPU-minutes; the limits are 60 minutes and 200 CPU-minutes: neither is met (signoff/pending, ci_time). Its sign-off ended SIGNOFF OPEN on sram16x16: 31 of 33 spec items met, the two misses (e_read 2.31055 pJ, retention_macro_periphery 181.589 nA) on the pending list, both planted faults caught; SIGNOFF PASS on the array; make check passed every case. Every row's figure equals that of the run of 2026-12-26 from 21:51 (commit b10b15f, the same netlist; the vssa_lift figures to 0.0003 mV). The machine ran 24 % slower than in that run (its nine pattern runs, the same decks, took 46 to 48 minutes against 36 to 41); at that run's speed this one would have taken about 101 minutes, against 119 for b10b15f: the cuts of 2026-12-27 (hold_q's step over its stops, vssa_lift's pacers, one access run the rows shared, the model row's block runs taken from make model-table's under the same key) are in signoff/pending, ci_time.
 
 ## Ports and timing
 
