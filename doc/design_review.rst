@@ -3,7 +3,7 @@ Design review table of sram16x16
 
 Every finding of the plan's design review (F1 to F7), of the second review of the plan (R1 to
 R3), of the first cut (N1 to N3), of the review of the change after the first landing (A1 to
-A5), of the step that added the model (N4, M1), of the retention round trip and the power-up pacers (N5 to N7), of the review of the landed design (B1 to B5), of the periphery's wire loads (W1), of the datasheet's text (D1) and of the lift bench's step (V1), with its failing case, its severity, the fix in the design (or the reason for none) and the
+A5), of the step that added the model (N4, M1), of the retention round trip and the power-up pacers (N5 to N7), of the review of the landed design (B1 to B5), of the periphery's wire loads (W1), of the datasheet's text (D1, D2) and of the lift bench's step (V1), with its failing case, its severity, the fix in the design (or the reason for none) and the
 test or run that covers it. "Status" says what has been run, at which corners and on which netlist;
 until the array is extracted every figure here is from the schematic (estimated wire loads).
 Figures name their run in ``README.md`` and the notes in ``doc/``.
@@ -291,6 +291,12 @@ Figures name their run in ``README.md`` and the notes in ``doc/``.
      - two sentences now follow the rows' tables
      - ``pattern_0v8_ss``, ``hold_q`` rows
      - 512 of 512; 0 flips, ss 0.9 V 0 C (CI 2026-12-26)
+   * - D2
+     - ss model table 16.7 % fast, unsaid; t_access maximum without its mismatch condition
+     - low
+     - both now stated (model README, README, pending, datasheet)
+     - pending model_table_ss; ``access`` ss
+     - documents only; no new run
    * - V1
      - VSSA lift moves with the hold's step (ss 0 C all-0: 0.1258 to 0.1361 V at TMAX 100 to 250 ns)
      - medium

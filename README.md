@@ -67,7 +67,7 @@ extracted line loads and none of the top's routes. The model row compares the re
 | wm_mean, wm_sigma, goal | mean - 4 sigma >= 100 mV at 0.9 V | worst mean 0.2847 V (ss 0 C), worst sigma 22.8 mV (ff 85 C): 0.194 V | bitcell schematic, same | met |
 | i_retention | <= 600 pA a bit, ff 0.7 V 85 C | 299.2 pA (checkerboard, the worst pattern) | extracted array | met (target 450 pA) |
 | e_read | <= 2 pJ, tt 1.2 V, the worst read (review B2) | 2.31055 pJ: 0xFFFF read after 0x0000 with every address bit moving (control and registers 1.0007, sense and output 0.6081, array 0.4683, decoder 0.2334 pJ); half-ones 1.88349 pJ; 2.15279 pJ before the wire loads (CI run of 02:15) | extracted array | **not met** (pending after three recorded attempts) |
-| model_access | <= 10 %, tt (plan target 5 % at every corner) | 0.375 % at tt (model 2.115 ns, transistors 2.1071 ns); ff 0.408, sf 0.247, fs 0.312 % (ss: its table is not remade, pending model_table_ss); with the tt table made before the wire loads the model read 1.820 ns, 13.6 % fast | model against extracted array | met |
+| model_access | <= 10 %, tt (plan target 5 % at every corner) | 0.375 % at tt (model 2.115 ns, transistors 2.1071 ns); ff 0.408, sf 0.247, fs 0.312 % (ss: its table is not remade and reads 16.7 % fast, 6.010 against 7.2175 ns; pending model_table_ss); with the tt table made before the wire loads the model read 1.820 ns, 13.6 % fast | model against extracted array | met |
 | model_access_off_table (own, B4) | <= 5 %, tt at 1.05 V 85 C | 1.551 % (model 2.927, transistors 2.8823 ns); ff 1.621 (1.05 V 0 C), sf 1.598, fs 1.534 % (1.05 V 85 C) | model against extracted array | met |
 | retention_macro_periphery (own, B3) | <= 77 nA (the array's share), ff 0.7 V 85 C | 181.589 nA (array 60.651, macro 242.241 nA; 1326 nA and unsettled before the RET-gated rails) | extracted array, periphery schematic | **not met** (pending after three recorded attempts) |
 | words_tt (own, R1) | 512 bits | 512 | extracted array | met |

@@ -94,8 +94,9 @@ PRE_N  _____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\__________  precharge (PRE_N low) off
                                                       back once CLK is low and the row released
 ```
 
-- t_access, CLK rise to the last Q: at most 8 ns at ss 0.9 V (table below; plot below for ss, tt
-  and ff against the supply).
+- t_access, CLK rise to the last Q: at most 8 ns at ss 0.9 V on the corner models, without local
+  mismatch; with mismatch the access at ss 0.9 V 0 C can exceed 8 ns (table below; plot below for
+  ss, tt and ff against the supply).
 - The read is timed from the registered enable, not from CLK: a CLK fall before the end of the read
   changes nothing. Least CLK-high for a read: **1 ns** (rows short_clk_high_tt and _ss: every bit
   right with CLK high 1 ns, at tt 1.2 V and at ss 0.9 V where the access is 7.2555 ns, sim 2026-12-26). Shorter CLK
@@ -173,7 +174,7 @@ CSV's first line).
 | function_corners | as function_tt, each corner at its own supply and temperature | 512 bits | ff 512, fs 512, ss 512, sf 512, tt 512 | sim 2026-12-26 | extracted | met |
 | pattern_0v9 | as function_tt at 0.9 V, tt, ff, fs (ss, sf at 0.9 V in function_corners) | 512 bits | tt 512, ff 512, fs 512 | sim 2026-12-26 | extracted | met |
 | pattern_0v8_ss (stretch) | as function_tt, ss 0.8 V | 512 bits | 512 | sim 2026-12-26 | extracted | met (stretch) |
-| t_access | CLK rise to last Q, ss 0.9 V, 0 and 85 C | <= 8 ns | 7.2175 ns (0 C), 6.3482 ns (85 C); 5.9342 and 5.2670 ns before the wire loads between blocks (CI 2026-12-26, 02:15) | sim 2026-12-26 | extracted | met (plan target 6 ns: not met) |
+| t_access | CLK rise to last Q, ss 0.9 V, 0 and 85 C, corner models, no local mismatch | <= 8 ns | 7.2175 ns (0 C), 6.3482 ns (85 C); 5.9342 and 5.2670 ns before the wire loads between blocks (CI 2026-12-26, 02:15) | sim 2026-12-26 | extracted | met (plan target 6 ns: not met) |
 | hsnm_mean | hold margin at 0.7 V, VSSA at its bound 0.15 V, 50 samples, every corner, 0 and 85 C | >= 0.05 V | worst 0.2100 V (fs 85 C) | CI | schematic (bitcell) | met |
 | hsnm_sigma | as hsnm_mean | <= 0.075 V | worst 0.0100 V (sf 0 C) | CI | schematic (bitcell) | met |
 | goal hsnm_mean - 4 hsnm_sigma | worst mean less 4 x worst sigma | >= 0.05 V | 0.170 V | CI | schematic (bitcell) | met |

@@ -136,9 +136,8 @@ ss: the committed ss table is older than the wire loads and is in the layout bef
 (read as one temperature; the model says so at time 0): the periphery's DC bench did not finish at
 ss on the RET-gated rails (gmin and source stepping failed; the sweep at 0 C had not finished after
 40 minutes and was stopped, 2026-12-26), so no ss table was made since (signoff/pending,
-model_table_ss). The run that made it (layout before temperature, no wire loads between blocks, a
-netlist before the read-energy and retention changes): model 6.010 ns against 6.0786 ns at ss 0.9 V
-0 C, 1.13 %; block read 6.0099 / 5.7649 ns (rise / fall).
+model_table_ss). On the present netlist it reads fast: 6.010 ns against the transistors' 7.2175 ns
+at ss 0.9 V 0 C (16.7 %), so its access times are optimistic until the table is remade.
 
 Retention on the committed tables at 0.7 V 85 C (DC): tt macro 57.1 nA (periphery 47.2 nA); ff macro
 368.9 nA (periphery 301.7 nA). The whole macro in a transient (benches/retention_macro.sp, ff 0.7 V
