@@ -137,7 +137,8 @@ ss: the committed ss table is older than the wire loads and is in the layout bef
 ss on the RET-gated rails (gmin and source stepping failed; the sweep at 0 C had not finished after
 40 minutes and was stopped, 2026-12-26), so no ss table was made since (signoff/pending,
 model_table_ss). On the present netlist it reads fast: 6.010 ns against the transistors' 7.2175 ns
-at ss 0.9 V 0 C (16.7 %), so its access times are optimistic until the table is remade.
+at ss 0.9 V 0 C (16.7 %; the access bench, extracted array with the periphery's schematic, CI
+2026-12-27 from 12:48), so its access times are optimistic until the table is remade.
 
 Retention on the committed tables at 0.7 V 85 C (DC): tt macro 57.1 nA (periphery 47.2 nA); ff macro
 368.9 nA (periphery 301.7 nA). The whole macro in a transient (benches/retention_macro.sp, ff 0.7 V
